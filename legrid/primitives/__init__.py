@@ -1,0 +1,22 @@
+from legrid.primitives.mos_array import MosArray
+
+PAIR_UNITS = {"A": ("DA", "GA"), "B": ("DB", "GB")}
+MIRROR_UNITS = {"I": ("IN", "IN"), "O": ("OUT", "IN")}
+
+CELLS = {
+    "diff_pair_small": MosArray("diff_pair_small", "nmosHV", w=2840, l=1000, ng=2,
+                                rows=("xABBAx", "xBAABx"), units=PAIR_UNITS, ports=("DA", "DB", "GA", "GB", "S", "B")),
+    "diff_pair_large": MosArray("diff_pair_large", "nmosHV", w=2840, l=5000, ng=2,
+                                rows=("xABBAx", "xBAABx"), units=PAIR_UNITS, ports=("DA", "DB", "GA", "GB", "S", "B")),
+    "mirror_small": MosArray("mirror_small", "nmosHV", w=1420, l=2000, ng=1,
+                             rows=("xOIOx",), units=MIRROR_UNITS, ports=("IN", "OUT", "S", "B")),
+    "mirror_large": MosArray("mirror_large", "nmosHV", w=2920, l=20000, ng=1,
+                             rows=("xOOIOOx", "xOOIOOx"), units=MIRROR_UNITS, ports=("IN", "OUT", "S", "B")),
+}
+
+
+def cell(name):
+    from legrid.tech import LegridError
+    if name not in CELLS:
+        raise LegridError(f"no primitive cell {name}; the cells are {', '.join(CELLS)}")
+    return CELLS[name]
