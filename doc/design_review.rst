@@ -1,0 +1,198 @@
+Design review
+=============
+
+The tables below hold the findings of the design review of the Legrid plan
+(R1 to R10) and the cases of a second review of the plan (C1 to C3). The fixes
+for R1 to R10 are written into the Legrid architecture, and no requirement was
+eased. The failing case is the condition in which the design or the flow fails
+without the fix. Severity is the rating given by the design review. The fix
+column gives the change to the plan, or the reason why none was made. The
+coverage column names the part of the work that carries the test or run, and
+then the bench, row or test itself. Status is closed when that test or run is
+in place, and open when its part is not built yet.
+
+Design review of the plan
+-------------------------
+
+.. list-table:: Table 1. Findings of the design review of the Legrid plan
+   :header-rows: 1
+   :widths: 6 27 7 22 27 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - R1
+     - The pass gate cannot rise far enough at light load.
+       At ff, 125 C and 13 uA the 200u/0.45u pass device needs a VSG of only
+       0.37 V, which a PMOS-input amplifier output cannot reach, so VOUT
+       climbs toward VIN.
+     - high
+     - NMOS-input amplifier with a PMOS mirror load at VIN. Its output drives
+       the pass gate directly and reaches within a saturation voltage of VIN.
+     - Gm/ID sizing study and schematic part. A .dc sweep of VIN from 2.7 to
+       3.6 V at 0, 10 uA and 2 mA on the schematic at each corner, at -40 and
+       125 C, printing the pass gate against its range. The vout row.
+     - open
+   * - R2
+     - Quiescent current passes the specification's 30 uA limit at the worst
+       corner. At ff with rhigh at bcs, 125 C and 3.6 V a constant-gm bias
+       rises 2.23 times, so the planned 15 uA becomes 33 uA.
+     - high
+     - Master current set by VREF over rhigh, which rises 1.68 times at that
+       corner, and a typical total near 12 uA. The schematic must show at most
+       27 uA there before layout.
+     - Gm/ID sizing study and schematic part. The quiescent bench at ff,
+       125 C and 3.6 V on the schematic, then the quiescent row after
+       extraction, where the mirror-ratio fault must fail.
+     - open
+   * - R3
+     - The transient boost as first drawn cannot supply its current. On a 0 to
+       2 mA step in 100 ns at 125 C, a device biased at 1 uA and driven by a
+       100 mV coupled droop gives about 9 uA. The 0.6 pF pass gate then lags
+       by about 37 ns where 5 ns is allowed.
+     - high
+     - dV/dt on VOUT is sensed as a current into a low-impedance node and
+       mirrored with a gain of about five onto the pass gate.
+     - Transient benches and layout part. The step bench at ss, -40 C, 2.7 V
+       and at ff, 125 C, 3.6 V, printing the boost current and the pass gate.
+       The load_step row.
+     - open
+   * - R4
+     - The filter corner passes the specification's 1 kHz limit at the hot
+       fast corner. At ff with bcs passives and 125 C, R_F times C_F falls to
+       0.537 of typical, so a 600 Hz typical corner becomes 1.12 kHz.
+     - high
+     - Typical corner at most 480 Hz, which gives about 900 Hz at that corner.
+       The run with FAST_SET held low lasts 3 ms for the 300 Hz case at ss,
+       -40 C.
+     - Gm/ID sizing study and schematic part. The filter bench at ff, 125 C
+       at both supplies, compared once with 1/(2 pi R_F C_F) from the
+       extracted values.
+     - open
+   * - R5
+     - A load release leaves VOUT high between bursts. After a 2 mA to 10 uA
+       release in 1 us the pass device is off and only the minimum load
+       drains C_OUT, at about 0.13 V/ms. An overshoot above 36 mV then lasts
+       through most of the 0.9 ms gap.
+     - high
+     - Output pull-down on VOUT, off at rest and driven by the overshoot side
+       of the boost. The boost is sized for at most 25 mV on the 1 us release.
+     - Transient benches and layout part. The duty bench at ss, -40 C, 2.7 V
+       and at ff, 125 C, 3.6 V. The duty_high row and the release half of the
+       step bench.
+     - open
+   * - R6
+     - laygo2 does not load in KLayout's Python. The laygo2 wheel declares no
+       dependencies, so pip --target installs it without matplotlib, which
+       laygo2 imports at load. A silent klayout.db fallback would hide this.
+     - medium
+     - make setup installs laygo2 0.6.9 and matplotlib into build/pylib with
+       /usr/bin/python3 -m pip install --target. The layout step stops with an
+       error when laygo2 does not import.
+     - Legrid core part. The layout step (layout/build.py under
+       klayout -zz -r) prints the laygo2 version that it loaded, and CI prints
+       it as well. tests/test_errors.py runs the layout step with an empty
+       folder in place of build/pylib and requires it to fail and to write no
+       GDS.
+     - closed
+   * - R7
+     - Phase margin near 32 degrees at zero load. At tt, 27 C and zero load
+       the pass device carries only the 3 uA minimum load, so the output pole
+       falls to about 140 kHz, below a 200 kHz crossover.
+     - medium
+     - A stretch row records the margin at zero load. If it is short, a copy
+       of the pass current is added to the amplifier tail.
+     - Gm/ID sizing study and schematic part. The loop bench at iload = 0 at
+       all corners (row phase_margin_no_load).
+     - open
+   * - R8
+     - The guard-ring check can be silenced by the fault that it must catch.
+       If the requirement came from the generator parameters, a one-line patch
+       that drops a ring from the generator would drop the requirement too.
+     - medium
+     - A general rule (each MOS device inside a closed ring of its bulk type)
+       and a ring table committed in tests/cases. An empty, missing or garbled
+       table fails the check.
+     - Unit-capacitor array, resistor string and guard ring part. The
+       guard_ring_deleted fault written as that one-line patch, and test cases
+       with an empty and a garbled table.
+     - open
+   * - R9
+     - C_C breaks the area row and slows start-up. At 30 nV/rtHz input noise
+       gm1 must be 28 to 46 uS, so a 200 kHz crossover needs C_C of 23 to
+       37 pF. With C_OUT and C_F the MIM alone passes the specification's
+       80,000 um2 stretch limit, and start-up slews for 19 to 30 us at ss,
+       -40 C.
+     - medium
+     - Input white noise allowed up to 50 nV/rtHz, which shrinks gm1 and C_C.
+       FAST_SET raises the amplifier tail four times during pre-charge. MIM is
+       placed over devices where the rules allow.
+     - Gm/ID sizing study and schematic part. The area row and the settle
+       bench at ss, -40 C, 2.7 V.
+     - open
+   * - R10
+     - CI time does not close at the plan's per-run figure. 54 transient runs
+       at up to 2 minutes each take 54 minutes on two cores before extraction
+       and the short runs.
+     - medium
+     - At most 40 s per transient run on the extracted netlist, with both
+       sign-off runs started together and a table of measured times kept with
+       the documentation.
+     - Transient benches and layout part. The per-bench times in the CI log,
+       summed under 50 minutes.
+     - open
+
+Second review of the plan
+-------------------------
+
+The cases below were found by reading the plan, and nothing has been simulated
+for them yet. They concern the LDO schematic and its transient benches, which
+are not built yet, and each fix is a rule that the LDO part must follow.
+
+.. list-table:: Table 2. Cases of the second review of the plan
+   :header-rows: 1
+   :widths: 6 34 25 22 13
+
+   * - Case
+     - Failing case
+     - Fix planned
+     - Test or run that will cover it
+     - Status
+   * - C1
+     - The LDO can oscillate at 2 mA through its local loops and still pass
+       each row. The boost loop runs from VOUT through the sense capacitor and
+       the mirrors to the pass gate. The phase-margin probe opens only FB,
+       .op and .noise cannot show an oscillation, and the specification's
+       load_step limit allows 100 mV. The duty rows look only between bursts,
+       and settling runs at 10 uA.
+     - The step deck must also measure peak-to-peak VOUT late in the 2 mA
+       plateau and late in the zero-load plateau.
+     - The step deck at 2 mA and at zero load, held to a stated limit of a
+       few millivolts in the project's own tests. A ringing case must fail.
+     - open, not built yet
+   * - C2
+     - The boost cannot deliver the charge that the pass gate needs on the 0
+       to 2 mA step in 100 ns. With C_C of at least 7 pF on the pass gate
+       about 3.9 pC is needed, while the boost gives about 0.5 pC for a 100 mV
+       droop and the tail about 0.4 pC.
+     - C_C must return to a cascode source node in the amplifier, so that the
+       pass gate carries only its own 0.6 pF. The boost must be sized by
+       charge.
+     - The step bench (load_step row) on the LDO schematic, shown before
+       layout starts.
+     - open, not built yet
+   * - C3
+     - Miller compensation to the pass gate limits the rejection of VIN at
+       100 kHz to about 7 dB, because C_C ties the amplifier output to VOUT.
+       The specification's stretch psrr limit is 30 dB.
+     - C_C must run from VOUT to a cascode source node, so that the pass gate
+       can follow VIN.
+     - The psrr bench on the LDO schematic, shown before layout starts.
+     - open, not built yet
+
+The fix for C2 and C3 changes the architecture, because it moves the node to
+which C_C connects. Before it is built it must get a design review by one
+reviewer who had no part in it. That review has not been held yet.
