@@ -6,6 +6,17 @@ root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, root)
 
 
+def arrays(primitives):
+    # cells by name, or one cell described in a JSON file (-rd spec=FILE)
+    described = globals().get("spec")
+    if described:
+        import json
+        from legrid.primitives.mos_array import MosArray
+        with open(described) as handle:
+            return [MosArray(**json.load(handle))]
+    return [primitives.cell(name) for name in cell_list.split(",") if name]
+
+
 def main():
     try:
         import laygo2
@@ -15,13 +26,13 @@ def main():
     from importlib.metadata import version
     print(f"layout: laygo2 {version('laygo2')} from {os.path.dirname(laygo2.__file__)}")
 
-    from legrid.tech import LegridError
+    from legrid.tech import LegridError, kit_name
     try:
+        kit_name()
         from legrid import export, primitives
-        cells = [name for name in cell_list.split(",") if name]
         made = []
-        for name in cells:
-            array = primitives.cell(name)
+        for array in arrays(primitives):
+            name = array.name
             design = array.layout()
             layout, top = export.to_layout(design, name)
             made.append((name, layout))

@@ -6,6 +6,8 @@ from pathlib import Path
 KITS = {"ihp-sg13g2": "libs.tech/klayout"}
 UNIT = 0.001
 GRID = 5
+FINGER_STEP = 10
+MOS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 
 
 class LegridError(Exception):
@@ -81,11 +83,48 @@ class Tech:
             raise LegridError(f"the kit defines no layer {name}.{purpose}")
         return self.named[(name, purpose)]
 
+    def device_limits(self, kind):
+        """The kit's minimum and maximum sizes of a device, in nm (maxW is the finger width)."""
+        found = {}
+        for key in ("minW", "minL", "maxW", "maxL", "minLW"):
+            text = self.rules.get(f"{kind}_{key}")
+            if text is not None:
+                found[key] = int(round(float(str(text).rstrip("u")) * 1000))
+        if not found:
+            raise LegridError(f"the kit's rule table gives no sizes for {kind}")
+        return found
+
     def rule(self, key):
         """A rule value in nm."""
         if key not in self.rules:
             raise LegridError(f"the kit's rule table has no {key}")
         return int(round(float(self.rules[key]) / UNIT))
+
+
+def check_size(kind, params):
+    """Check a device's sizes in nm against the kit's limits; returns (width, length, fingers)."""
+    limits = Tech().device_limits(kind)
+    width, length, fingers = int(params["w"]), int(params["l"]), int(params.get("ng", 1))
+    if kind in MOS:
+        if fingers < 1:
+            raise LegridError(f"{kind}: ng = {fingers} must be 1 or more")
+        finger = width / fingers
+        if finger < limits["minW"]:
+            raise LegridError(f"{kind}: finger width {finger:g} nm is below the kit's minimum of {limits['minW']} nm")
+        if finger > limits["maxW"]:
+            raise LegridError(f"{kind}: finger width {finger:g} nm is above the kit's maximum of {limits['maxW']} nm")
+        if finger % FINGER_STEP:
+            raise LegridError(f"{kind}: finger width {finger:g} nm is not a multiple of {FINGER_STEP} nm")
+        if length < limits["minL"]:
+            raise LegridError(f"{kind}: length {length} nm is below the kit's minimum of {limits['minL']} nm")
+        if length > limits["maxL"]:
+            raise LegridError(f"{kind}: length {length} nm is above the kit's maximum of {limits['maxL']} nm")
+        return width, length, fingers
+    least_width = limits.get("minW", limits.get("minLW"))
+    least_length = limits.get("minL", limits.get("minLW"))
+    if width < least_width or length < least_length:
+        raise LegridError(f"{kind}: {width} by {length} nm is below the kit's minimum of {least_width} by {least_length} nm")
+    return width, length, fingers
 
 
 def snap(value, grid=GRID):

@@ -5,14 +5,12 @@ import laygo2.object.database
 import laygo2.object.physical
 import laygo2.object.template
 
-from legrid.tech import LegridError, Tech, UNIT
+from legrid.tech import FINGER_STEP, MOS, LegridError, Tech, UNIT, check_size
 
 LIBRARY = "SG13_dev"
-MOS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 PASSIVES = {"rhigh": "rhigh", "cmim": "cap_cmim"}
 TAPS = ("ntap1", "ptap1")
 KINDS = (*MOS, *PASSIVES, *TAPS)
-FINGER_STEP = 10
 
 _session = None
 _drawn = {}
@@ -35,40 +33,15 @@ def microns(value_nm):
     return f"{value_nm * UNIT:.4g}u"
 
 
-def _limits(kind):
-    declaration = pya.Library.library_by_name(LIBRARY).layout().pcell_declaration(kind)
-    values = {p.name: p.default for p in declaration.get_parameters()}
-    return {key: int(round(float(values[key].rstrip("u")) * 1000)) for key in ("Wmin", "Lmin") if key in values}
-
-
 def pcell_params(kind, params):
-    """Check the parameters in nm against the kit's minimums and give them in the PCell's string form."""
-    session()
-    limits = _limits(kind)
-    width, length = int(params["w"]), int(params["l"])
+    """The PCell's string parameters for sizes in nm, after the kit's limits are checked."""
+    if kind not in KINDS:
+        raise LegridError(f"no template for {kind}")
+    width, length, fingers = check_size(kind, params)
     if kind in MOS:
-        fingers = int(params.get("ng", 1))
-        if fingers < 1:
-            raise LegridError(f"{kind}: ng = {fingers} must be 1 or more")
-        finger = width / fingers
-        if finger < limits["Wmin"]:
-            raise LegridError(f"{kind}: finger width {finger:g} nm is below the kit's minimum of {limits['Wmin']} nm")
-        if finger % FINGER_STEP:
-            raise LegridError(f"{kind}: finger width {finger:g} nm is not a multiple of {FINGER_STEP} nm")
-        if length < limits["Lmin"]:
-            raise LegridError(f"{kind}: length {length} nm is below the kit's minimum of {limits['Lmin']} nm")
         return {"w": microns(width), "l": microns(length), "ng": str(fingers)}
-    if kind in PASSIVES:
-        if width < limits["Wmin"] or length < limits["Lmin"]:
-            raise LegridError(f"{kind}: {width} by {length} nm is below the kit's minimum of "
-                              f"{limits['Wmin']} by {limits['Lmin']} nm")
-        extra = {"b": "0"} if kind == "rhigh" else {}
-        return {"w": microns(width), "l": microns(length), **extra}
-    if kind in TAPS:
-        if min(width, length) < 300:
-            raise LegridError(f"{kind}: {width} by {length} nm is too small for one contact")
-        return {"w": microns(width), "l": microns(length)}
-    raise LegridError(f"no template for {kind}")
+    extra = {"b": "0"} if kind == "rhigh" else {}
+    return {"w": microns(width), "l": microns(length), **extra}
 
 
 def drawn(kind, params):

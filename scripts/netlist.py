@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from legrid import netlist, primitives  # noqa: E402
-from legrid.tech import LegridError  # noqa: E402
+from legrid.tech import LegridError, kit_name  # noqa: E402
 
 
 def main():
@@ -14,6 +14,7 @@ def main():
     parser.add_argument("cells", nargs="*", default=list(primitives.CELLS))
     args = parser.parse_args()
     try:
+        kit_name()
         texts = {name: primitives.cell(name).netlist("legrid (scripts/netlist.py)") for name in args.cells}
     except LegridError as error:
         print(f"netlist: {error}", file=sys.stderr)

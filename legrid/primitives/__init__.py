@@ -10,7 +10,7 @@ CELLS = {
                                 rows=("xABBAx", "xBAABx"), units=PAIR_UNITS, ports=("DA", "DB", "GA", "GB", "S", "B")),
     "mirror_small": MosArray("mirror_small", "nmosHV", w=1420, l=2000, ng=1,
                              rows=("xOIOx",), units=MIRROR_UNITS, ports=("IN", "OUT", "S", "B")),
-    "mirror_large": MosArray("mirror_large", "nmosHV", w=2920, l=20000, ng=1,
+    "mirror_large": MosArray("mirror_large", "nmosHV", w=5840, l=10000, ng=2,
                              rows=("xOOIOOx", "xOOIOOx"), units=MIRROR_UNITS, ports=("IN", "OUT", "S", "B")),
 }
 

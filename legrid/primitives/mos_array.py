@@ -1,5 +1,5 @@
 from legrid import netlist
-from legrid.tech import LegridError
+from legrid.tech import LegridError, check_size
 
 MODELS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 DUMMY = "x"
@@ -45,6 +45,7 @@ class MosArray:
         return found
 
     def netlist(self, generator="legrid.primitives"):
+        check_size(self.device, self.params)
         return netlist.subckt(self.name, self.ports, self.devices(), generator)
 
     def ratio(self, numerator, denominator):

@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+PYLIB := build/pylib
+CELLS := diff_pair_small diff_pair_large mirror_small mirror_large
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR)/$(PYLIB) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: all setup layout netlist test signoff clean
+
+all: layout netlist
+
+setup: $(PYLIB)/.installed
+
+# KLayout runs the system Python, and the laygo2 wheel does not declare matplotlib
+$(PYLIB)/.installed:
+	/usr/bin/python3 -m pip install --quiet --disable-pip-version-check --target $(PYLIB) laygo2==0.6.9 matplotlib
+	touch $@
+
+layout: setup
+	$(KLAYOUT) -rd cell_list=$(subst $(space),$(comma),$(CELLS)) -rd out=build/gds -r layout/build.py
+
+netlist:
+	$(PYTHON) scripts/netlist.py --out build/netlist $(CELLS)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/primitives.toml
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

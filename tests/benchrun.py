@@ -1,0 +1,34 @@
+import os
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="tt", temp=27, vdd=3.3):
+    """Run a bench deck on a generated schematic netlist in ngspice; returns the figures it prints."""
+    netlist = ROOT / "build" / "netlist" / f"{cell}.spice"
+    if netlist_text is None:
+        if not netlist.exists():
+            pytest.fail(f"{netlist} is missing: run make first")
+        netlist_text = netlist.read_text()
+    models = f"{KIT}/ihp-sg13g2/libs.tech/ngspice/models"
+    (folder / ".spiceinit").write_text((ROOT / "tests" / "cases" / "spiceinit").read_text().replace("$PDK_ROOT", KIT))
+    title, *deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    body = "\n".join(deck)
+    for old, new in substitutions:
+        if old not in body:
+            raise AssertionError(f"{old!r} is not in benches/{bench}.sp")
+        body = body.replace(old, new)
+    (folder / "dut.spice").write_text(netlist_text)
+    (folder / "run.sp").write_text(f"{title}\n.lib {models}/cornerMOShv.lib mos_{corner}\n.temp {temp}\n"
+                                   f".param vdd={vdd}\n.include dut.spice\n{body}\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", done.stdout, re.M))
+    if done.returncode != 0 or not figures:
+        raise AssertionError(f"ngspice printed no figure ({done.returncode}):\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+    return {name: float(value) for name, value in figures.items()}

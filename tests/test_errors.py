@@ -1,0 +1,67 @@
+import subprocess
+
+from conftest import CASES, ROOT, kit_env, klayout
+
+BUILD = ROOT / "layout" / "build.py"
+
+
+def build(tmp_path, env=None, **variables):
+    done = klayout(BUILD, env=env, out=tmp_path / "gds", **variables)
+    written = list((tmp_path / "gds").glob("*")) if (tmp_path / "gds").exists() else []
+    return done, written
+
+
+def test_good_case_is_built(tmp_path, pylib):
+    done, written = build(tmp_path, spec=CASES / "pair_minimum.json")
+    assert done.returncode == 0, done.stderr
+    assert [path.name for path in written] == ["pair_minimum.gds"]
+    assert "layout: laygo2 0.6.9" in done.stdout
+
+
+def test_width_below_the_minimum(tmp_path, pylib):
+    done, written = build(tmp_path, spec=CASES / "pair_narrow.json")
+    assert done.returncode != 0
+    assert "finger width 290 nm is below the kit's minimum of 300 nm" in done.stderr
+    assert written == []
+
+
+def test_length_below_the_minimum(tmp_path, pylib):
+    done, written = build(tmp_path, spec=CASES / "pair_short.json")
+    assert done.returncode != 0
+    assert "length 440 nm is below the kit's minimum of 450 nm" in done.stderr
+    assert written == []
+
+
+def test_unknown_kit(tmp_path, pylib):
+    done, written = build(tmp_path, env=kit_env(LEGRID_KIT="nokit"), cell_list="mirror_small")
+    assert done.returncode != 0
+    assert "unknown kit 'nokit'" in done.stderr
+    assert written == []
+    netlist = subprocess.run(["python3", "scripts/netlist.py", "--out", str(tmp_path / "netlist")], cwd=ROOT,
+                             env=kit_env(LEGRID_KIT="nokit"), capture_output=True, text=True)
+    assert netlist.returncode != 0 and "unknown kit 'nokit'" in netlist.stderr
+    assert not (tmp_path / "netlist").exists()
+
+
+def test_missing_pdk_root(tmp_path, pylib):
+    done, written = build(tmp_path, env=kit_env(PDK_ROOT=None), cell_list="mirror_small")
+    assert done.returncode != 0
+    assert "PDK_ROOT is not set" in done.stderr
+    assert written == []
+
+
+def test_empty_pylib(tmp_path):
+    empty = tmp_path / "pylib"
+    empty.mkdir()
+    done, written = build(tmp_path, env=kit_env(KLAYOUT_PYTHONPATH=str(empty)), cell_list="mirror_small")
+    assert done.returncode != 0
+    assert "laygo2 does not import" in done.stderr
+    assert written == []
+
+
+def test_unknown_cell(tmp_path, pylib):
+    done, written = build(tmp_path, cell_list="mirror_huge")
+    assert done.returncode != 0
+    assert "no primitive cell mirror_huge" in done.stderr
+    assert written == []
+

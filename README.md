@@ -1,0 +1,61 @@
+# Legrid
+
+Legrid is a Python library of laygo2 templates and grids for the IHP SG13G2 process. It places the kit's own PCells
+(sg13_hv_nmos, sg13_hv_pmos, rhigh, cap_cmim and the substrate and well ties) on DRC-clean grids, and builds matched
+layout primitives from them: a common-centroid differential pair and an interdigitated current mirror, each at a
+small and a large size. The primitives are the parts of a low-noise 1.2 V LDO for a wake-up receiver, which follows.
+
+## Setup
+
+    make         # installs laygo2 for KLayout, then builds every layout and netlist from source
+    make test    # runs the tests and the sign-off
+
+The machine needs KLayout, ngspice, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off
+command `signoff`, which is a tool the project needs and does not ship. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+`make setup` (run by `make`) installs laygo2 0.6.9 and matplotlib into build/pylib with the system Python,
+because KLayout runs that Python. Every layout step runs as `klayout -zz -r` with `KLAYOUT_PYTHONPATH=build/pylib`
+and `KLAYOUT_PATH` at the kit's libs.tech/klayout, prints the laygo2 version that it loaded and stops with an error
+when laygo2 does not import. There is no fallback to plain klayout.db.
+
+## Outputs
+
+| Path | Contents |
+|---|---|
+| build/gds/CELL.gds | layout of each primitive |
+| build/netlist/CELL.spice | generated netlist of each primitive, compared with the layout by LVS |
+| build/signoff/primitives/report.json | sign-off verdict and figures |
+
+## Library
+
+| Module | Contents |
+|---|---|
+| legrid/tech.py | layer numbers from the kit's sg13g2.map and sg13g2.lyp, rule values and device limits from its tech table |
+| legrid/grids.py | the 10 nm placement grid and the routing grids on Metal1 to Metal5 |
+| legrid/templates.py | ParameterizedInstanceTemplate objects backed by the SG13_dev PCells, and the routing vias |
+| legrid/export.py | laygo2 design to klayout.db, with PCell instances, wires, vias and port labels |
+| legrid/netlist.py | SPICE subcircuit writer |
+| legrid/primitives/ | the differential pair and current mirror cells |
+
+`legrid.load_templates()` and `legrid.load_grids(templates)` are the entry points, in the form of laygo2's own
+example technology, so a laygo2 user places the templates by grid index and routes on the routing grids as with any
+other technology. Sizes are given in nm.
+
+## Primitives
+
+| Cell | Devices | Unit (w / l / fingers) | Arrangement |
+|---|---|---|---|
+| diff_pair_small | sg13_hv_nmos | 2.84u / 1u / 2 | ABBA over BAAB, a dummy at each row end, shared source |
+| diff_pair_large | sg13_hv_nmos | 2.84u / 5u / 2 | as above |
+| mirror_small | sg13_hv_nmos | 1.42u / 2u / 1 | 1:2 in one row, dummies at the ends |
+| mirror_large | sg13_hv_nmos | 5.84u / 10u / 2 | 1:4, two rows with the input units at the centre, dummies at the ends |
+
+Ports are DA, DB, GA, GB, S and B for the pairs and IN, OUT, S and B for the mirrors. Dummies have drain, gate and
+source on S. Substrate ties run above, between and below the rows and are joined on Metal1 to the port B.
+
+## Tests
+
+`make test` runs pytest (tests/) and then `signoff run signoff/primitives.toml`. The tests cover grid pitches and
+snapping, the template bounding boxes against the PCells drawn directly, the netlist of a 1:4 mirror against a
+reference, refused inputs, and the pair and mirror benches against hand calculations.
