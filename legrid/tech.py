@@ -14,6 +14,17 @@ class LegridError(Exception):
     pass
 
 
+SCALE = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def nanometres(text):
+    """A length written as the kit writes it ('0.45u', '1m', '300n') in nm."""
+    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munp]?)\s*", str(text))
+    if not match:
+        raise LegridError(f"the kit gives a length as {text!r}, which Legrid can't read")
+    return int(round(float(match[1]) * SCALE[match[2]] * 1e9))
+
+
 def kit_name():
     name = os.environ.get("LEGRID_KIT", "ihp-sg13g2")
     if name not in KITS:
@@ -84,12 +95,12 @@ class Tech:
         return self.named[(name, purpose)]
 
     def device_limits(self, kind):
-        """The kit's minimum and maximum sizes of a device, in nm (maxW is the finger width)."""
+        """The kit's minimum and maximum sizes of a device in nm; Legrid holds the finger width to maxW."""
         found = {}
         for key in ("minW", "minL", "maxW", "maxL", "minLW"):
             text = self.rules.get(f"{kind}_{key}")
             if text is not None:
-                found[key] = int(round(float(str(text).rstrip("u")) * 1000))
+                found[key] = nanometres(text)
         if not found:
             raise LegridError(f"the kit's rule table gives no sizes for {kind}")
         return found
