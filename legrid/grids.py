@@ -39,6 +39,7 @@ PAIRS = {
     "routing_23": ("Metal3", "Metal2", "via23"),
     "routing_34": ("Metal3", "Metal4", "via34"),
     "routing_45": ("Metal5", "Metal4", "via45"),
+    "routing_5t": ("Metal5", "TopMetal1", "via5t"),
 }
 
 

@@ -146,6 +146,8 @@ def via_shapes():
         "via23": ("Metal2", "Via2", "Metal3", cut, (long_mn, short_mn), (short_mn, long_mn)),
         "via34": ("Metal3", "Via3", "Metal4", cut, (short_mn, long_mn), (long_mn, short_mn)),
         "via45": ("Metal4", "Via4", "Metal5", cut, (long_mn, short_mn), (short_mn, long_mn)),
+        "via5t": ("Metal5", "TopVia1", "TopMetal1", tech.rule("TV1_a"), (tech.rule("TV1_c"),) * 2,
+                  (tech.rule("TV1_d"),) * 2),
     }
 
 

@@ -11,6 +11,7 @@ def test_pitches_and_snapping(pylib):
     assert report["snap"] == [1230, 1235, -1230, 1235]
     assert report["routing_23"] == {"xy": [1500, 1000], "vertical": "Metal3", "horizontal": "Metal2"}
     assert report["routing_12"]["xy"] == [1200, 1000]
+    assert report["routing_5t"] == {"xy": [1500, 6600], "vertical": "Metal5", "horizontal": "TopMetal1"}
 
 
 def placement_report():
