@@ -4,6 +4,7 @@ import laygo2.object.database
 import laygo2.object.physical
 
 from legrid import grids, templates
+from legrid.primitives import rings
 from legrid.primitives.mos_array import BAR, DUMMY, SIDE, TAP_CLEARANCE, TAP_HEIGHT, TRACK
 from legrid.tech import LegridError, Tech
 
@@ -113,17 +114,11 @@ def build(array):
         design.append(grid.route(mn=[[m, low], [m, high]], direction="vertical"))
         design.append(grid.pin(name=net, mn=[[m, low], [m, high]], netname=net))
 
-    # substrate ties and the Metal1 bars that join them
+    # substrate ring around the rows, and tie strips between them
     outer = right + SIDE + BAR
-    tap_template = library["ptap1"]
-    for y in taps:
-        tap = tap_template.generate(name=f"tap_{y}", params={"w": outer, "l": TAP_HEIGHT})
-        tap.xy = grids.check_placement(np.array([0, y]) - templates.pcell_bbox("ptap1", {"w": outer, "l": TAP_HEIGHT})[0])
-        design.append(tap)
-    for x in (0, outer - BAR):
-        _rect(design, "Metal1", x, taps[0] + TAP_HEIGHT // 2, x + BAR, taps[-1] + TAP_HEIGHT // 2)
-    design.append(laygo2.object.physical.Pin(
-        xy=np.array([[0, taps[0] + TAP_HEIGHT // 2], [BAR, taps[-1] + TAP_HEIGHT // 2]]), layer=["Metal1", "pin"], netname="B"))
+    rings.tie_ring(design, library, "ptap1", 0, taps[0], outer, taps[-1] + TAP_HEIGHT, "B")
+    for y in taps[1:-1]:
+        rings.tie_strip(design, library, "ptap1", 0, outer, y, f"tap_{y}")
     return design
 
 
