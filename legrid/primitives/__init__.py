@@ -1,3 +1,4 @@
+from legrid.primitives.cap_array import CapArray
 from legrid.primitives.mos_array import MosArray
 
 PAIR_UNITS = {"A": ("DA", "GA"), "B": ("DB", "GB")}
@@ -12,6 +13,8 @@ CELLS = {
                              rows=("xOIOx",), units=MIRROR_UNITS, ports=("IN", "OUT", "S", "B")),
     "mirror_large": MosArray("mirror_large", "nmosHV", w=5840, l=10000, ng=2,
                              rows=("xOOIOOx", "xOOIOOx"), units=MIRROR_UNITS, ports=("IN", "OUT", "S", "B")),
+    "cap_array_small": CapArray("cap_array_small", unit=5000, rows="ABxBA", columns=2),
+    "cap_array_large": CapArray("cap_array_large", unit=10000, rows="ABxBA", columns=4),
 }
 
 
