@@ -41,7 +41,8 @@ def farthest(active, ties):
             high = middle
         else:
             low = middle
-    return high, uncovered(active, ties, low).bbox()
+    farthest_part = min(uncovered(active, ties, low).each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    return high, farthest_part.bbox()
 
 
 def check(shapes):

@@ -7,6 +7,9 @@ METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
 # TM2.bR (space, width, run in nm) is in the kit's DRC table but not in the PyCell table that Tech reads
 TOPMETAL2_WIDE = (5000, 5000, 50000)
 
+# spaces up to this many times the rule are measured, so a passing layer still reports its smallest space
+WINDOW = 4
+
 
 def rules(shapes):
     """(name, layer, space, width, run) for every wide-metal rule, in nm."""
@@ -21,11 +24,11 @@ def rules(shapes):
 
 
 def spaces(metal, space, width, run):
-    """Edge pairs up to twice the rule apart between metal and the parts of it wider than width."""
+    """Edge pairs up to WINDOW times the rule apart between metal and the parts of it wider than width."""
     wide = metal.sized(-(width // 2)).sized(width // 2)
     if wide.is_empty():
         return None
-    return metal.separation_check(wide, 2 * space, False, pya.Region.Projection, None, run + 1, None)
+    return metal.separation_check(wide, WINDOW * space, False, pya.Region.Projection, None, run + 1, None)
 
 
 def check(shapes):
@@ -37,7 +40,7 @@ def check(shapes):
             lines.append(f"{name}: no {layer} over {microns(width)} um wide {limit}")
             continue
         if pairs.is_empty():
-            lines.append(f"{name}: no space under {microns(2 * space)} um beside wide {layer} {limit}")
+            lines.append(f"{name}: no space under {microns(WINDOW * space)} um beside wide {layer} {limit}")
             continue
         least = min(pairs.each(), key=lambda pair: (pair.distance(), pair.bbox().left, pair.bbox().bottom))
         if least.distance() < space:

@@ -1,5 +1,6 @@
 from legrid.primitives.cap_array import CapArray
 from legrid.primitives.mos_array import MosArray
+from legrid.primitives.res_string import ResString
 
 PAIR_UNITS = {"A": ("DA", "GA"), "B": ("DB", "GB")}
 MIRROR_UNITS = {"I": ("IN", "IN"), "O": ("OUT", "IN")}
@@ -15,6 +16,8 @@ CELLS = {
                              rows=("xOOIOOx", "xOOIOOx"), units=MIRROR_UNITS, ports=("IN", "OUT", "S", "B")),
     "cap_array_small": CapArray("cap_array_small", unit=5000, rows="ABxBA", columns=2),
     "cap_array_large": CapArray("cap_array_large", unit=10000, rows="ABxBA", columns=4),
+    "res_string_small": ResString("res_string_small", w=1000, l=10000, segments=4),
+    "res_string_large": ResString("res_string_large", w=10000, l=50000, segments=8),
 }
 
 
