@@ -13,15 +13,19 @@ BAR = 300
 class MosArray:
     """Rows of equal unit transistors; each letter of a row is a unit, x a dummy tied to the source."""
 
-    def __init__(self, name, device, w, l, ng, rows, units, ports):
+    def __init__(self, name, device, w, l, ng, rows, units, ports, bulk="B", outer=None):
         self.name, self.device, self.w, self.l, self.ng = name, device, int(w), int(l), int(ng)
         self.rows, self.units, self.ports = tuple(rows), dict(units), tuple(ports)
+        self.bulk, self.outer = bulk, outer
         if device not in MODELS:
             raise LegridError(f"{name}: {device} is not a MOS template")
         for row in self.rows:
             for letter in row:
                 if letter != DUMMY and letter not in self.units:
                     raise LegridError(f"{name}: row {row} uses unit {letter}, which has no nets")
+        for net in (bulk, outer):
+            if net is not None and net not in self.ports:
+                raise LegridError(f"{name}: the tie net {net} is not a port")
 
     @property
     def params(self):
@@ -40,7 +44,7 @@ class MosArray:
             for letter in row:
                 count += 1
                 drain, gate = ("S", "S") if letter == DUMMY else self.units[letter]
-                found.append((f"XM{count}", (drain, gate, "S", "B"), MODELS[self.device],
+                found.append((f"XM{count}", (drain, gate, "S", self.bulk), MODELS[self.device],
                               {"w": value(self.w), "l": value(self.l), "ng": str(self.ng)}))
         return found
 

@@ -63,7 +63,7 @@ def build(array):
 
     rows = [_Row(array, letters, flipped=(index > 0), strips=strips, gates=gates, finger=finger)
             for index, letters in enumerate(array.rows)]
-    nets = [port for port in array.ports if port != "B"]
+    nets = [port for port in array.ports if port not in (array.bulk, array.outer)]
     columns = {net: 2000 + TRACK * index for index, net in enumerate(nets)}
     left = max(columns.values()) + SIDE
     right = left + width * max(len(r.letters) for r in rows)
@@ -114,11 +114,20 @@ def build(array):
         design.append(grid.route(mn=[[m, low], [m, high]], direction="vertical"))
         design.append(grid.pin(name=net, mn=[[m, low], [m, high]], netname=net))
 
-    # substrate ring around the rows, and tie strips between them
+    # tie ring of the bulk type around the rows, and tie strips between them
     outer = right + SIDE + BAR
-    rings.tie_ring(design, library, "ptap1", 0, taps[0], outer, taps[-1] + TAP_HEIGHT, "B")
+    tie = "ptap1" if array.device == "nmosHV" else "ntap1"
+    top = taps[-1] + TAP_HEIGHT
+    rings.tie_ring(design, library, tie, 0, taps[0], outer, top, array.bulk)
     for y in taps[1:-1]:
-        rings.tie_strip(design, library, "ptap1", 0, outer, y, f"tap_{y}")
+        rings.tie_strip(design, library, tie, 0, outer, y, f"tap_{y}")
+    if tie == "ntap1":
+        well = rings.WELL_MARGIN
+        design.append(laygo2.object.physical.Rect(xy=np.array([[-well, taps[0] - well], [outer + well, top + well]]),
+                                                  layer=["NWell", "drawing"]))
+    if array.outer:
+        space = rings.WELL_SPACE + rings.WIDTH
+        rings.tie_ring(design, library, "ptap1", -space, taps[0] - space, outer + space, top + space, array.outer)
     return design
 
 

@@ -8,6 +8,8 @@ WIDTH = 1000
 GAP = 400
 IMPLANT = {"ptap1": "pSD", "ntap1": None}
 LAP = 100
+WELL_MARGIN = 240
+WELL_SPACE = 2000
 REACH = 500
 
 
@@ -49,3 +51,4 @@ def tie_strip(design, library, kind, x0, x1, y, name, width=WIDTH, gap=GAP):
     _tie(design, library, kind, x0 + width + gap, y, x1 - x0 - 2 * (width + gap), width, name)
     for left, right in ((x0 + width - LAP, x0 + width + gap + REACH), (x1 - width - gap - REACH, x1 - width + LAP)):
         _rect(design, "Metal1", left, y + 2 * LAP, right, y + width - 2 * LAP)
+
