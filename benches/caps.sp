@@ -12,7 +12,7 @@ Xgroup_b 0 b 0 cap_array_large
 ac lin 1 1meg 1meg
 let c_a = mag(i(Va)) / (2 * pi * frequency)
 let c_b = mag(i(Vb)) / (2 * pi * frequency)
-let ratio_error_pct = (c_a / c_b - 1) * 100
+let ratio_error_pct = real((c_a / c_b - 1) * 100)
 print ratio_error_pct
 .endc
 .end

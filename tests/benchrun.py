@@ -25,10 +25,13 @@ def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="
             raise AssertionError(f"{old!r} is not in benches/{bench}.sp")
         body = body.replace(old, new)
     (folder / "dut.spice").write_text(netlist_text)
-    (folder / "run.sp").write_text(f"{title}\n.lib {models}/cornerMOShv.lib mos_{corner}\n.temp {temp}\n"
+    (folder / "run.sp").write_text(f"{title}\n.lib {models}/cornerMOShv.lib mos_{corner}\n"
+                                   f".lib {models}/cornerRES.lib res_typ\n.lib {models}/cornerCAP.lib cap_typ\n.temp {temp}\n"
                                    f".param vdd={vdd}\n.include dut.spice\n{body}\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", done.stdout, re.M))
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", done.stdout, re.M):
+        figures.setdefault(name, []).append(float(value))
     if done.returncode != 0 or not figures:
         raise AssertionError(f"ngspice printed no figure ({done.returncode}):\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    return {name: float(value) for name, value in figures.items()}
+    return {name: values[0] if len(values) == 1 else values for name, values in figures.items()}

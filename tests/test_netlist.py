@@ -60,3 +60,42 @@ def test_unknown_unit_is_refused():
     with pytest.raises(LegridError, match="has no nets"):
         MosArray("bad", "nmosHV", w=2920, l=1000, ng=1, rows=("xAZx",), units={"A": ("D", "G")},
                  ports=("D", "G", "S", "B"))
+
+
+def test_cap_groups_are_common_centroid():
+    for name in ("cap_array_small", "cap_array_large"):
+        grid = primitives.cell(name).grid()
+        centres = {}
+        for group in "AB":
+            rows = [index for index, row in enumerate(grid) if group in row]
+            centres[group] = sum(rows) / len(rows)
+        assert centres["A"] == centres["B"] == (len(grid) - 1) / 2, name
+        assert set(grid[0]) == set(grid[-1]) == {"x"} and all(row[0] == row[-1] == "x" for row in grid)
+
+
+def test_cap_array_netlist_counts():
+    array = primitives.cell("cap_array_large")
+    lines = body(array.netlist())
+    assert lines[0] == ".subckt cap_array_large A B BOT"
+    plates = [line.split()[1] for line in lines[1:-1]]
+    assert plates.count("A") == plates.count("B") == 8
+    assert all(line.endswith("cap_cmim w=10u l=10u") for line in lines[1:-1])
+
+
+def test_string_is_a_series_chain_with_shorted_dummies():
+    string = primitives.cell("res_string_large")
+    devices = [line.split()[1:4] for line in body(string.netlist())[1:-1]]
+    assert devices[0] == ["T0", "T0", "B"] and devices[-1] == ["T8", "T8", "B"]
+    assert devices[1:-1] == [[f"T{index}", f"T{index + 1}", "B"] for index in range(8)]
+
+
+def test_guard_ring_small_has_only_its_tie_nets():
+    assert body(primitives.cell("guard_ring_small").netlist()) == [".subckt guard_ring_small W B", ".ends"]
+
+
+def test_pmos_mirror_in_its_well_ring():
+    array = primitives.cell("guard_ring_large")
+    devices = [line.split() for line in body(array.netlist())[1:-1]]
+    assert {words[4] for words in devices} == {"W"}
+    assert {words[5] for words in devices} == {"sg13_hv_pmos"}
+    assert array.ratio("O", "I") == 4
