@@ -2,8 +2,9 @@
 
 Legrid is a Python library of laygo2 templates and grids for the IHP SG13G2 process. It places the kit's own PCells
 (sg13_hv_nmos, sg13_hv_pmos, rhigh, cap_cmim and the substrate and well ties) on DRC-clean grids, and builds matched
-layout primitives from them: a common-centroid differential pair and an interdigitated current mirror, each at a
-small and a large size. The primitives are the parts of a low-noise 1.2 V LDO for a wake-up receiver, which follows.
+layout primitives from them: a common-centroid differential pair, an interdigitated current mirror, a unit-capacitor
+array, a resistor string and guard rings, each at a small and a large size. The primitives are the parts of a
+low-noise 1.2 V LDO for a wake-up receiver, which follows.
 
 ## Setup
 
@@ -36,7 +37,8 @@ when laygo2 does not import. There is no fallback to plain klayout.db.
 | legrid/templates.py | ParameterizedInstanceTemplate objects backed by the SG13_dev PCells, and the routing vias |
 | legrid/export.py | laygo2 design to klayout.db, with PCell instances, wires, vias and port labels |
 | legrid/netlist.py | SPICE subcircuit writer |
-| legrid/primitives/ | the differential pair and current mirror cells |
+| legrid/primitives/ | the primitive cells and the tie rings that enclose them |
+| legrid/checks/ | own layout checks: guard rings, latch-up tie distance, wide-metal spacing, ring ports |
 
 `legrid.load_templates()` and `legrid.load_grids(templates)` are the entry points, in the form of laygo2's own
 example technology, so a laygo2 user places the templates by grid index and routes on the routing grids as with any
@@ -50,12 +52,37 @@ other technology. Sizes are given in nm.
 | diff_pair_large | sg13_hv_nmos | 2.84u / 5u / 2 | as above |
 | mirror_small | sg13_hv_nmos | 1.42u / 2u / 1 | 1:2 in one row, dummies at the ends |
 | mirror_large | sg13_hv_nmos | 5.84u / 10u / 2 | 1:4, two rows with the input units at the centre, dummies at the ends |
+| cap_array_small | cap_cmim | 5u by 5u | groups A and B in rows A B x B A, two units a row, inside a ring of dummy units |
+| cap_array_large | cap_cmim | 10u by 10u | as above, four units a row |
+| res_string_small | rhigh | 1u by 10u | four segments in series with five taps, a shorted dummy at each end |
+| res_string_large | rhigh | 10u by 50u | eight segments in series with nine taps, a shorted dummy at each end |
+| guard_ring_small | ntap1, ptap1 | 12u square | an empty well ring in NWell inside a substrate ring |
+| guard_ring_large | sg13_hv_pmos | 5.84u / 10u / 2 | a PMOS 1:4 mirror inside its well ring, inside a substrate ring |
 
-Ports are DA, DB, GA, GB, S and B for the pairs and IN, OUT, S and B for the mirrors. Dummies have drain, gate and
-source on S. Substrate ties run above, between and below the rows and are joined on Metal1 to the port B.
+| Cell | Ports |
+|---|---|
+| diff_pair_small, diff_pair_large | DA DB GA GB S B |
+| mirror_small, mirror_large | IN OUT S B |
+| cap_array_small, cap_array_large | A B BOT |
+| res_string_small | T0 to T4, B |
+| res_string_large | T0 to T8, B |
+| guard_ring_small | W B |
+| guard_ring_large | IN OUT S W B |
+
+MOS dummies have drain, gate and source on S. Every MOS array sits in a closed tie ring of its bulk type, with tie
+strips between the rows joined to the ring on Metal1. The capacitor units share one Metal5 bottom plate (BOT), the top
+plates of each row are joined on TopMetal1 and each group is carried on its own TopMetal2 line. Dummy capacitors have
+their top plate tied to BOT, and dummy resistors are shorted to the nearest end of the string. The dummy row between
+the middle groups of a capacitor array gives every group row the same neighbours, which removed a 0.6 percent
+systematic ratio error seen without it.
 
 ## Tests
 
 `make test` runs pytest (tests/) and then `signoff run signoff/primitives.toml`. The tests cover grid pitches and
 snapping, the template bounding boxes against the PCells drawn directly, the netlist of a 1:4 mirror against a
-reference, refused inputs, and the pair and mirror benches against hand calculations.
+reference, refused inputs, the own checks, and each bench against a hand calculation on a netlist with a planted
+error.
+
+signoff's lvs refuses a schematic that holds no device, so guard_ring_small is not compared by it. That item stays
+open in signoff/pending, and legrid/checks/ring_ports.py (tests/test_ring_ports.py) stands in: each port of the empty
+ring cell must be labelled on a closed Metal1 ring of its own, with no short between them.
