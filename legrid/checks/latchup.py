@@ -35,14 +35,16 @@ def farthest(active, ties):
     low, high = 0, math.ceil(math.hypot(box.width(), box.height())) + 1
     if uncovered(active, ties, low).is_empty():
         return 0, active.bbox()
+    while not uncovered(active, ties, high).is_empty():
+        high *= 2
     while high - low > 1:
         middle = (low + high) // 2
         if uncovered(active, ties, middle).is_empty():
             high = middle
         else:
             low = middle
-    farthest_part = min(uncovered(active, ties, low).each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
-    return high, farthest_part.bbox()
+    parts = uncovered(active, ties, low).each()
+    return high, min(parts, key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)).bbox()
 
 
 def check(shapes):

@@ -14,7 +14,7 @@ def option(name, default=None):
 
 
 def main():
-    from legrid.checks import CheckError, guard_ring, latchup, load, wide_space
+    from legrid.checks import guard_ring, latchup, load, wide_space
     from legrid.tech import LegridError
 
     gds, cell, out = option("gds"), option("cell"), option("out")
@@ -32,7 +32,7 @@ def main():
                       ("wide-metal spacing", lambda: wide_space.check(shapes))):
         try:
             result = run()
-        except (CheckError, LegridError) as error:
+        except LegridError as error:
             print(f"checks: {name} can't run: {error}", file=sys.stderr)
             failures.append(name)
             results.append(f"{name}: CAN'T RUN\n  {error}")

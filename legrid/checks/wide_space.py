@@ -2,7 +2,7 @@ import pya
 
 from legrid.checks import Result, microns, place
 
-METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 # TM2.bR (space, width, run in nm) is in the kit's DRC table but not in the PyCell table that Tech reads
 TOPMETAL2_WIDE = (5000, 5000, 50000)
@@ -14,7 +14,7 @@ WINDOW = 4
 def rules(shapes):
     """(name, layer, space, width, run) for every wide-metal rule, in nm."""
     found = []
-    for level, layer in [(1, "Metal1")] + [(index + 2, name) for index, name in enumerate(METALS)]:
+    for level, layer in enumerate(METALS, start=1):
         prefix = "M1" if level == 1 else "Mn"
         for letter in ("e", "f"):
             found.append((f"M{level}.{letter}", layer, shapes.rule(f"{prefix}_{letter}"),

@@ -1,0 +1,236 @@
+import re
+import subprocess
+import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT, kit_env, klayout
+
+RUN = ROOT / "legrid" / "checks" / "run.py"
+CASES = ROOT / "scripts" / "check_cases.py"
+CELLS = ("diff_pair_small", "diff_pair_large", "mirror_small", "mirror_large")
+DRC = Path(kit_env()["KLAYOUT_PATH"]) / "tech" / "drc"
+WORKERS = 2
+KIT_CASES = [("lu_past", "latchup", "LU.b", True), ("lu_inside", "latchup", "LU.b", False),
+             ("m1_past", "metal1", "M1.e", True), ("m1_inside", "metal1", "M1.e", False),
+             ("m2_past", "metaln", "M2.e", True), ("m2_inside", "metaln", "M2.e", False),
+             ("m3_wide_past", "metaln", "M3.f", True), ("m3_wide_inside", "metaln", "M3.f", False),
+             ("tm2_past", "topmetal2", "TM2.bR", True), ("tm2_inside", "topmetal2", "TM2.bR", False)]
+RING_CELLS = {"ring_closed": (1, 0), "ring_gap": (1, 0), "ring_metal_cut": (1, 0), "ring_device_outside": (1, 0),
+              "ring_well": (0, 1)}
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("check_cases")
+    done = klayout(CASES, out=folder)
+    assert done.returncode == 0, done.stderr
+    names = [path.stem for path in folder.glob("*.gds")]
+    counts = {name: RING_CELLS.get(name, (0, 0)) for name in names}
+    table = "".join(f"[{name}]\nsubstrate = {substrate}\nwell = {well}\n" for name, (substrate, well) in counts.items())
+    (folder / "rings.toml").write_text(table)
+    return folder
+
+
+@pytest.fixture(scope="session")
+def reports(cases):
+    # every case is checked once, two at a time, because each KLayout start costs about two seconds
+    names = sorted(path.stem for path in cases.glob("*.gds"))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return dict(zip(names, pool.map(lambda name: check(cases, name), names)))
+
+
+@pytest.fixture(scope="session")
+def kit_reports(cases):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return dict(zip(KIT_CASES, pool.map(lambda case: kit_flags(cases, *case[:3]), KIT_CASES)))
+
+
+def check(folder, cell, rings=None, gds=None, out=None):
+    out = out or folder / "reports" / f"{cell}.txt"
+    done = klayout(RUN, gds=gds or folder / f"{cell}.gds", cell=cell, out=out, rings=rings or folder / "rings.toml")
+    report = out.read_text() if out.exists() else ""
+    return done, report
+
+
+def section(report, name):
+    match = re.search(rf"^{re.escape(name)}: (\S+)[^\n]*\n((?:  .*\n)*)", report, re.M)
+    assert match, f"no {name} section in:\n{report}"
+    return match[1], match[2]
+
+
+def figure(lines, label):
+    match = re.search(rf"{label} ([0-9.]+) um", lines)
+    assert match, f"no '{label}' figure in:\n{lines}"
+    return float(match[1])
+
+
+# LU.b
+
+@pytest.mark.parametrize("cell, distance, verdict", [
+    ("lu_past", 20.1, "FAIL"), ("lu_inside", 19.9, "PASS"),
+    ("lu_diagonal_past", 20.1, "FAIL"), ("lu_diagonal_edge", 20.0, "PASS")])
+def test_latchup_distance(reports, cell, distance, verdict):
+    done, report = reports[cell]
+    found, lines = section(report, "LU.b")
+    assert found == verdict
+    assert figure(lines, "substrate tie") == pytest.approx(distance, abs=0.002)
+    assert (done.returncode != 0) == (verdict == "FAIL")
+
+
+@pytest.mark.parametrize("cell", ["lu_order_near_first", "lu_order_far_first"])
+def test_latchup_worst_in_either_order(reports, cell):
+    done, report = reports[cell]
+    found, lines = section(report, "LU.b")
+    assert done.returncode == 0 and found == "PASS"
+    assert figure(lines, "substrate tie") == pytest.approx(18.0, abs=0.002)
+    assert "at (18.999, 3.250) um" in lines
+
+
+def test_latchup_without_tie(reports):
+    done, report = reports["lu_no_tie"]
+    assert done.returncode != 0
+    assert section(report, "LU.b") == ("FAIL", "  no substrate tie for the N+ active at (0.500, 0.500) um\n")
+
+
+# wide-metal spacing
+
+@pytest.mark.parametrize("cell, rule, space, verdict", [
+    ("m2_past", "M2.e", 0.235, "FAIL"), ("m2_inside", "M2.e", 0.245, "PASS"),
+    ("m1_past", "M1.e", 0.215, "FAIL"), ("m1_inside", "M1.e", 0.225, "PASS"),
+    ("m3_wide_past", "M3.f", 0.59, "FAIL"), ("m3_wide_inside", "M3.f", 0.61, "PASS"),
+    ("tm2_past", "TM2.bR", 4.9, "FAIL"), ("tm2_inside", "TM2.bR", 5.1, "PASS")])
+def test_wide_space(reports, cell, rule, space, verdict):
+    done, report = reports[cell]
+    found, lines = section(report, "wide-metal spacing")
+    assert found == verdict
+    assert figure(lines, f"{re.escape(rule)}: smallest space") == pytest.approx(space, abs=0.0005)
+    assert (done.returncode != 0) == (verdict == "FAIL")
+
+
+def test_wide_space_needs_a_long_run(reports):
+    done, report = reports["m2_short_run"]
+    found, lines = section(report, "wide-metal spacing")
+    assert done.returncode == 0 and found == "PASS"
+    assert "M2.e: no space under 0.960 um beside wide Metal2" in lines
+
+
+@pytest.mark.parametrize("cell", ["m2_order_left_first", "m2_order_right_first"])
+def test_wide_space_least_in_either_order(reports, cell):
+    done, report = reports[cell]
+    found, lines = section(report, "wide-metal spacing")
+    assert done.returncode == 0 and found == "PASS"
+    assert figure(lines, r"M2\.e: smallest space") == pytest.approx(0.26, abs=0.0005)
+    assert re.search(r"M2\.e: .* at \(0\.530, 1\.000\) um", lines)
+
+
+# guard ring
+
+@pytest.mark.parametrize("cell, verdict, message", [
+    ("ring_closed", "PASS", "NMOS gates outside a closed, connected substrate ring: 0 of 1"),
+    ("ring_gap", "FAIL", "substrate rings: 0 found, 1 required by the ring table"),
+    ("ring_metal_cut", "FAIL", "has its contacts on 2 separate Metal1 shapes"),
+    ("ring_device_outside", "FAIL", "substrate ring: 1 of 2, first at (30.000, 10.000) um"),
+    ("ring_well", "PASS", "PMOS gates outside a closed, connected well ring: 0 of 1")])
+def test_guard_ring(reports, cell, verdict, message):
+    done, report = reports[cell]
+    found, lines = section(report, "guard ring")
+    assert found == verdict and message in lines
+    assert (done.returncode != 0) == (verdict == "FAIL")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "does not exist"),
+    ("", "is empty"),
+    ("[ring_closed\nsubstrate = = 1\n", "is not valid TOML"),
+    ("[mirror_small]\nsubstrate = 1\nwell = 0\n", "has no entry for ring_closed"),
+    ("[ring_closed]\nsubstrate = -1\nwell = 0\n", "not a non-negative integer"),
+    ("[ring_closed]\nsubstrate = \"one\"\nwell = 0\n", "not a non-negative integer"),
+    ("[ring_closed]\nsubstrate = 1\n", "exactly the counts substrate, well")])
+def test_ring_table_faults(cases, tmp_path, text, message):
+    table = tmp_path / "rings.toml"
+    if text is not None:
+        table.write_text(text)
+    done, report = check(cases, "ring_closed", rings=table, out=tmp_path / "report.txt")
+    assert done.returncode != 0
+    assert "checks: guard ring can't run" in done.stderr and message in done.stderr
+    assert section(report, "guard ring")[0] == "CAN'T"
+
+
+def test_ring_count_differs_from_table(cases, tmp_path):
+    table = tmp_path / "rings.toml"
+    table.write_text("[ring_closed]\nsubstrate = 2\nwell = 0\n")
+    done, report = check(cases, "ring_closed", rings=table, out=tmp_path / "report.txt")
+    assert done.returncode != 0
+    assert "substrate rings: 1 found, 2 required by the ring table" in section(report, "guard ring")[1]
+
+
+# inputs
+
+def test_missing_gds(cases, tmp_path):
+    done, report = check(cases, "lu_past", gds=tmp_path / "none.gds", out=tmp_path / "report.txt")
+    assert done.returncode != 0 and "does not exist" in done.stderr and report == ""
+
+
+def test_garbled_gds(cases, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a stream file\n")
+    done, report = check(cases, "lu_past", gds=garbled, out=tmp_path / "report.txt")
+    assert done.returncode != 0 and "can't be read" in done.stderr and report == ""
+
+
+def test_missing_cell(cases, tmp_path):
+    done, report = check(cases, "lu_past", gds=cases / "lu_inside.gds", out=tmp_path / "report.txt")
+    assert done.returncode != 0 and "has no cell lu_past" in done.stderr and report == ""
+
+
+def test_missing_option(cases):
+    done = klayout(RUN, gds=cases / "lu_past.gds", cell="lu_past")
+    assert done.returncode != 0 and "-rd out=... is required" in done.stderr
+
+
+def test_unknown_kit(cases):
+    done = klayout(RUN, env=kit_env(LEGRID_KIT="nokit"), gds=cases / "lu_past.gds", cell="lu_past",
+                   out=cases / "reports" / "nokit.txt", rings=cases / "rings.toml")
+    assert done.returncode != 0 and "unknown kit 'nokit'" in done.stderr
+
+
+def test_built_cells():
+    def run(cell):
+        gds = ROOT / "build" / "gds" / f"{cell}.gds"
+        assert gds.is_file(), f"{gds} is missing: run make first"
+        return klayout(RUN, gds=gds, cell=cell, out=ROOT / "build" / "checks" / f"{cell}.txt")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for done in pool.map(run, CELLS):
+            assert done.returncode == 0, done.stdout + done.stderr
+
+
+# the kit's own deck on the same cases
+
+def kit_flags(folder, cell, table, rule):
+    run_dir = folder / "kit" / cell
+    command = ["/opt/eda/bin/python3", str(DRC / "run_drc.py"), f"--path={folder / (cell + '.gds')}",
+               f"--topcell={cell}", f"--run_dir={run_dir}", f"--table={table}", "--run_mode=flat",
+               "--density_thr=1", "--no_beol" if table == "latchup" else "--no_feol"]
+    done = subprocess.run(command, env=kit_env(), capture_output=True, text=True, timeout=120)
+    databases = list(run_dir.glob("*.lyrdb"))
+    assert len(databases) == 1, f"the kit's DRC wrote no report ({done.returncode}):\n{done.stdout}\n{done.stderr}"
+    categories = [item.findtext("category").strip("'") for item in ElementTree.parse(databases[0]).iter("item")]
+    return rule in categories
+
+
+@pytest.mark.parametrize("case", KIT_CASES, ids=[case[0] for case in KIT_CASES])
+def test_against_kit_deck(reports, kit_reports, case):
+    cell, table, rule, flagged = case
+    name = "LU.b" if rule == "LU.b" else "wide-metal spacing"
+    assert (section(reports[cell][1], name)[0] == "FAIL") == flagged
+    assert kit_reports[case] == flagged
+
+
+@pytest.mark.xfail(strict=True, reason="legrid:miss:guard-ring: the kit's DRC deck has no guard-ring rule")
+def test_guard_ring_against_kit_deck():
+    decks = "\n".join(path.read_text() for path in DRC.rglob("*.drc"))
+    assert re.search(r"guard.?ring", decks, re.I), "the kit's DRC deck has no guard-ring rule to compare with"
