@@ -9,7 +9,7 @@ empty :=
 space := $(empty) $(empty)
 KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR)/$(PYLIB) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup layout netlist test signoff clean
+.PHONY: all setup layout netlist check test signoff clean
 
 all: layout netlist
 
@@ -26,7 +26,15 @@ layout: setup
 netlist:
 	$(PYTHON) scripts/netlist.py --out build/netlist $(CELLS)
 
-test: all
+# own layout checks on every generated cell
+check: layout
+	@mkdir -p build/checks
+	@status=0; for cell in $(CELLS); do \
+	    $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd out=build/checks/$$cell.txt \
+	        -rd rings=tests/cases/guard_rings.toml -r legrid/checks/run.py || status=1; \
+	done; exit $$status
+
+test: all check
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/primitives.toml
 

@@ -116,10 +116,14 @@ Design review of the plan
      - A general rule (each MOS device inside a closed ring of its bulk type)
        and a ring table committed in tests/cases. An empty, missing or garbled
        table fails the check.
-     - Unit-capacitor array, resistor string and guard ring part. The
-       guard_ring_deleted fault written as that one-line patch, and test cases
-       with an empty and a garbled table.
-     - open
+     - legrid/checks/guard_ring.py reads the rule from the layout and the
+       counts from tests/cases/guard_rings.toml, and tests/test_checks.py
+       holds cases with an empty, a missing and a garbled table, a cell
+       missing from the table, a ring with a gap and a device outside its
+       ring, each of which must fail. `make check` runs it on all ten
+       primitive cells. The guard_ring_deleted fault, written as the one-line
+       patch, comes with the LDO layout part.
+     - closed for the check, open for the fault
    * - R9
      - C_C breaks the area row and slows start-up. At 30 nV/rtHz input noise
        gm1 must be 28 to 46 uS, so a 200 kHz crossover needs C_C of 23 to

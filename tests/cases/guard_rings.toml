@@ -15,3 +15,27 @@ well = 0
 [mirror_large]
 substrate = 1
 well = 0
+
+[cap_array_small]
+substrate = 0
+well = 0
+
+[cap_array_large]
+substrate = 0
+well = 0
+
+[res_string_small]
+substrate = 1
+well = 0
+
+[res_string_large]
+substrate = 1
+well = 0
+
+[guard_ring_small]
+substrate = 1
+well = 1
+
+[guard_ring_large]
+substrate = 1
+well = 1
