@@ -36,10 +36,16 @@ check: layout
 
 test: all check
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/primitives.toml
+	$(MAKE) --no-print-directory signoff
 
+# both sign-off runs start together; each log is printed whole when both are done
 signoff: all
-	signoff run signoff/primitives.toml
+	@mkdir -p build
+	@signoff run signoff/primitives.toml > build/signoff-primitives.txt 2>&1 & primitives=$$!; \
+	signoff run signoff/ldo.toml > build/signoff-ldo.txt 2>&1; ldo=$$?; \
+	wait $$primitives; primitives=$$?; \
+	cat build/signoff-primitives.txt build/signoff-ldo.txt; \
+	test $$primitives -eq 0 -a $$ldo -eq 0
 
 clean:
 	rm -rf build

@@ -1,0 +1,246 @@
+"""Sizes every branch of the LDO from the gm/ID tables in scripts/lut and the current budget."""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import gmid  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+VREF = 1.2
+MASTER = 0.8e-6
+TAIL_UNITS, LOAD_UNITS, FAST_UNITS = 5, 4, 15
+RHIGH_SHEET = 1360.0
+RHIGH_NARROWING = 0.08e-6
+MIM_DENSITY = 1.5e-3
+FILTER_CORNER = 440.0
+FILTER_CAP = 25e-12
+OUTPUT_CAP = 100e-12
+MIM_UNIT_MAX = 6.25e-12
+SEGMENT_MAX = 900e-6
+VIN_MIN = 2.7
+PRECHARGE = 1e-6
+BIAS_TAIL = 0.4e-6
+NOISE_BUDGET = 50e-9
+PASS_CURRENT, PASS_VSG_MAX = 2e-3, 1.25
+PASS_LIGHT, PASS_VSG_MIN = 13e-6, 0.37
+PAIR = {"w": 2.84e-6, "l": 5e-6, "units": 4}
+
+
+def width_for(device, current, gm_id, length_um, corner="tt", temp=27):
+    row = gmid.at_gm_id(gmid.load(device, corner, temp), length_um, gm_id)
+    return current / row["id_per_w"], row
+
+
+def gm_id_at(device, current_per_width, length_um, corner="tt", temp=27):
+    """gm/ID at a current density, by bisection on the table's falling branch."""
+    table = gmid.load(device, corner, temp)
+    low, high = 2.0, 30.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        try:
+            density = gmid.at_gm_id(table, length_um, middle)["id_per_w"]
+        except ValueError:
+            high = middle
+            continue
+        low, high = (middle, high) if density > current_per_width else (low, middle)
+    return (low + high) / 2
+
+
+def width_at_vsg(device, current, vsg, length_um, corner, temp):
+    """Width that carries the current at a given |VGS|, from the table's points at one length."""
+    table = gmid.load(device, corner, temp)
+    points = sorted((v, d) for v, d, l in zip(table["vgs"], table["id_per_w"], table["l_um"])
+                    if math.isclose(l, length_um))
+    for (v0, d0), (v1, d1) in zip(points, points[1:]):
+        if v0 <= vsg <= v1:
+            density = math.exp(math.log(d0) + (math.log(d1) - math.log(d0)) * (vsg - v0) / (v1 - v0))
+            return current / density
+    raise ValueError(f"|VGS| {vsg} V is outside the table at l={length_um}u")
+
+
+def vsg_at(device, current_per_width, length_um, corner, temp):
+    table = gmid.load(device, corner, temp)
+    points = sorted((d, v) for v, d, l in zip(table["vgs"], table["id_per_w"], table["l_um"])
+                    if math.isclose(l, length_um))
+    for (d0, v0), (d1, v1) in zip(points, points[1:]):
+        if d0 <= current_per_width <= d1:
+            return v0 + (v1 - v0) * (math.log(current_per_width) - math.log(d0)) / (math.log(d1) - math.log(d0))
+    raise ValueError(f"{current_per_width} A/m is outside the table at l={length_um}u")
+
+
+def row_at_vgs(device, vgs, length_um, corner="tt", temp=27):
+    """Current density and VDSAT at a |VGS|, by log-linear steps between the table's points."""
+    table = gmid.load(device, corner, temp)
+    points = sorted((v, d, s) for v, d, s, l in zip(table["vgs"], table["id_per_w"], table["vdsat"], table["l_um"])
+                    if math.isclose(l, length_um))
+    for (v0, d0, s0), (v1, d1, s1) in zip(points, points[1:]):
+        if v0 <= vgs <= v1:
+            share = (vgs - v0) / (v1 - v0)
+            return math.exp(math.log(d0) + (math.log(d1) - math.log(d0)) * share), s0 + (s1 - s0) * share
+    raise ValueError(f"|VGS| {vgs} V is outside the table at l={length_um}u")
+
+
+def up(value, step):
+    return step * math.ceil(value / step - 1e-9)
+
+
+def um(value):
+    return f"{value * 1e6:.4g}u"
+
+
+class Report:
+    def __init__(self):
+        self.lines = []
+
+    def size(self, instance, reason, **params):
+        words = " ".join(f"{key}={value}" for key, value in params.items())
+        self.lines.append(f"size {instance} {words}  # {reason}")
+
+    def note(self, text):
+        self.lines.append(f"# {text}")
+
+
+def differences(lines, netlist_text):
+    """Instances whose parameters in the netlist differ from the printed sizes, or are missing from it."""
+    found = {}
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            found[words[0]] = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    faults = []
+    for line in lines:
+        if not line.startswith("size "):
+            continue
+        words = line.split("#")[0].split()
+        name, wanted = words[1], dict(word.split("=", 1) for word in words[2:])
+        if name not in found:
+            faults.append(f"{name} is not in the netlist")
+            continue
+        for key, value in wanted.items():
+            if found[name].get(key) != value:
+                faults.append(f"{name}: {key}={found[name].get(key)} in the netlist, {value} printed")
+    return faults
+
+
+def main():
+    parser = argparse.ArgumentParser(description="size the LDO from the gm/ID tables")
+    parser.add_argument("--check", metavar="NETLIST", help="compare the printed sizes with a netlist")
+    args = parser.parse_args()
+    report = Report()
+    kt = BOLTZMANN * 300.0
+
+    # master current and bias loop
+    segment = up(VREF / MASTER * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET / 2, 1e-6)
+    for name in ("XRb1", "XRb2"):
+        report.size(name, f"R_B = VREF / {MASTER * 1e6:g} uA in two rhigh segments", w="0.5u", l=um(segment), b=0)
+    bias = {}
+    for device, gm_id, length in (("nmos", 7.0, 10), ("pmos", 7.0, 5)):
+        width, row = width_for(device, MASTER, gm_id, length)
+        bias[device] = up(width, 0.1e-6)
+        report.note(f"{device} bias units: gm/ID {gm_id} at {MASTER * 1e6:g} uA and l={length}u needs "
+                    f"w={um(width)}, VGS {row['vgs']:.3f} V")
+    for name in ("XMp1", "XMp2", "XMp3"):
+        report.size(name, f"PMOS master mirror, gm/ID 7 at {MASTER * 1e6:g} uA", w=um(bias["pmos"]), l="5u", ng=1)
+    bias_pair, _ = width_for("nmos", BIAS_TAIL / 2, 12.0, 2)
+    for name in ("XMb1", "XMb2"):
+        report.size(name, f"bias amplifier pair, gm/ID 12 at {BIAS_TAIL / 2 * 1e6:g} uA", w=um(up(bias_pair, 0.1e-6)),
+                    l="2u", ng=1)
+    bias_load, _ = width_for("pmos", BIAS_TAIL / 2, 10.0, 5)
+    for name in ("XMb3", "XMb4"):
+        report.size(name, f"bias amplifier load, gm/ID 10 at {BIAS_TAIL / 2 * 1e6:g} uA", w=um(up(bias_load, 0.1e-6)),
+                    l="5u", ng=1)
+    pair_vgs = gmid.at_gm_id(gmid.load("nmos", "tt", 27), 2, 12.0)["vgs"]
+    tail_length = up((VREF - pair_vgs) / BIAS_TAIL * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET, 1e-6)
+    report.size("XRbt", f"bias amplifier tail {BIAS_TAIL * 1e6:g} uA from VREF less one VGS ({pair_vgs:.2f} V)",
+                w="0.5u", l=um(tail_length), b=0)
+    diode, diode_row = width_for("nmos", MASTER, 5.0, 10)
+    for name in ("XMv1", "XMv2"):
+        report.size(name, f"cascode gate: two diodes at gm/ID 5 and {MASTER * 1e6:g} uA give about "
+                    f"{2 * diode_row['vgs']:.2f} V", w=um(up(diode, 0.1e-6)), l="10u", ng=1)
+    units = ["XMnb"] + [f"XMt{index}" for index in range(1, TAIL_UNITS + 1)] + \
+        [f"XMm{index}" for index in range(1, LOAD_UNITS + 1)]
+    for name in units:
+        report.size(name, f"NMOS master unit, gm/ID 7 at {MASTER * 1e6:g} uA", w=um(bias["nmos"]), l="10u", ng=1)
+    fast = up(bias["nmos"] * FAST_UNITS, 0.1e-6)
+    report.size("XMf1", f"fast-set tail, {FAST_UNITS} master units in one device", w=um(fast), l="10u", ng=3)
+
+    # error amplifier
+    tail = TAIL_UNITS * MASTER
+    side = tail / 2
+    pair_width = PAIR["w"] * PAIR["units"]
+    pair_gm_id = gm_id_at("nmos", side / pair_width, 5)
+    gm1 = pair_gm_id * side
+    load_width, load_row = width_for("pmos", side, 8.0, 5)
+    load_width = up(load_width, 0.1e-6)
+    gm_load = 8.0 * side
+    density = 2 * 4 * kt * (2 / 3) / gm1 * (1 + gm_load / gm1)
+    report.note(f"pair: {PAIR['units']} units of {um(PAIR['w'])}/{um(PAIR['l'])} a side at {side * 1e6:g} uA, "
+                f"gm/ID {pair_gm_id:.1f}, gm1 {gm1 * 1e6:.1f} uS")
+    report.note(f"input white noise of pair and load {math.sqrt(density) * 1e9:.1f} nV/rtHz "
+                f"against a budget of {NOISE_BUDGET * 1e9:g}")
+    for index in range(1, 9):
+        report.size(f"XMa{index}", "diff_pair_large unit", w=um(PAIR["w"]), l=um(PAIR["l"]), ng=2)
+    for name in ("XMl1", "XMl2"):
+        report.size(name, f"PMOS load, gm/ID 8 at {side * 1e6:g} uA keeps its noise below the pair's",
+                    w=um(load_width), l="5u", ng=1)
+    cascode, cascode_row = width_for("nmos", side, 20.0, 2)
+    report.size("XMc1", f"output cascode, gm/ID 20 at {side * 1e6:g} uA", w=um(up(cascode, 0.5e-6)), l="2u", ng=1)
+    report.size("XMc2", f"output cascode, gm/ID 20 at {side * 1e6:g} uA", w=um(up(cascode, 0.5e-6)), l="2u", ng=1)
+
+    # pass device, from the 0.4u table scaled by length to the drawn 0.45u
+    stretch = 0.45 / 0.4
+    wide = width_at_vsg("pmos", PASS_CURRENT, PASS_VSG_MAX, 0.4, "ss", -40) * stretch
+    pass_width = up(wide, 20e-6)
+    light = vsg_at("pmos", PASS_LIGHT * stretch / pass_width, 0.4, "ff", 125)
+    report.size("XMpass", f"{PASS_CURRENT * 1e3:g} mA within VSG {PASS_VSG_MAX} V at ss, -40 C needs {um(wide)}, "
+                f"where the amplifier still holds the gate; at ff, 125 C {PASS_LIGHT * 1e6:g} uA needs "
+                f"VSG {light:.2f} V",
+                w=um(pass_width), l="0.45u", ng=int(pass_width / 10e-6))
+
+    # fast-set switch: its on resistance with C_F settles the pre-charge five time constants within PRECHARGE
+    target = PRECHARGE / 5 / FILTER_CAP
+    density, saturation = row_at_vgs("nmos", VIN_MIN - VREF, 0.45, "ss", -40)
+    switch = up(saturation / (2 * density * target), 0.5e-6)
+    report.size("XMfs1", f"R_on {target / 1e3:.1f} kOhm at VGS {VIN_MIN - VREF:.1f} V, ss, -40 C: "
+                f"{PRECHARGE * 1e6:g} us pre-charge of C_F is five time constants", w=um(switch), l="0.45u", ng=1)
+    report.size("XMfs2", "PMOS half of the fast-set gate, as wide as the NMOS half", w=um(switch), l="0.4u", ng=1)
+    report.note("the transient boost and the output pull-down are sized with the transient benches, not here")
+
+    # compensation, filter and output capacitor
+    cc_side = 100e-6
+    cc = MIM_DENSITY * (cc_side * 1e6) ** 2 * 1e-12
+    report.size("XCc", f"C_C {cc * 1e12:.1f} pF: gm1 / (2 pi C_C) = {gm1 / (2 * math.pi * cc) / 1e3:.0f} kHz",
+                w=um(cc_side), l=um(cc_side))
+    report.size("XRz", "R_Z about 31 kOhm, from the phase margin sweep at zero load and 2 mA", w="1u", l="21u", b=0)
+    filter_res = 1 / (2 * math.pi * FILTER_CORNER * FILTER_CAP)
+    filter_length = filter_res * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET
+    segments = math.ceil(filter_length / SEGMENT_MAX)
+    for index in range(1, segments + 1):
+        report.size(f"XRf{index}", f"R_F {filter_res / 1e6:.2f} MOhm for {FILTER_CORNER:g} Hz with "
+                    f"C_F {FILTER_CAP * 1e12:g} pF", w="0.5u", l=um(up(filter_length / segments, 1e-6)), b=0)
+    for prefix, total in (("XCf", FILTER_CAP), ("XCo", OUTPUT_CAP)):
+        count = math.ceil(total / MIM_UNIT_MAX - 1e-9)
+        side = up(math.sqrt(total / count / MIM_DENSITY) * 1e6, 0.5) * 1e-6 * 1e-6 * 1e6
+        for index in range(1, count + 1):
+            report.size(f"{prefix}{index}", f"{total * 1e12:g} pF in {count} units", w=um(side), l=um(side))
+
+    print("\n".join(report.lines))
+    if args.check:
+        path = Path(args.check)
+        if not path.is_file():
+            print(f"sizing: {path} is missing", file=sys.stderr)
+            return 1
+        faults = differences(report.lines, path.read_text())
+        for fault in faults:
+            print(f"sizing: {fault}", file=sys.stderr)
+        if faults:
+            return 1
+        print(f"sizing: every printed size matches {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
