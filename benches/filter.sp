@@ -14,6 +14,5 @@ let response_db = db(v(vout))
 meas ac low_db find response_db at = 1
 let edge = low_db - 3
 meas ac corner_hz when response_db = edge fall = 1
-print corner_hz
 .endc
 .end

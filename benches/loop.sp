@@ -12,7 +12,7 @@ Vprobe fb vout dc 0 ac 1
 Xdut vin 0 vout fb vref en fast ldo
 
 .control
-ac dec 40 10 1g
+ac dec 100 10 1g
 let gain = -v(vout) / v(fb)
 let gain_db = db(gain)
 let phase = 180 / pi * cph(gain)
@@ -26,7 +26,5 @@ let lagging = real(phase) le -180
 let gain_margin_db = -vecmax(real(gain_db) * lagging - 400 * (1 - lagging))
 print pm_deg
 print gain_margin_db
-print ugf_hz
-print dc_gain_db
 .endc
 .end

@@ -13,6 +13,5 @@ Xdut vin 0 vout vout vref en fast ldo
 ac dec 20 100 10meg
 let rejection_db = -db(v(vout))
 meas ac psrr_db_100k find rejection_db at = 100k
-print psrr_db_100k
 .endc
 .end

@@ -9,9 +9,10 @@ from conftest import ROOT
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
-def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="tt", temp=27, vdd=3.3):
+def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="tt", temp=27, vdd=3.3, passives="typ",
+              netlist_path=None):
     """Run a bench deck on a generated schematic netlist in ngspice; returns the figures it prints."""
-    netlist = ROOT / "build" / "netlist" / f"{cell}.spice"
+    netlist = netlist_path or ROOT / "build" / "netlist" / f"{cell}.spice"
     if netlist_text is None:
         if not netlist.exists():
             pytest.fail(f"{netlist} is missing: run make first")
@@ -26,7 +27,7 @@ def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="
         body = body.replace(old, new)
     (folder / "dut.spice").write_text(netlist_text)
     (folder / "run.sp").write_text(f"{title}\n.lib {models}/cornerMOShv.lib mos_{corner}\n"
-                                   f".lib {models}/cornerRES.lib res_typ\n.lib {models}/cornerCAP.lib cap_typ\n.temp {temp}\n"
+                                   f".lib {models}/cornerRES.lib res_{passives}\n.lib {models}/cornerCAP.lib cap_{passives}\n.temp {temp}\n"
                                    f".param vdd={vdd}\n.include dut.spice\n{body}\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     figures = {}
