@@ -38,8 +38,8 @@ XMp2 NB PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
 XMnb NB NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMno NB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMp3 VC PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
-XMv1 VC VC VC1 VSS sg13_hv_nmos w=1.1u l=10u ng=1
-XMv2 VC1 VC1 VSS VSS sg13_hv_nmos w=1.1u l=10u ng=1
+XMv1 VC VC VC1 VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMv2 VC1 VC1 VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 
 * error amplifier: FB on the diode side, the filtered reference on the output side
 XMa1 D1 FB TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2

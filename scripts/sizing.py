@@ -156,9 +156,9 @@ def main():
     tail_length = up((VREF - pair_vgs) / BIAS_TAIL * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET, 1e-6)
     report.size("XRbt", f"bias amplifier tail {BIAS_TAIL * 1e6:g} uA from VREF less one VGS ({pair_vgs:.2f} V)",
                 w="0.5u", l=um(tail_length), b=0)
-    diode, diode_row = width_for("nmos", MASTER, 5.0, 10)
+    diode, diode_row = width_for("nmos", MASTER, 7.0, 10)
     for name in ("XMv1", "XMv2"):
-        report.size(name, f"cascode gate: two diodes at gm/ID 5 and {MASTER * 1e6:g} uA give about "
+        report.size(name, f"cascode gate: two diodes at gm/ID 7 and {MASTER * 1e6:g} uA give about "
                     f"{2 * diode_row['vgs']:.2f} V", w=um(up(diode, 0.1e-6)), l="10u", ng=1)
     units = ["XMnb"] + [f"XMt{index}" for index in range(1, TAIL_UNITS + 1)] + \
         [f"XMm{index}" for index in range(1, LOAD_UNITS + 1)]
