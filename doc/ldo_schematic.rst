@@ -1,0 +1,181 @@
+LDO schematic
+=============
+
+The regulator is drawn as a SPICE netlist, cells/ldo.spice, from kit devices only. Every width and length in it is
+printed by scripts/sizing.py from the gm/ID tables in scripts/lut, with the figure each one is sized for, and
+tests/test_sizing.py holds the netlist to those sizes. There is no layout yet, so every row below is measured on
+the schematic with ``signoff run signoff/ldo.toml`` and ``signoff sim ... --schematic``, and each binding row keeps
+its pending row until the layout exists.
+
+Circuit
+-------
+
+A master current of VREF over an rhigh resistor (R_B, 1.5 MOhm) is forced by a small NMOS-input amplifier whose
+tail is an rhigh resistor gated by EN. A PMOS mirror copies the master current into an NMOS diode, and NMOS units
+of the same size set the amplifier tail, the minimum load and the cascode gate. R_F (five rhigh segments) and C_F
+(four cap_cmim units) filter VREF, and a transmission gate shorts R_F while FAST_SET is asserted. The error
+amplifier is the diff_pair_large device set with NMOS cascodes and a PMOS mirror load at VIN. FB drives the diode
+side and the filtered reference the output side, whose drain is the pass gate. C_C with a series R_Z runs from VOUT
+to the pass gate. FAST_SET adds fifteen master units to the tail. When EN is low the pass gate and the PMOS bias
+gate are pulled to VIN and the NMOS bias line to VSS.
+
+.. list-table:: Branch currents at tt, 27 C
+   :header-rows: 1
+
+   * - Branch
+     - Current
+   * - Master current and its copies (bias line, cascode gate)
+     - 3 x 0.8 uA
+   * - Bias amplifier tail
+     - 0.4 uA
+   * - Error amplifier tail
+     - 4 uA (16 uA more while FAST_SET is asserted)
+   * - Minimum load
+     - 3.2 uA
+
+The transient boost and the output pull-down of the plan are not in this schematic. They are designed with the
+step and duty benches in the next part, together with the settle bench.
+
+Runs
+----
+
+The figures below come from ``signoff run signoff/ldo.toml`` on commit 427aacc, which measures every corner,
+temperature, supply and load that the limits give and, for the vout row, 40 mismatch samples at tt.
+
+.. list-table:: Rows on the schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - vout
+     - 1.164 to 1.236 V
+     - 1.196 to 1.203 V
+     - tt, 125 C, 2.7 V, 2 mA, sample 2 (low end)
+   * - quiescent
+     - at most 30 uA
+     - 16.7 uA
+     - ff, 125 C, 3.6 V
+   * - noise
+     - at most 100 nV/rtHz
+     - 57.2 nV/rtHz
+     - ss, 125 C, 2.7 V, 10 uA
+   * - filter_corner
+     - at most 1000 Hz
+     - 797 Hz
+     - ff, 125 C, 3.6 V
+   * - phase_margin
+     - at least 45 deg
+     - 74.4 deg
+     - ff, 125 C, 2.7 V, 10 uA
+   * - phase_margin_no_load (stretch)
+     - at least 45 deg
+     - 45.1 deg
+     - ss, 125 C, 2.7 V
+   * - noise_budget (stretch)
+     - at most 88 nV/rtHz
+     - 57.2 nV/rtHz
+     - ss, 125 C, 2.7 V, 10 uA
+   * - psrr (stretch)
+     - at least 30 dB
+     - 6.2 dB, missed
+     - ss, 125 C, 2.7 V, 10 uA
+
+Pass gate range (R1)
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/ldo.toml headroom --schematic --at iload=0,10u,2m --at temp=-40,125`` sweeps VIN from 2.7
+to 3.6 V at every corner with EN following VIN. The room above the pass gate for the PMOS load is at least 0.31 V
+(ff, 125 C, zero load, where the pass device needs a VSG of only 0.31 V), the room below it for the output cascode
+at least 0.43 V (ss, -40 C, 2 mA) and the drain-source voltage of the input pair at least 0.64 V. VOUT stays between
+1.1999 and 1.2008 V over the whole sweep.
+
+Quiescent current (R2)
+~~~~~~~~~~~~~~~~~~~~~~
+
+The worst corner is ff with bcs resistors, 125 C and 3.6 V, where the quiescent bench gives 16.7 uA against the
+27 uA that the plan allows the schematic before layout.
+
+Filter corner (R4)
+~~~~~~~~~~~~~~~~~~
+
+At ff, 125 C the filter bench gives 797 Hz. From the schematic values and the kit's model card (rhigh at 1020 Ohm
+per square with its temperature coefficients and a width 0.08 um narrower than drawn, cap_cmim at 0.9 times
+1.5 fF/um2) R_F is 8.63 MOhm and C_F 22.8 pF, so 1/(2 pi R_F C_F) is 808 Hz. tests/test_filter_corner.py makes this
+comparison within 3 percent. At tt, 27 C the same bench gives 428 Hz, and the second case of the test holds it at
+or below 480 Hz.
+
+Phase margin (R7 and the 2 mA case)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Lowest phase margin in degrees over both supplies
+   :header-rows: 1
+
+   * - Corner, temperature
+     - 0
+     - 10 uA
+     - 200 uA
+     - 2 mA
+   * - tt, -40 C
+     - 59.3
+     - 100.6
+     - 133.7
+     - 139.0
+   * - tt, 27 C
+     - 52.4
+     - 91.3
+     - 124.4
+     - 129.2
+   * - tt, 125 C
+     - 45.7
+     - 79.7
+     - 113.4
+     - 118.1
+   * - ss, -40 C
+     - 59.3
+     - 105.9
+     - 138.9
+     - 144.1
+   * - ss, 27 C
+     - 52.2
+     - 96.3
+     - 128.5
+     - 132.8
+   * - ss, 125 C
+     - 45.1
+     - 84.2
+     - 116.6
+     - 120.7
+   * - ff, -40 C
+     - 59.2
+     - 93.9
+     - 127.3
+     - 133.0
+   * - ff, 27 C
+     - 52.7
+     - 85.1
+     - 119.2
+     - 124.7
+   * - ff, 125 C
+     - 46.7
+     - 74.4
+     - 109.3
+     - 114.8
+
+The margin at 2 mA and -40 C, 25 degrees in the design review's sketch, is 133 degrees or more with C_C of
+15 pF and R_Z of 31 kOhm. R_Z was chosen from a sweep of 20, 30, 40, 50 and 60 kOhm, run with an ideal resistor
+in place of R_Z from decks outside the repository: at 40 kOhm and above the loop gain at 2 mA rises back to 0 dB or
+more between 2 and 10 MHz at ff, -40 C. The loop bench also prints the gain margin, at least 13.0 dB in every case of
+the same run. Zero load is the weakest case, as the plan expects, because the pass device then carries
+only the minimum load.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The psrr stretch row is missed by a wide margin, 6.2 to 11.3 dB at 100 kHz. C_C ties the pass gate to VOUT, so the
+gate cannot follow a VIN ripple above the loop's crossover. A schematic variant with C_C taken to the cascode source
+on the output side instead reached 52 dB at tt, but its loop gain rose to +9.8 dB near 10 MHz at 2 mA, and a
+variant with regulated cascodes showed an unstable regulator loop (-37 degrees at tt, 27 C, 3.6 V, 10 uA). These
+variants were run from decks outside the repository and are not part of the schematic. Taking C_C to a cascode node
+changes the plan's compensation, so it needs its own design review before it is built.
