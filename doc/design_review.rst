@@ -35,7 +35,9 @@ Design review of the plan
      - Gm/ID sizing study and schematic part. A .dc sweep of VIN from 2.7 to
        3.6 V at 0, 10 uA and 2 mA on the schematic at each corner, at -40 and
        125 C, printing the pass gate against its range. The vout row.
-     - open
+       Run on the schematic with benches/headroom.sp: at least 0.31 V above
+       the pass gate and 0.43 V below it, VOUT 1.1999 to 1.2008 V.
+     - schematic done, open until extraction
    * - R2
      - Quiescent current passes the specification's 30 uA limit at the worst
        corner. At ff with rhigh at bcs, 125 C and 3.6 V a constant-gm bias
@@ -46,8 +48,9 @@ Design review of the plan
        27 uA there before layout.
      - Gm/ID sizing study and schematic part. The quiescent bench at ff,
        125 C and 3.6 V on the schematic, then the quiescent row after
-       extraction, where the mirror-ratio fault must fail.
-     - open
+       extraction, where the mirror-ratio fault must fail. The schematic
+       gives 16.7 uA there.
+     - schematic done, open until extraction
    * - R3
      - The transient boost as first drawn cannot supply its current. On a 0 to
        2 mA step in 100 ns at 125 C, a device biased at 1 uA and driven by a
@@ -70,8 +73,9 @@ Design review of the plan
        -40 C.
      - Gm/ID sizing study and schematic part. The filter bench at ff, 125 C
        at both supplies, compared once with 1/(2 pi R_F C_F) from the
-       extracted values.
-     - open
+       extracted values. On the schematic the bench gives 797 Hz against a
+       hand value of 808 Hz (tests/test_filter_corner.py), and 428 Hz at tt.
+     - schematic done, open until extraction
    * - R5
      - A load release leaves VOUT high between bursts. After a 2 mA to 10 uA
        release in 1 us the pass device is off and only the minimum load
@@ -106,8 +110,10 @@ Design review of the plan
      - A stretch row records the margin at zero load. If it is short, a copy
        of the pass current is added to the amplifier tail.
      - Gm/ID sizing study and schematic part. The loop bench at iload = 0 at
-       all corners (row phase_margin_no_load).
-     - open
+       all corners (row phase_margin_no_load). On the schematic the margin
+       is 45.1 to 59.3 degrees at zero load, and at least 74 degrees at the
+       binding loads.
+     - schematic done, open until extraction
    * - R8
      - The guard-ring check can be silenced by the fault that it must catch.
        If the requirement came from the generator parameters, a one-line patch
@@ -152,51 +158,59 @@ Design review of the plan
 Second review of the plan
 -------------------------
 
-The cases below were found by reading the plan, and nothing has been simulated
-for them yet. They concern the LDO schematic and its transient benches, which
-are not built yet, and each fix is a rule that the LDO part must follow.
+The cases below were found by reading the plan. Each was then run on the LDO
+schematic (cells/ldo.spice), which follows the plan with Miller compensation
+to the pass gate and has no transient boost yet. The decks for the transient
+and for the cascode variants are outside the repository, and their figures
+are given in the LDO schematic document, section Runs.
 
 .. list-table:: Table 2. Cases of the second review of the plan
    :header-rows: 1
-   :widths: 6 34 25 22 13
+   :widths: 6 30 30 22 12
 
    * - Case
      - Failing case
-     - Fix planned
-     - Test or run that will cover it
+     - Run and result
+     - Rule for the part that covers it
      - Status
    * - C1
      - The LDO can oscillate at 2 mA through its local loops and still pass
-       each row. The boost loop runs from VOUT through the sense capacitor and
-       the mirrors to the pass gate. The phase-margin probe opens only FB,
-       .op and .noise cannot show an oscillation, and the specification's
-       load_step limit allows 100 mV. The duty rows look only between bursts,
-       and settling runs at 10 uA.
-     - The step deck must also measure peak-to-peak VOUT late in the 2 mA
-       plateau and late in the zero-load plateau.
-     - The step deck at 2 mA and at zero load, held to a stated limit of a
-       few millivolts in the project's own tests. A ringing case must fail.
-     - open, not built yet
+       each row. The phase-margin probe opens only FB, .op and .noise cannot
+       show an oscillation, the specification's load_step limit allows
+       100 mV, the duty rows look only between bursts, and settling runs at
+       10 uA.
+     - A 0 to 2 mA to 0 load step at tt 27 C, ss -40 C and ff 125 C. Late in
+       the 2 mA plateau VOUT moved by at most 0.97 mV peak to peak (ss, still
+       recovering from the edge), and late at zero load by at most 2.7 uV, so
+       the Miller loop does not ring. The boost loop of the case is not built.
+     - The step bench prints the peak-to-peak VOUT late in the 2 mA and zero
+       load plateaus, held to 5 mV in the project's own tests, with a ringing
+       case that must fail.
+     - not built yet (pending row load_step)
    * - C2
      - The boost cannot deliver the charge that the pass gate needs on the 0
-       to 2 mA step in 100 ns. With C_C of at least 7 pF on the pass gate
-       about 3.9 pC is needed, while the boost gives about 0.5 pC for a 100 mV
-       droop and the tail about 0.4 pC.
-     - C_C must return to a cascode source node in the amplifier, so that the
-       pass gate carries only its own 0.6 pF. The boost must be sized by
-       charge.
-     - The step bench (load_step row) on the LDO schematic, shown before
-       layout starts.
-     - open, not built yet
+       to 2 mA step in 100 ns while C_C loads the pass gate.
+     - Without a boost the same step drooped VOUT to 0.665 V at tt and
+       overshot to 1.61 V on release. C_C is 15 pF on the pass gate in the
+       present schematic, so the charge of the case is larger still.
+     - The boost is sized by the charge that the pass gate needs, and
+       load_step is shown on the schematic before layout.
+     - not built yet (pending row load_step)
    * - C3
      - Miller compensation to the pass gate limits the rejection of VIN at
-       100 kHz to about 7 dB, because C_C ties the amplifier output to VOUT.
-       The specification's stretch psrr limit is 30 dB.
-     - C_C must run from VOUT to a cascode source node, so that the pass gate
-       can follow VIN.
-     - The psrr bench on the LDO schematic, shown before layout starts.
-     - open, not built yet
+       100 kHz to about 7 dB, against the specification's stretch psrr limit
+       of 30 dB.
+     - The psrr bench gives 6.2 to 11.3 dB at 100 kHz over all corners, so
+       the case holds. C_C taken to the cascode source on the output side gave
+       52 dB at tt, but a loop-gain resonance near 10 MHz at 2 mA (+9.8 dB).
+       Regulated cascodes removed that resonance at most corners and gave 58
+       to 62 dB, but their own loop was unstable at tt, 27 C, 3.6 V, 10 uA
+       (-37 degrees).
+     - C_C to a cascode node with a compensated cascode regulator, after its
+       own design review.
+     - still open, psrr printed unmet by every LDO run
 
-The fix for C2 and C3 changes the architecture, because it moves the node to
-which C_C connects. Before it is built it must get a design review by one
-reviewer who had no part in it. That review has not been held yet.
+Moving C_C to a cascode node changes the plan's compensation, so it must get a
+design review by one reviewer who had no part in it before it is built. That
+review has not been held, and the schematic keeps the Miller compensation of
+the plan.

@@ -128,7 +128,10 @@ def differences(lines, netlist_text):
 def main():
     parser = argparse.ArgumentParser(description="size the LDO from the gm/ID tables")
     parser.add_argument("--check", metavar="NETLIST", help="compare the printed sizes with a netlist")
+    parser.add_argument("--tables", action="store_true", help="sweep the devices again into scripts/lut first")
     args = parser.parse_args()
+    if args.tables:
+        gmid.generate(gmid.FOLDER)
     report = Report()
     kt = BOLTZMANN * 300.0
 
