@@ -9,7 +9,10 @@ low-noise 1.2 V LDO for a wake-up receiver, which follows.
 ## Setup
 
     make         # installs laygo2 for KLayout, then builds every layout and netlist from source
-    make test    # runs the tests and the sign-off
+    make test    # runs the own layout checks, the tests and both sign-off runs
+
+`make check` runs the own layout checks on every generated cell, and `make signoff` starts
+`signoff run signoff/primitives.toml` and `signoff run signoff/ldo.toml` together.
 
 The machine needs KLayout, ngspice, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the sign-off
 command `signoff`, which is a tool the project needs and does not ship. Only a run whose last line is
@@ -75,6 +78,14 @@ plates of each row are joined on TopMetal1 and each group is carried on its own 
 their top plate tied to BOT, and dummy resistors are shorted to the nearest end of the string. The dummy row between
 the middle groups of a capacitor array gives every group row the same neighbours, which removed a 0.6 percent
 systematic ratio error seen without it.
+
+## LDO
+
+The regulator's schematic is cells/ldo.spice, sized by scripts/sizing.py from the gm/ID tables in scripts/lut
+(written by scripts/gmid.py, or by `scripts/sizing.py --tables`). scripts/budget.py gives the output noise that the
+phase-noise budget allows. signoff/ldo.toml holds the benches dc, quiescent, noise, filter, loop and psrr, and
+headroom for the pass-gate range. There is no LDO layout yet, so its rows are measured on the schematic, and the
+results are in doc/ldo_schematic.rst.
 
 ## Tests
 
