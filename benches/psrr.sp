@@ -4,7 +4,7 @@ supply rejection of ldo
 
 Vin vin 0 dc {vdd} ac 1
 Vref vref 0 1.2
-Ven en 0 {vdd}
+Ven en vin 0
 Vfast fast 0 0
 Iload vout 0 {iload}
 Xdut vin 0 vout vout vref en fast ldo

@@ -14,10 +14,10 @@ XRf2 RF1 RF2 VSS rhigh w=0.5u l=894u b=0
 XRf3 RF2 RF3 VSS rhigh w=0.5u l=894u b=0
 XRf4 RF3 RF4 VSS rhigh w=0.5u l=894u b=0
 XRf5 RF4 VF VSS rhigh w=0.5u l=894u b=0
-XCf1 VF VSS cap_cmim w=65u l=65u
-XCf2 VF VSS cap_cmim w=65u l=65u
-XCf3 VF VSS cap_cmim w=65u l=65u
-XCf4 VF VSS cap_cmim w=65u l=65u
+XCf1 VF VSS cap_cmim w=64.5u l=64.5u
+XCf2 VF VSS cap_cmim w=64.5u l=64.5u
+XCf3 VF VSS cap_cmim w=64.5u l=64.5u
+XCf4 VF VSS cap_cmim w=64.5u l=64.5u
 XMfs1 VREF FAST_SET VF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMfs2 VREF FSB VF VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
 
@@ -32,6 +32,9 @@ XMb4 PB NB1 VIN VIN sg13_hv_pmos w=2.6u l=5u ng=1
 XRbt BT BTE VSS rhigh w=0.5u l=384u b=0
 XMbe BTE EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMbo PB EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+
+* C_B makes PB the dominant pole of the bias loop, which rings at ss, -40 C without it
+XCb PB VIN cap_cmim w=58u l=58u
 
 * NMOS bias line and cascode gate
 XMp2 NB PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
@@ -68,9 +71,10 @@ XMf1 TF NB VSS VSS sg13_hv_nmos w=39u l=10u ng=3
 XCc VOUT CZ cap_cmim w=100u l=100u
 XRz CZ GATE VSS rhigh w=1u l=21u b=0
 
-* pass device, held off while EN is low
+* pass device, held off while EN is low, when VOUT is also pulled to VSS
 XMpass VOUT GATE VIN VIN sg13_hv_pmos w=200u l=0.45u ng=20
 XMoff GATE EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMvo VOUT ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * minimum load, four master units
 XMm1 VOUT NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
@@ -79,20 +83,20 @@ XMm3 VOUT NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMm4 VOUT NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 
 * output capacitor, 16 units of 6.25 pF
-XCo1 VOUT VSS cap_cmim w=65u l=65u
-XCo2 VOUT VSS cap_cmim w=65u l=65u
-XCo3 VOUT VSS cap_cmim w=65u l=65u
-XCo4 VOUT VSS cap_cmim w=65u l=65u
-XCo5 VOUT VSS cap_cmim w=65u l=65u
-XCo6 VOUT VSS cap_cmim w=65u l=65u
-XCo7 VOUT VSS cap_cmim w=65u l=65u
-XCo8 VOUT VSS cap_cmim w=65u l=65u
-XCo9 VOUT VSS cap_cmim w=65u l=65u
-XCo10 VOUT VSS cap_cmim w=65u l=65u
-XCo11 VOUT VSS cap_cmim w=65u l=65u
-XCo12 VOUT VSS cap_cmim w=65u l=65u
-XCo13 VOUT VSS cap_cmim w=65u l=65u
-XCo14 VOUT VSS cap_cmim w=65u l=65u
-XCo15 VOUT VSS cap_cmim w=65u l=65u
-XCo16 VOUT VSS cap_cmim w=65u l=65u
+XCo1 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo2 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo3 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo4 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo5 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo6 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo7 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo8 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo9 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo10 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo11 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo12 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo13 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo14 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo15 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo16 VOUT VSS cap_cmim w=64.5u l=64.5u
 .ends ldo

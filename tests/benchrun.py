@@ -19,11 +19,12 @@ def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="
         netlist_text = netlist.read_text()
     models = f"{KIT}/ihp-sg13g2/libs.tech/ngspice/models"
     (folder / ".spiceinit").write_text((ROOT / "tests" / "cases" / "spiceinit").read_text().replace("$PDK_ROOT", KIT))
-    title, *deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    deck_path = bench if hasattr(bench, "read_text") else ROOT / "benches" / f"{bench}.sp"
+    title, *deck = deck_path.read_text().splitlines()
     body = "\n".join(deck)
     for old, new in substitutions:
         if old not in body:
-            raise AssertionError(f"{old!r} is not in benches/{bench}.sp")
+            raise AssertionError(f"{old!r} is not in {deck_path}")
         body = body.replace(old, new)
     (folder / "dut.spice").write_text(netlist_text)
     (folder / "run.sp").write_text(f"{title}\n.lib {models}/cornerMOShv.lib mos_{corner}\n"
