@@ -73,8 +73,8 @@ Design review of the plan
        -40 C.
      - Gm/ID sizing study and schematic part. The filter bench at ff, 125 C
        at both supplies, compared once with 1/(2 pi R_F C_F) from the
-       extracted values. On the schematic the bench gives 797 Hz against a
-       hand value of 808 Hz (tests/test_filter_corner.py), and 428 Hz at tt.
+       extracted values. On the schematic the bench gives 810 Hz against a
+       hand value of 821 Hz (tests/test_filter_corner.py), and 435 Hz at tt.
      - schematic done, open until extraction
    * - R5
      - A load release leaves VOUT high between bursts. After a 2 mA to 10 uA
@@ -111,7 +111,7 @@ Design review of the plan
        of the pass current is added to the amplifier tail.
      - Gm/ID sizing study and schematic part. The loop bench at iload = 0 at
        all corners (row phase_margin_no_load). On the schematic the margin
-       is 45.1 to 59.3 degrees at zero load, and at least 74 degrees at the
+       is 45.4 to 59.7 degrees at zero load, and at least 74.8 degrees at the
        binding loads.
      - schematic done, open until extraction
    * - R8
@@ -214,3 +214,80 @@ Moving C_C to a cascode node changes the plan's compensation, so it must get a
 design review by one reviewer who had no part in it before it is built. That
 review has not been held, and the schematic keeps the Miller compensation of
 the plan.
+
+Review of the LDO schematic
+---------------------------
+
+The LDO schematic was reviewed against the plan by one reviewer who had no
+part in it, from the plan, its review, the locked limits, the schematic, the
+sizing script, the benches and the LDO schematic document, with short ngspice
+runs of the reviewer's own. The reviewer found that none of the departures
+changes the architecture: the cascodes in the amplifier, the resistor tail of
+the bias amplifier and the single fast-set tail device are details inside
+their blocks, and the boost and the output pull-down are missing blocks, not
+different ones.
+
+.. list-table:: Table 3. Findings of the LDO schematic review
+   :header-rows: 1
+   :widths: 5 35 10 35 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Status
+   * - S1
+     - The bias loop oscillates at ss, -40 C, 2.7 V after a 1 mV kick on
+       VREF, with a period of about 0.17 us.
+     - high
+     - C_B of 5 pF from the PMOS bias gate to VIN. tests/test_bias_loop.py
+       opens the loop in a copy of the schematic and requires 45 degrees at
+       four corners, and fails without C_B.
+     - fixed
+   * - S2
+     - The boost and the output pull-down are missing, so a 0 to 2 mA step
+       droops VOUT to 0.665 V.
+     - high
+     - They come with the transient part, with the step and duty benches.
+     - open (pending rows load_step, duty_low, duty_high)
+   * - S3
+     - VOUT floats to 3.3 V while EN is low.
+     - medium
+     - An NMOS pull-down on VOUT driven by the inverted EN.
+     - fixed
+   * - S4
+     - With EN tied to VIN during a 10 us VIN ramp, VOUT overshoots to
+       1.42 V.
+     - medium
+     - EN is asserted after VIN is good, as in the plan's enable sequence.
+       The LDO schematic document states the order.
+     - documented
+   * - S5
+     - If VREF leads VIN, C_F charges through the PMOS half of the fast-set
+       gate.
+     - low
+     - VREF must not lead VIN. The LDO schematic document states it.
+     - documented
+   * - S6
+     - While FAST_SET is asserted, VOUT sits 1 percent high at ff, 125 C,
+       3.6 V, 10 uA.
+     - low
+     - Only during the pre-charge. The settle bench covers it after FAST_SET
+       is released.
+     - open (pending row settling)
+   * - S7
+     - C_OUT was 101.6 pF, over the plan's 100 pF.
+     - low
+     - The sizing script now rounds the unit side down, to 64.5 um.
+     - fixed
+   * - S8
+     - The psrr bench held EN at a clean level while VIN carried the ripple.
+     - low
+     - EN follows VIN in the bench.
+     - fixed
+   * - S9
+     - No settle, step or duty bench exists, and the existing benches cannot
+       see an oscillation.
+     - medium
+     - They come with the transient part.
+     - open (pending rows settling, load_step, duty_low, duty_high)

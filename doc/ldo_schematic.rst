@@ -11,13 +11,14 @@ Circuit
 -------
 
 A master current of VREF over an rhigh resistor (R_B, 1.5 MOhm) is forced by a small NMOS-input amplifier whose
-tail is an rhigh resistor gated by EN. A PMOS mirror copies the master current into an NMOS diode, and NMOS units
+tail is an rhigh resistor gated by EN. C_B (5 pF from the PMOS bias gate to VIN) makes that gate the dominant pole
+of the bias loop, which rings at ss, -40 C without it. A PMOS mirror copies the master current into an NMOS diode, and NMOS units
 of the same size set the amplifier tail, the minimum load and the cascode gate. R_F (five rhigh segments) and C_F
 (four cap_cmim units) filter VREF, and a transmission gate shorts R_F while FAST_SET is asserted. The error
 amplifier is the diff_pair_large device set with NMOS cascodes and a PMOS mirror load at VIN. FB drives the diode
 side and the filtered reference the output side, whose drain is the pass gate. C_C with a series R_Z runs from VOUT
 to the pass gate. FAST_SET adds fifteen master units to the tail. When EN is low the pass gate and the PMOS bias
-gate are pulled to VIN and the NMOS bias line to VSS.
+gate are pulled to VIN, and the NMOS bias line and VOUT to VSS.
 
 .. list-table:: Branch currents at tt, 27 C
    :header-rows: 1
@@ -29,7 +30,7 @@ gate are pulled to VIN and the NMOS bias line to VSS.
    * - Bias amplifier tail
      - 0.4 uA
    * - Error amplifier tail
-     - 4 uA (16 uA more while FAST_SET is asserted)
+     - 4 uA (12 uA more while FAST_SET is asserted)
    * - Minimum load
      - 3.2 uA
 
@@ -39,7 +40,7 @@ step and duty benches in the next part, together with the settle bench.
 Runs
 ----
 
-The figures below come from ``signoff run signoff/ldo.toml`` on commit 427aacc, which measures every corner,
+The figures below come from ``signoff run signoff/ldo.toml`` on commit 9523f94, which measures every corner,
 temperature, supply and load that the limits give and, for the vout row, 40 mismatch samples at tt.
 
 .. list-table:: Rows on the schematic
@@ -51,31 +52,31 @@ temperature, supply and load that the limits give and, for the vout row, 40 mism
      - Where
    * - vout
      - 1.164 to 1.236 V
-     - 1.196 to 1.203 V
-     - tt, 125 C, 2.7 V, 2 mA, sample 2 (low end)
+     - 1.197 to 1.206 V
+     - tt, 125 C, 3.6 V, 10 uA, sample 13 (high end)
    * - quiescent
      - at most 30 uA
      - 16.7 uA
      - ff, 125 C, 3.6 V
    * - noise
      - at most 100 nV/rtHz
-     - 57.2 nV/rtHz
+     - 57.1 nV/rtHz
      - ss, 125 C, 2.7 V, 10 uA
    * - filter_corner
      - at most 1000 Hz
-     - 797 Hz
+     - 810 Hz
      - ff, 125 C, 3.6 V
    * - phase_margin
      - at least 45 deg
-     - 74.4 deg
+     - 74.8 deg
      - ff, 125 C, 2.7 V, 10 uA
    * - phase_margin_no_load (stretch)
      - at least 45 deg
-     - 45.1 deg
+     - 45.4 deg
      - ss, 125 C, 2.7 V
    * - noise_budget (stretch)
      - at most 88 nV/rtHz
-     - 57.2 nV/rtHz
+     - 57.1 nV/rtHz
      - ss, 125 C, 2.7 V, 10 uA
    * - psrr (stretch)
      - at least 30 dB
@@ -100,10 +101,10 @@ The worst corner is ff with bcs resistors, 125 C and 3.6 V, where the quiescent 
 Filter corner (R4)
 ~~~~~~~~~~~~~~~~~~
 
-At ff, 125 C the filter bench gives 797 Hz. From the schematic values and the kit's model card (rhigh at 1020 Ohm
+At ff, 125 C the filter bench gives 810 Hz. From the schematic values and the kit's model card (rhigh at 1020 Ohm
 per square with its temperature coefficients and a width 0.08 um narrower than drawn, cap_cmim at 0.9 times
-1.5 fF/um2) R_F is 8.63 MOhm and C_F 22.8 pF, so 1/(2 pi R_F C_F) is 808 Hz. tests/test_filter_corner.py makes this
-comparison within 3 percent. At tt, 27 C the same bench gives 428 Hz, and the second case of the test holds it at
+1.5 fF/um2) R_F is 8.63 MOhm and C_F 22.5 pF, so 1/(2 pi R_F C_F) is 821 Hz. tests/test_filter_corner.py makes this
+comparison within 3 percent. At tt, 27 C the same bench gives 435 Hz, and the second case of the test holds it at
 or below 480 Hz.
 
 Phase margin (R7 and the 2 mA case)
@@ -118,57 +119,65 @@ Phase margin (R7 and the 2 mA case)
      - 200 uA
      - 2 mA
    * - tt, -40 C
-     - 59.3
-     - 100.6
-     - 133.7
-     - 139.0
+     - 59.7
+     - 101.0
+     - 133.8
+     - 139.1
    * - tt, 27 C
-     - 52.4
-     - 91.3
-     - 124.4
-     - 129.2
+     - 52.8
+     - 91.7
+     - 124.5
+     - 129.3
    * - tt, 125 C
-     - 45.7
-     - 79.7
-     - 113.4
-     - 118.1
+     - 46.0
+     - 80.1
+     - 113.5
+     - 118.2
    * - ss, -40 C
-     - 59.3
-     - 105.9
-     - 138.9
+     - 59.7
+     - 106.3
+     - 139.0
      - 144.1
    * - ss, 27 C
-     - 52.2
-     - 96.3
-     - 128.5
-     - 132.8
+     - 52.5
+     - 96.7
+     - 128.6
+     - 132.9
    * - ss, 125 C
-     - 45.1
-     - 84.2
+     - 45.4
+     - 84.5
      - 116.6
      - 120.7
    * - ff, -40 C
-     - 59.2
-     - 93.9
-     - 127.3
-     - 133.0
+     - 59.6
+     - 94.3
+     - 127.4
+     - 133.1
    * - ff, 27 C
-     - 52.7
-     - 85.1
-     - 119.2
+     - 53.0
+     - 85.5
+     - 119.3
      - 124.7
    * - ff, 125 C
-     - 46.7
-     - 74.4
-     - 109.3
+     - 47.0
+     - 74.8
+     - 109.4
      - 114.8
 
 The margin at 2 mA and -40 C, 25 degrees in the design review's sketch, is 133 degrees or more with C_C of
 15 pF and R_Z of 31 kOhm. R_Z was chosen from a sweep of 20, 30, 40, 50 and 60 kOhm, run with an ideal resistor
 in place of R_Z from decks outside the repository: at 40 kOhm and above the loop gain at 2 mA rises back to 0 dB or
-more between 2 and 10 MHz at ff, -40 C. The loop bench also prints the gain margin, at least 13.0 dB in every case of
+more between 2 and 10 MHz at ff, -40 C. The loop bench also prints the gain margin, at least 13.1 dB in every case of
 the same run. Zero load is the weakest case, as the plan expects, because the pass device then carries
 only the minimum load.
+
+Bias loop
+~~~~~~~~~
+
+The bias loop is internal, so no bench of the block can open it. tests/test_bias_loop.py opens it at the gate of
+the bias amplifier's input device in a copy of the schematic and requires a phase margin of 45 degrees at ss, -40 C,
+2.7 V, at tt, and at ff, -40 C and 125 C, 3.6 V. Without C_B the same test finds less than 45 degrees at ss, -40 C,
+where a transient run showed a sustained oscillation.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -179,3 +188,14 @@ on the output side instead reached 52 dB at tt, but its loop gain rose to +9.8 d
 variant with regulated cascodes showed an unstable regulator loop (-37 degrees at tt, 27 C, 3.6 V, 10 uA). These
 variants were run from decks outside the repository and are not part of the schematic. Taking C_C to a cascode node
 changes the plan's compensation, so it needs its own design review before it is built.
+
+Power-up and FAST_SET
+---------------------
+
+The plan's cold start has VIN present while EN and VREF rise. If EN is instead tied to VIN while VIN ramps from 0 to
+3.3 V in 10 us, VOUT overshoots to 1.42 V (1.30 V with FAST_SET asserted), because the amplifier tail cannot lift the
+pass gate against C_C as fast as VIN rises. If VREF is present before VIN, C_F charges through the PMOS half of the
+fast-set gate. EN must therefore be asserted after VIN is good, and VREF must not lead VIN. While FAST_SET is
+asserted, VOUT sits up to 1 percent high at ff, 125 C, which the settle bench will cover once FAST_SET is released.
+These figures come from the schematic review recorded in the design review document, run from decks outside the
+repository.
