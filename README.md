@@ -36,7 +36,7 @@ when laygo2 does not import. There is no fallback to plain klayout.db.
 | Module | Contents |
 |---|---|
 | legrid/tech.py | layer numbers from the kit's sg13g2.map and sg13g2.lyp, rule values and device limits from its tech table |
-| legrid/grids.py | the 10 nm placement grid and the routing grids on Metal1 to Metal5 |
+| legrid/grids.py | the 10 nm placement grid and the routing grids on Metal1 to Metal5 and TopMetal1 |
 | legrid/templates.py | ParameterizedInstanceTemplate objects backed by the SG13_dev PCells, and the routing vias |
 | legrid/export.py | laygo2 design to klayout.db, with PCell instances, wires, vias and port labels |
 | legrid/netlist.py | SPICE subcircuit writer |
@@ -76,8 +76,9 @@ MOS dummies have drain, gate and source on S. Every MOS array sits in a closed t
 strips between the rows joined to the ring on Metal1. The capacitor units share one Metal5 bottom plate (BOT), the top
 plates of each row are joined on TopMetal1 and each group is carried on its own TopMetal2 line. Dummy capacitors have
 their top plate tied to BOT, and dummy resistors are shorted to the nearest end of the string. The dummy row between
-the middle groups of a capacitor array gives every group row the same neighbours, which removed a 0.6 percent
-systematic ratio error seen without it.
+the middle groups of a capacitor array gives every group row the same neighbours. Without it,
+`signoff sim signoff/primitives.toml caps --corner tt` gave a systematic ratio error of 0.52 to 0.72 percent on the
+extracted array, and with it -0.08 to 0.10 percent.
 
 ## LDO
 
