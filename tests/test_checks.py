@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import xml.etree.ElementTree as ElementTree
@@ -7,10 +8,11 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, kit_env, klayout
+from legrid import primitives
 
 RUN = ROOT / "legrid" / "checks" / "run.py"
 CASES = ROOT / "scripts" / "check_cases.py"
-CELLS = ("diff_pair_small", "diff_pair_large", "mirror_small", "mirror_large")
+CELLS = tuple(primitives.CELLS)
 DRC = Path(kit_env()["KLAYOUT_PATH"]) / "tech" / "drc"
 WORKERS = 2
 KIT_CASES = [("lu_past", "latchup", "LU.b", True), ("lu_inside", "latchup", "LU.b", False),
@@ -212,7 +214,8 @@ def test_built_cells():
 
 def kit_flags(folder, cell, table, rule):
     run_dir = folder / "kit" / cell
-    command = ["/opt/eda/bin/python3", str(DRC / "run_drc.py"), f"--path={folder / (cell + '.gds')}",
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    command = [python, str(DRC / "run_drc.py"), f"--path={folder / (cell + '.gds')}",
                f"--topcell={cell}", f"--run_dir={run_dir}", f"--table={table}", "--run_mode=flat",
                "--density_thr=1", "--no_beol" if table == "latchup" else "--no_feol"]
     done = subprocess.run(command, env=kit_env(), capture_output=True, text=True, timeout=120)
