@@ -186,8 +186,13 @@ The psrr stretch row is missed by a wide margin, 6.2 to 11.3 dB at 100 kHz. C_C 
 gate cannot follow a VIN ripple above the loop's crossover. A schematic variant with C_C taken to the cascode source
 on the output side instead reached 52 dB at tt, but its loop gain rose to +9.8 dB near 10 MHz at 2 mA, and a
 variant with regulated cascodes showed an unstable regulator loop (-37 degrees at tt, 27 C, 3.6 V, 10 uA). These
-variants were run from decks outside the repository and are not part of the schematic. Taking C_C to a cascode node
-changes the plan's compensation, so it needs its own design review before it is built.
+variants were run from decks outside the repository and are not part of the schematic. The resonance follows from
+the local loop through C_C, the injection node and the pass device. With R_N the impedance of the injection node,
+that loop keeps 45 degrees only while gm_pass C_C / (C_gate C_OUT) stays below 1 / (R_N C_C), that is for a gate
+capacitance of at least gm_pass R_N C_C^2 / C_OUT. At 2 mA (about 20 mS) with C_C of 5.4 pF this is 175 pF for a
+plain cascode (R_N near 30 kOhm) and still about 15 pF for R_N of 2.5 kOhm, so the node must be held far lower than
+a few microamps of cascode current allow. Taking C_C to a cascode node changes the plan's compensation, so it needs
+its own design review before it is built.
 
 Power-up and FAST_SET
 ---------------------
