@@ -51,7 +51,6 @@ def main():
     return 0
 
 
-status = main()
-sys.stdout.flush()
-sys.stderr.flush()
-os._exit(status)
+from legrid.batch import finish  # noqa: E402
+
+finish(main)

@@ -5,7 +5,7 @@ import laygo2.object.database
 import laygo2.object.physical
 import laygo2.object.template
 
-from legrid.tech import FINGER_STEP, MOS, LegridError, Tech, UNIT, check_size
+from legrid.tech import MOS, LegridError, Tech, UNIT, check_size
 
 LIBRARY = "SG13_dev"
 PASSIVES = {"rhigh": "rhigh", "cmim": "cap_cmim"}

@@ -1,6 +1,5 @@
 import os
 import sys
-import traceback
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, root)
@@ -129,11 +128,6 @@ def main():
     return 0
 
 
-try:
-    status = main()
-except Exception:
-    traceback.print_exc()
-    status = 1
-sys.stdout.flush()
-sys.stderr.flush()
-os._exit(status)
+from legrid.batch import finish  # noqa: E402
+
+finish(main)

@@ -49,38 +49,33 @@ def gm_id_at(device, current_per_width, length_um, corner="tt", temp=27):
     return (low + high) / 2
 
 
-def width_at_vsg(device, current, vsg, length_um, corner, temp):
-    """Width that carries the current at a given |VGS|, from the table's points at one length."""
-    table = gmid.load(device, corner, temp)
-    points = sorted((v, d) for v, d, l in zip(table["vgs"], table["id_per_w"], table["l_um"])
-                    if math.isclose(l, length_um))
-    for (v0, d0), (v1, d1) in zip(points, points[1:]):
-        if v0 <= vsg <= v1:
-            density = math.exp(math.log(d0) + (math.log(d1) - math.log(d0)) * (vsg - v0) / (v1 - v0))
-            return current / density
-    raise ValueError(f"|VGS| {vsg} V is outside the table at l={length_um}u")
-
-
-def vsg_at(device, current_per_width, length_um, corner, temp):
-    table = gmid.load(device, corner, temp)
-    points = sorted((d, v) for v, d, l in zip(table["vgs"], table["id_per_w"], table["l_um"])
-                    if math.isclose(l, length_um))
-    for (d0, v0), (d1, v1) in zip(points, points[1:]):
-        if d0 <= current_per_width <= d1:
-            return v0 + (v1 - v0) * (math.log(current_per_width) - math.log(d0)) / (math.log(d1) - math.log(d0))
-    raise ValueError(f"{current_per_width} A/m is outside the table at l={length_um}u")
-
-
-def row_at_vgs(device, vgs, length_um, corner="tt", temp=27):
-    """Current density and VDSAT at a |VGS|, by log-linear steps between the table's points."""
+def curve(device, length_um, corner, temp):
+    """The table's points at one length, by |VGS|: (vgs, id_per_w, vdsat)."""
     table = gmid.load(device, corner, temp)
     points = sorted((v, d, s) for v, d, s, l in zip(table["vgs"], table["id_per_w"], table["vdsat"], table["l_um"])
                     if math.isclose(l, length_um))
+    if len(points) < 2:
+        raise ValueError(f"{table['path']} has no curve at l={length_um}u")
+    return points
+
+
+def at_vgs(device, vgs, length_um, corner="tt", temp=27):
+    """Current density and VDSAT at a |VGS|, by log-linear steps between the table's points."""
+    points = curve(device, length_um, corner, temp)
     for (v0, d0, s0), (v1, d1, s1) in zip(points, points[1:]):
         if v0 <= vgs <= v1:
             share = (vgs - v0) / (v1 - v0)
             return math.exp(math.log(d0) + (math.log(d1) - math.log(d0)) * share), s0 + (s1 - s0) * share
     raise ValueError(f"|VGS| {vgs} V is outside the table at l={length_um}u")
+
+
+def vgs_at(device, current_per_width, length_um, corner="tt", temp=27):
+    """|VGS| at a current density, the inverse of at_vgs."""
+    points = curve(device, length_um, corner, temp)
+    for (v0, d0, _), (v1, d1, _) in zip(points, points[1:]):
+        if d0 <= current_per_width <= d1:
+            return v0 + (v1 - v0) * (math.log(current_per_width) - math.log(d0)) / (math.log(d1) - math.log(d0))
+    raise ValueError(f"{current_per_width} A/m is outside the table at l={length_um}u")
 
 
 def up(value, step):
@@ -195,9 +190,9 @@ def main():
 
     # pass device, from the 0.4u table scaled by length to the drawn 0.45u
     stretch = 0.45 / 0.4
-    wide = width_at_vsg("pmos", PASS_CURRENT, PASS_VSG_MAX, 0.4, "ss", -40) * stretch
+    wide = PASS_CURRENT / at_vgs("pmos", PASS_VSG_MAX, 0.4, "ss", -40)[0] * stretch
     pass_width = up(wide, 20e-6)
-    light = vsg_at("pmos", PASS_LIGHT * stretch / pass_width, 0.4, "ff", 125)
+    light = vgs_at("pmos", PASS_LIGHT * stretch / pass_width, 0.4, "ff", 125)
     report.size("XMpass", f"{PASS_CURRENT * 1e3:g} mA within VSG {PASS_VSG_MAX} V at ss, -40 C needs {um(wide)}, "
                 f"where the amplifier still holds the gate; at ff, 125 C {PASS_LIGHT * 1e6:g} uA needs "
                 f"VSG {light:.2f} V",
@@ -212,7 +207,7 @@ def main():
 
     # fast-set switch: its on resistance with C_F settles the pre-charge five time constants within PRECHARGE
     target = PRECHARGE / 5 / FILTER_CAP
-    density, saturation = row_at_vgs("nmos", VIN_MIN - VREF, 0.45, "ss", -40)
+    density, saturation = at_vgs("nmos", VIN_MIN - VREF, 0.45, "ss", -40)
     switch = up(saturation / (2 * density * target), 0.5e-6)
     report.size("XMfs1", f"R_on {target / 1e3:.1f} kOhm at VGS {VIN_MIN - VREF:.1f} V, ss, -40 C: "
                 f"{PRECHARGE * 1e6:g} us pre-charge of C_F is five time constants", w=um(switch), l="0.45u", ng=1)

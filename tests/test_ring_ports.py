@@ -25,22 +25,15 @@ def test_intact_rings_pass(variants):
     assert "each on a closed Metal1 ring of their own" in done.stdout
 
 
-def test_cut_ring_fails(variants):
-    done = check(variants / "cut.gds")
+@pytest.mark.parametrize("variant, message", [
+    ("cut", "under W is not a closed ring"),
+    ("short", "shorted on Metal1"),
+    ("unlabelled", "port W has no Metal1 label"),
+])
+def test_broken_rings_fail(variants, variant, message):
+    done = check(variants / f"{variant}.gds")
     assert done.returncode != 0
-    assert "under W is not a closed ring" in done.stdout
-
-
-def test_short_fails(variants):
-    done = check(variants / "short.gds")
-    assert done.returncode != 0
-    assert "shorted on Metal1" in done.stdout
-
-
-def test_missing_label_fails(variants):
-    done = check(variants / "unlabelled.gds")
-    assert done.returncode != 0
-    assert "port W has no Metal1 label" in done.stdout
+    assert message in done.stdout
 
 
 def test_missing_file_fails(tmp_path):

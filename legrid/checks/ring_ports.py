@@ -59,5 +59,5 @@ def main(path, cell_name, ports):
 
 
 if "gds" in globals():
-    import os
-    os._exit(main(gds, cell, ports.split(",")))  # noqa: F821 (set with klayout -rd)
+    from legrid.batch import finish
+    finish(lambda: main(gds, cell, ports.split(",")))  # noqa: F821 (set with klayout -rd)

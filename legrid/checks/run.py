@@ -57,14 +57,6 @@ def main():
     return 1 if failures else 0
 
 
-try:
-    status = main()
-except SystemExit as stop:
-    print(stop, file=sys.stderr)
-    status = 2
-except Exception:
-    traceback.print_exc()
-    status = 2
-sys.stdout.flush()
-sys.stderr.flush()
-os._exit(status)
+from legrid.batch import finish  # noqa: E402
+
+finish(main, crash_status=2)

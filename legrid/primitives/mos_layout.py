@@ -6,7 +6,7 @@ import laygo2.object.physical
 from legrid import grids, templates
 from legrid.primitives import rings
 from legrid.primitives.mos_array import BAR, DUMMY, SIDE, TAP_CLEARANCE, TAP_HEIGHT, TRACK
-from legrid.tech import LegridError, Tech
+from legrid.tech import LegridError
 
 GATE_END = 180
 PAD = 300
@@ -47,7 +47,6 @@ class _Row:
 
 
 def build(array):
-    tech = Tech()
     library = templates.load_templates()
     grid = grids.load_grids(library)["routing_23"]
     params = array.params

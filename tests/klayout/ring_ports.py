@@ -3,6 +3,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
+from legrid.batch import finish  # noqa: E402
 from legrid.checks.ring_ports import main  # noqa: E402
 
-os._exit(main(gds, cell, ports.split(",")))  # noqa: F821
+finish(lambda: main(gds, cell, ports.split(",")))  # noqa: F821
