@@ -53,10 +53,10 @@ XMa5 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
 XMa6 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
 XMa7 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
 XMa8 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
-XMc1 O1 VC D1 VSS sg13_hv_nmos w=27.5u l=2u ng=1
-XMc2 GATE VC D2 VSS sg13_hv_nmos w=27.5u l=2u ng=1
-XMl1 O1 O1 VIN VIN sg13_hv_pmos w=14.5u l=5u ng=1
-XMl2 GATE O1 VIN VIN sg13_hv_pmos w=14.5u l=5u ng=1
+XMc1 O1 VC D1 VSS sg13_hv_nmos w=27.5u l=2u ng=5
+XMc2 GATE VC D2 VSS sg13_hv_nmos w=27.5u l=2u ng=5
+XMl1 O1 O1 VIN VIN sg13_hv_pmos w=14.5u l=5u ng=2
+XMl2 GATE O1 VIN VIN sg13_hv_pmos w=14.5u l=5u ng=2
 
 * tail: five master units, fifteen more while FAST_SET is asserted
 XMt1 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
@@ -65,10 +65,11 @@ XMt3 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt4 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt5 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMtf TAIL FAST_SET TF VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XMf1 TF NB VSS VSS sg13_hv_nmos w=39u l=10u ng=3
+XMf1 TF NB VSS VSS sg13_hv_nmos w=39u l=10u ng=4
 
 * Miller compensation from VOUT to the pass gate, with a series zero resistor
-XCc VOUT CZ cap_cmim w=100u l=100u
+XCc1 VOUT CZ cap_cmim w=70.5u l=70.5u
+XCc2 VOUT CZ cap_cmim w=70.5u l=70.5u
 XRz CZ GATE VSS rhigh w=1u l=21u b=0
 
 * pass device, held off while EN is low, when VOUT is also pulled to VSS

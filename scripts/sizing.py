@@ -28,6 +28,21 @@ PASS_CURRENT, PASS_VSG_MAX = 2e-3, 1.25
 PASS_LIGHT, PASS_VSG_MIN = 13e-6, 0.37
 PAIR = {"w": 2.84e-6, "l": 5e-6, "units": 4}
 
+NMOS_SWITCH = {"w": "1u", "l": "0.45u", "ng": 1}
+PMOS_SWITCH = {"w": "1u", "l": "0.4u", "ng": 1}
+FIXED = [
+    ("XMie1", "EN inverter, PMOS twice the NMOS width: drives only gates", {"w": "1u", "l": "0.45u", "ng": 1}),
+    ("XMie2", "EN inverter, NMOS at half the PMOS width", {"w": "0.5u", "l": "0.45u", "ng": 1}),
+    ("XMif1", "FAST_SET inverter, as the EN inverter", {"w": "1u", "l": "0.45u", "ng": 1}),
+    ("XMif2", "FAST_SET inverter, as the EN inverter", {"w": "0.5u", "l": "0.45u", "ng": 1}),
+    ("XMbe", "bias amplifier tail switch in series with R_BT", NMOS_SWITCH),
+    ("XMbo", "pulls PB to VIN while EN is low; carries no current when on", PMOS_SWITCH),
+    ("XMno", "pulls NB to VSS while EN is low; carries no current when on", NMOS_SWITCH),
+    ("XMtf", "fast-set tail switch in series with the fifteen fast-set units", {"w": "4u", "l": "0.45u", "ng": 1}),
+    ("XMoff", "pulls the pass gate to VIN while EN is low; carries no current when on", PMOS_SWITCH),
+    ("XMvo", "discharges VOUT while EN is low", NMOS_SWITCH),
+]
+
 
 def width_for(device, current, gm_id, length_um, corner="tt", temp=27):
     row = gmid.at_gm_id(gmid.load(device, corner, temp), length_um, gm_id)
@@ -82,6 +97,16 @@ def up(value, step):
     return step * math.ceil(value / step - 1e-9)
 
 
+def fingers(width, widest=10e-6, step=10e-9):
+    """(total width, ng) with each finger within the kit's widest and on its step, the width kept where it divides."""
+    least = math.ceil(width / widest - 1e-9)
+    for count in range(least, least + 4):
+        finger = width / count
+        if abs(finger / step - round(finger / step)) < 1e-6:
+            return width, count
+    return up(width / least, step) * least, least
+
+
 def um(value):
     return f"{value * 1e6:.4g}u"
 
@@ -99,24 +124,31 @@ class Report:
 
 
 def differences(lines, netlist_text):
-    """Instances whose parameters in the netlist differ from the printed sizes, or are missing from it."""
+    """Every mismatch between the printed sizes and the netlist's instances, both ways."""
     found = {}
     for line in netlist_text.splitlines():
         words = line.split()
         if words and words[0][0] in "Xx":
+            if words[0] in found:
+                raise ValueError(f"{words[0]} appears twice in the netlist")
             found[words[0]] = dict(word.split("=", 1) for word in words[1:] if "=" in word)
     faults = []
+    printed = set()
     for line in lines:
         if not line.startswith("size "):
             continue
         words = line.split("#")[0].split()
         name, wanted = words[1], dict(word.split("=", 1) for word in words[2:])
+        printed.add(name)
         if name not in found:
             faults.append(f"{name} is not in the netlist")
             continue
-        for key, value in wanted.items():
-            if found[name].get(key) != value:
-                faults.append(f"{name}: {key}={found[name].get(key)} in the netlist, {value} printed")
+        for key in sorted(set(wanted) | set(found[name])):
+            if found[name].get(key) != wanted.get(key):
+                faults.append(f"{name}: {key}={found[name].get(key)} in the netlist, {wanted.get(key)} printed")
+    for name in found:
+        if name not in printed:
+            faults.append(f"{name} is in the netlist but sizing.py does not print it")
     return faults
 
 
@@ -162,8 +194,9 @@ def main():
         [f"XMm{index}" for index in range(1, LOAD_UNITS + 1)]
     for name in units:
         report.size(name, f"NMOS master unit, gm/ID 7 at {MASTER * 1e6:g} uA", w=um(bias["nmos"]), l="10u", ng=1)
-    fast = up(bias["nmos"] * FAST_UNITS, 0.1e-6)
-    report.size("XMf1", f"fast-set tail, {FAST_UNITS} master units in one device", w=um(fast), l="10u", ng=3)
+    fast, fast_fingers = fingers(up(bias["nmos"] * FAST_UNITS, 0.1e-6))
+    report.size("XMf1", f"fast-set tail, {FAST_UNITS} master units in one device", w=um(fast), l="10u",
+                ng=fast_fingers)
 
     # error amplifier
     tail = TAIL_UNITS * MASTER
@@ -181,12 +214,14 @@ def main():
                 f"against a budget of {NOISE_BUDGET * 1e9:g}")
     for index in range(1, 9):
         report.size(f"XMa{index}", "diff_pair_large unit", w=um(PAIR["w"]), l=um(PAIR["l"]), ng=2)
+    load_width, load_fingers = fingers(load_width)
     for name in ("XMl1", "XMl2"):
         report.size(name, f"PMOS load, gm/ID 8 at {side * 1e6:g} uA keeps its noise below the pair's",
-                    w=um(load_width), l="5u", ng=1)
-    cascode, cascode_row = width_for("nmos", side, 20.0, 2)
-    report.size("XMc1", f"output cascode, gm/ID 20 at {side * 1e6:g} uA", w=um(up(cascode, 0.5e-6)), l="2u", ng=1)
-    report.size("XMc2", f"output cascode, gm/ID 20 at {side * 1e6:g} uA", w=um(up(cascode, 0.5e-6)), l="2u", ng=1)
+                    w=um(load_width), l="5u", ng=load_fingers)
+    cascode, _ = width_for("nmos", side, 20.0, 2)
+    cascode, cascode_fingers = fingers(up(cascode, 0.5e-6))
+    for name in ("XMc1", "XMc2"):
+        report.size(name, f"output cascode, gm/ID 20 at {side * 1e6:g} uA", w=um(cascode), l="2u", ng=cascode_fingers)
 
     # pass device, from the 0.4u table scaled by length to the drawn 0.45u
     stretch = 0.45 / 0.4
@@ -215,10 +250,11 @@ def main():
     report.note("the transient boost and the output pull-down are sized with the transient benches, not here")
 
     # compensation, filter and output capacitor
-    cc_side = 100e-6
-    cc = MIM_DENSITY * (cc_side * 1e6) ** 2 * 1e-12
-    report.size("XCc", f"C_C {cc * 1e12:.1f} pF: gm1 / (2 pi C_C) = {gm1 / (2 * math.pi * cc) / 1e3:.0f} kHz",
-                w=um(cc_side), l=um(cc_side))
+    cc_units, cc_side = 2, 70.5e-6
+    cc = cc_units * MIM_DENSITY * (cc_side * 1e6) ** 2 * 1e-12
+    for index in range(1, cc_units + 1):
+        report.size(f"XCc{index}", f"C_C {cc * 1e12:.1f} pF in {cc_units} units: gm1 / (2 pi C_C) = "
+                    f"{gm1 / (2 * math.pi * cc) / 1e3:.0f} kHz", w=um(cc_side), l=um(cc_side))
     report.size("XRz", "R_Z about 31 kOhm, from the phase margin sweep at zero load and 2 mA", w="1u", l="21u", b=0)
     filter_res = 1 / (2 * math.pi * FILTER_CORNER * FILTER_CAP)
     filter_length = filter_res * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET
@@ -232,13 +268,21 @@ def main():
         for index in range(1, count + 1):
             report.size(f"{prefix}{index}", f"{total * 1e12:g} pF in {count} units", w=um(side), l=um(side))
 
+    # logic and switches, sized by hand
+    for name, reason, params in FIXED:
+        report.size(name, reason, **params)
+
     print("\n".join(report.lines))
     if args.check:
         path = Path(args.check)
         if not path.is_file():
             print(f"sizing: {path} is missing", file=sys.stderr)
             return 1
-        faults = differences(report.lines, path.read_text())
+        try:
+            faults = differences(report.lines, path.read_text())
+        except ValueError as error:
+            print(f"sizing: {path}: {error}", file=sys.stderr)
+            return 1
         for fault in faults:
             print(f"sizing: {fault}", file=sys.stderr)
         if faults:
