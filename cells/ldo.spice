@@ -1,4 +1,4 @@
-* low-noise 1.2 V regulator: filtered reference, fast-set pre-charge, NMOS-input amplifier, Miller compensation
+* low-noise 1.2 V regulator: filtered reference, fast-set pre-charge, NMOS-input amplifier, C_C into the output cascode
 
 .subckt ldo VIN VSS VOUT FB VREF EN FAST_SET
 
@@ -33,6 +33,10 @@ XRbt BT BTE VSS rhigh w=0.5u l=384u b=0
 XMbe BTE EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMbo PB EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 
+* start-up: pulls PB down while X sits below VREF, off once the loop holds X at VREF and while EN is low
+XMsu SU VREF X VSS sg13_hv_nmos w=1u l=2u ng=1
+XMse PB EN SU VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
 * C_B makes PB the dominant pole of the bias loop, which rings at ss, -40 C without it
 XCb PB VIN cap_cmim w=58u l=58u
 
@@ -43,6 +47,7 @@ XMno NB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMp3 VC PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
 XMv1 VC VC VC1 VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMv2 VC1 VC1 VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XCv VC VSS cap_cmim w=51.5u l=51.5u
 
 * error amplifier: FB on the diode side, the filtered reference on the output side
 XMa1 D1 FB TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
@@ -53,24 +58,32 @@ XMa5 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
 XMa6 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
 XMa7 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
 XMa8 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
-XMc1 O1 VC D1 VSS sg13_hv_nmos w=27.5u l=2u ng=5
-XMc2 GATE VC D2 VSS sg13_hv_nmos w=27.5u l=2u ng=5
-XMl1 O1 O1 VIN VIN sg13_hv_pmos w=14.5u l=5u ng=2
-XMl2 GATE O1 VIN VIN sg13_hv_pmos w=14.5u l=5u ng=2
+XMc1 O1 VC D1 VSS sg13_hv_nmos w=55.02u l=2u ng=6
+XMc2 GATE VC D2 VSS sg13_hv_nmos w=55.02u l=2u ng=6
+XMl1 O1 O1 VIN VIN sg13_hv_pmos w=28.9u l=5u ng=5
+XMl2 GATE O1 VIN VIN sg13_hv_pmos w=28.9u l=5u ng=5
 
-* tail: five master units, fifteen more while FAST_SET is asserted
+* tail: ten master units, fifteen more while FAST_SET is asserted
 XMt1 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt2 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt3 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt4 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt5 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt6 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt7 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt8 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt9 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt10 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMtf TAIL FAST_SET TF VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMf1 TF NB VSS VSS sg13_hv_nmos w=39u l=10u ng=4
 
-* Miller compensation from VOUT to the pass gate, with a series zero resistor
-XCc1 VOUT CZ cap_cmim w=70.5u l=70.5u
-XCc2 VOUT CZ cap_cmim w=70.5u l=70.5u
-XRz CZ GATE VSS rhigh w=1u l=21u b=0
+* C_C from VOUT into the output cascode source, C_M and R_M from VOUT to the pass gate
+XCc1 VOUT D2 cap_cmim w=29u l=29u
+XCc2 VOUT D2 cap_cmim w=29u l=29u
+XCc3 VOUT D2 cap_cmim w=29u l=29u
+XCc4 VOUT D2 cap_cmim w=29u l=29u
+XCm VOUT CM cap_cmim w=18u l=18u
+XRm CM GATE VSS rhigh w=0.5u l=31u b=0
 
 * pass device, held off while EN is low, when VOUT is also pulled to VSS
 XMpass VOUT GATE VIN VIN sg13_hv_pmos w=200u l=0.45u ng=20

@@ -11,7 +11,7 @@ import gmid  # noqa: E402
 BOLTZMANN = 1.380649e-23
 VREF = 1.2
 MASTER = 0.8e-6
-TAIL_UNITS, LOAD_UNITS, FAST_UNITS = 5, 4, 15
+TAIL_UNITS, LOAD_UNITS, FAST_UNITS = 10, 4, 15
 RHIGH_SHEET = 1360.0
 RHIGH_NARROWING = 0.08e-6
 MIM_DENSITY = 1.5e-3
@@ -39,6 +39,8 @@ FIXED = [
     ("XMbo", "pulls PB to VIN while EN is low; carries no current when on", PMOS_SWITCH),
     ("XMno", "pulls NB to VSS while EN is low; carries no current when on", NMOS_SWITCH),
     ("XMtf", "fast-set tail switch in series with the fifteen fast-set units", {"w": "4u", "l": "0.45u", "ng": 1}),
+    ("XMsu", "start-up, off once X reaches VREF; long, so it leaks little at ff, 125 C", {"w": "1u", "l": "2u", "ng": 1}),
+    ("XMse", "opens the start-up path while EN is low", NMOS_SWITCH),
     ("XMoff", "pulls the pass gate to VIN while EN is low; carries no current when on", PMOS_SWITCH),
     ("XMvo", "discharges VOUT while EN is low", NMOS_SWITCH),
 ]
@@ -250,12 +252,21 @@ def main():
     report.note("the transient boost and the output pull-down are sized with the transient benches, not here")
 
     # compensation, filter and output capacitor
-    cc_units, cc_side = 2, 70.5e-6
+    cc_units, cc_side = 4, 29e-6
     cc = cc_units * MIM_DENSITY * (cc_side * 1e6) ** 2 * 1e-12
     for index in range(1, cc_units + 1):
-        report.size(f"XCc{index}", f"C_C {cc * 1e12:.1f} pF in {cc_units} units: gm1 / (2 pi C_C) = "
-                    f"{gm1 / (2 * math.pi * cc) / 1e3:.0f} kHz", w=um(cc_side), l=um(cc_side))
-    report.size("XRz", "R_Z about 31 kOhm, from the phase margin sweep at zero load and 2 mA", w="1u", l="21u", b=0)
+        report.size(f"XCc{index}", f"C_C {cc * 1e12:.2f} pF into D2 in {cc_units} units: the least margin at 10 uA is "
+                    "65.9 degrees and at zero load 45.7 (studies/ldo_compensation)", w=um(cc_side), l=um(cc_side))
+    damping_side = 18e-6
+    report.size("XCm", f"C_M {MIM_DENSITY * (damping_side * 1e6) ** 2:.2f} pF damps the local loop at 2 mA; 1 pF would "
+                "cost 6 dB of PSRR at 100 kHz", w=um(damping_side), l=um(damping_side))
+    damping = 100e3
+    report.size("XRm", f"R_M {damping / 1e3:g} kOhm keeps C_M off the pass gate early in a step", w="0.5u",
+                l=um(up(damping * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET, 1e-6)), b=0)
+    cascode_cap = 4e-12
+    cascode_side = 0.5e-6 * math.floor(math.sqrt(cascode_cap / MIM_DENSITY) * 2e6 + 1e-9)
+    report.size("XCv", f"C_V {MIM_DENSITY * (cascode_side * 1e6) ** 2 * 1e-12 * 1e12:.2f} pF holds VC while D2 follows "
+                "VOUT in a step", w=um(cascode_side), l=um(cascode_side))
     filter_res = 1 / (2 * math.pi * FILTER_CORNER * FILTER_CAP)
     filter_length = filter_res * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET
     segments = math.ceil(filter_length / SEGMENT_MAX)
