@@ -1,0 +1,61 @@
+import subprocess
+
+import pytest
+
+from benchrun import run_bench
+from conftest import ROOT
+
+STUDIES = ROOT / "studies" / "ldo_faults"
+
+# each binding row at the point where the fault run came closest to its limit
+POINTS = {
+    "tail_halved": [("noise", "vout_nv_100k", "max", 100, "ss", 125, 3.6, "wcs", "10u"),
+                    ("loop", "pm_deg", "min", 45, "ff", 125, 2.7, "bcs", "10u"),
+                    ("quiescent", "iq_ua", "max", 30, "ff", 125, 3.6, "bcs", None)],
+    "cascode_gate_vin": [("noise", "vout_nv_100k", "max", 100, "ss", 125, 2.7, "wcs", "10u"),
+                         ("loop", "pm_deg", "min", 45, "ff", 125, 2.7, "bcs", "10u"),
+                         ("dc", "vout_v", "min", 1.164, "ss", 125, 2.7, "wcs", "2m")],
+}
+
+
+def patched(folder, patch):
+    (folder / "cells").mkdir()
+    (folder / "cells" / "ldo.spice").write_text((ROOT / "cells" / "ldo.spice").read_text())
+    done = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return (folder / "cells" / "ldo.spice").read_text()
+
+
+def failures(folder, patch, points):
+    text = patched(folder, patch)
+    found = []
+    for index, (bench, figure, side, limit, corner, temp, vdd, passives, load) in enumerate(points):
+        run = folder / f"run{index}"
+        run.mkdir()
+        changes = [(".param iload=10u", f".param iload={load}")] if load and load != "10u" else []
+        value = run_bench(run, bench, "ldo", changes, netlist_text=text, corner=corner, temp=temp, vdd=vdd,
+                          passives=passives)[figure]
+        if (value > limit) if side == "max" else (value < limit):
+            found.append(f"{bench}.{figure} = {value}")
+    return found
+
+
+@pytest.mark.xfail(strict=True, reason="legrid:miss:tail_halved, every binding row is met on the schematic")
+def test_tail_halved_fails_a_binding_row(tmp_path):
+    assert failures(tmp_path, STUDIES / "tail_halved.patch", POINTS["tail_halved"])
+
+
+@pytest.mark.xfail(strict=True, reason="legrid:miss:cascode_gate_vin, only the psrr stretch row misses")
+def test_cascode_gate_on_vin_fails_a_binding_row(tmp_path):
+    assert failures(tmp_path, STUDIES / "cascode_gate_vin.patch", POINTS["cascode_gate_vin"])
+
+
+def test_quartered_cap_is_found(tmp_path):
+    found = failures(tmp_path, ROOT / "tests" / "faults" / "comp_cap_quarter.patch", POINTS["tail_halved"])
+    assert [line.split(" =")[0] for line in found] == ["loop.pm_deg"]
+
+
+def test_missing_patch_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        failures(tmp_path, STUDIES / "nokit_fault.patch", POINTS["tail_halved"])
