@@ -258,8 +258,8 @@ def main():
         report.size(f"XCc{index}", f"C_C {cc * 1e12:.2f} pF into D2 in {cc_units} units: the least margin at 10 uA is "
                     "65.9 degrees and at zero load 45.7 (studies/ldo_compensation)", w=um(cc_side), l=um(cc_side))
     damping_side = 18e-6
-    report.size("XCm", f"C_M {MIM_DENSITY * (damping_side * 1e6) ** 2:.2f} pF damps the local loop at 2 mA; 1 pF would "
-                "cost 6 dB of PSRR at 100 kHz", w=um(damping_side), l=um(damping_side))
+    report.size("XCm", f"C_M {MIM_DENSITY * (damping_side * 1e6) ** 2:.2f} pF damps the local loop at 2 mA; 1 pF would leave "
+                "5.7 dB less PSRR at 100 kHz (studies/ldo_compensation)", w=um(damping_side), l=um(damping_side))
     damping = 100e3
     report.size("XRm", f"R_M {damping / 1e3:g} kOhm keeps C_M off the pass gate early in a step", w="0.5u",
                 l=um(up(damping * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET, 1e-6)), b=0)
