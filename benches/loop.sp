@@ -16,14 +16,39 @@ ac dec 100 10 1g
 let gain = -v(vout) / v(fb)
 let gain_db = db(gain)
 let phase = 180 / pi * cph(gain)
-meas ac ugf_hz when gain_db = 0 fall = 1
-meas ac phase_ugf find phase at = ugf_hz
-let pm_deg = 180 + phase_ugf
 meas ac dc_gain_db find gain_db at = 10
 
-* gain margin from the highest loop gain wherever the phase lag reaches 180 degrees, 400 dB if it never does
-let lagging = real(phase) le -180
-let gain_margin_db = -vecmax(real(gain_db) * lagging - 400 * (1 - lagging))
+* margin at every 0 dB crossing, rising or falling
+let last = length(gain_db) - 1
+let db_low = gain_db[0, last - 1]
+let db_high = gain_db[1, last]
+let crossing = (db_low ge 0) ne (db_high ge 0)
+let step = db_low / ((db_low - db_high) * crossing + 1 - crossing)
+let phase_low = phase[0, last - 1]
+let phase_at = phase_low + (phase[1, last] - phase_low) * step
+let hz_low = real(frequency[0, last - 1])
+let hz_at = hz_low * (real(frequency[1, last]) / hz_low) ^ step
+let margin = (180 - abs(phase_at)) * crossing + 1000 * (1 - crossing)
+let crossings = length(crossing) * mean(crossing)
+
+* pm_deg is the least margin, and ugf_hz the crossing that sets it. A loop gain above 0 dB at a phase of 180
+* degrees or more sets pm_deg to 180 less the largest such phase, zero or below. With no crossing in the sweep
+* no margin can be read, so pm_deg is -180.
+let pm_deg = vecmin(margin)
+let ugf_hz = vecmax(hz_at * (margin eq pm_deg) * crossing)
+let phase_above = vecmax(abs(phase) * (gain_db gt 0))
+if phase_above ge 180
+  let pm_deg = min(pm_deg, 180 - phase_above)
+end
+if crossings eq 0
+  let pm_deg = -180
+end
+
+* gain margin from the highest loop gain wherever the phase reaches 180 degrees, 400 dB if it never does
+let lagging = abs(phase) ge 180
+let gain_margin_db = -vecmax(gain_db * lagging - 400 * (1 - lagging))
+print crossings
+print ugf_hz
 print pm_deg
 print gain_margin_db
 .endc
