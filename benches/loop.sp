@@ -32,7 +32,7 @@ let margin = (180 - abs(phase_at)) * crossing + 1000 * (1 - crossing)
 let crossings = length(crossing) * mean(crossing)
 
 * pm_deg is the least margin, and ugf_hz the crossing that sets it. A loop gain above 0 dB at a phase of 180
-* degrees or more sets pm_deg to 180 less the largest such phase, zero or below. With no crossing in the sweep
+* degrees or more caps pm_deg at 180 less the largest such phase, which is zero or below. With no crossing in the sweep
 * no margin can be read, so pm_deg is -180.
 let pm_deg = vecmin(margin)
 let ugf_hz = vecmax(hz_at * (margin eq pm_deg) * crossing)
