@@ -89,8 +89,9 @@ def test_string_is_a_series_chain_with_shorted_dummies():
     assert devices[1:-1] == [[f"T{index}", f"T{index + 1}", "B"] for index in range(8)]
 
 
-def test_guard_ring_small_has_only_its_tie_nets():
-    assert body(primitives.cell("guard_ring_small").netlist()) == [".subckt guard_ring_small W B", ".ends"]
+def test_guard_ring_small_holds_one_pmos_on_its_well():
+    lines = body(primitives.cell("guard_ring_small").netlist())
+    assert lines == [".subckt guard_ring_small D G S W B", "XM1 D G S W sg13_hv_pmos w=1u l=1u ng=1", ".ends"]
 
 
 def test_pmos_mirror_in_its_well_ring():
@@ -99,3 +100,4 @@ def test_pmos_mirror_in_its_well_ring():
     assert {words[4] for words in devices} == {"W"}
     assert {words[5] for words in devices} == {"sg13_hv_pmos"}
     assert array.ratio("O", "I") == 4
+    assert body(array.netlist())[0] == ".subckt guard_ring_large IN OUT S W B"

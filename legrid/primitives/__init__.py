@@ -19,9 +19,9 @@ CELLS = {
     "cap_array_large": CapArray("cap_array_large", unit=10000, rows="ABxBA", columns=4),
     "res_string_small": ResString("res_string_small", w=1000, l=10000, segments=4),
     "res_string_large": ResString("res_string_large", w=10000, l=50000, segments=8),
-    "guard_ring_small": GuardRing("guard_ring_small", size=12000),
-    "guard_ring_large": MosArray("guard_ring_large", "pmosHV", w=5840, l=10000, ng=2, rows=("xOOIOOx", "xOOIOOx"),
-                                 units=MIRROR_UNITS, ports=("IN", "OUT", "S", "W", "B"), bulk="W", outer="B"),
+    "guard_ring_small": GuardRing("guard_ring_small", w=1000, l=1000),
+    "guard_ring_large": GuardRing("guard_ring_large", w=5840, l=10000, ng=2, rows=("xOOIOOx", "xOOIOOx"),
+                                  units=MIRROR_UNITS),
 }
 
 

@@ -59,7 +59,7 @@ other technology. Sizes are given in nm.
 | cap_array_large | cap_cmim | 10u by 10u | as above, four units a row |
 | res_string_small | rhigh | 1u by 10u | four segments in series with five taps, a shorted dummy at each end |
 | res_string_large | rhigh | 10u by 50u | eight segments in series with nine taps, a shorted dummy at each end |
-| guard_ring_small | ntap1, ptap1 | 12u square | an empty well ring in NWell inside a substrate ring |
+| guard_ring_small | sg13_hv_pmos | 1u / 1u / 1 | one PMOS inside its well ring, inside a substrate ring |
 | guard_ring_large | sg13_hv_pmos | 5.84u / 10u / 2 | a PMOS 1:4 mirror inside its well ring, inside a substrate ring |
 
 | Cell | Ports |
@@ -69,7 +69,7 @@ other technology. Sizes are given in nm.
 | cap_array_small, cap_array_large | A B BOT |
 | res_string_small | T0 to T4, B |
 | res_string_large | T0 to T8, B |
-| guard_ring_small | W B |
+| guard_ring_small | D G S W B |
 | guard_ring_large | IN OUT S W B |
 
 MOS dummies have drain, gate and source on S. Every MOS array sits in a closed tie ring of its bulk type, with tie
