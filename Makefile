@@ -3,6 +3,7 @@ export PDK_ROOT
 PYTHON ?= python3
 PYLIB := build/pylib
 CELLS := diff_pair_small diff_pair_large mirror_small mirror_large cap_array_small cap_array_large res_string_small res_string_large guard_ring_small guard_ring_large
+RING_CELLS := guard_ring_small guard_ring_large
 
 comma := ,
 empty :=
@@ -32,6 +33,10 @@ check: layout
 	@status=0; for cell in $(CELLS); do \
 	    $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd out=build/checks/$$cell.txt \
 	        -rd rings=tests/cases/guard_rings.toml -r legrid/checks/run.py || status=1; \
+	done; \
+	for cell in $(RING_CELLS); do \
+	    $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd well=W -rd substrate=B \
+	        -r legrid/checks/ring_ports.py || status=1; \
 	done; exit $$status
 
 test: all check

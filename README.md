@@ -73,7 +73,8 @@ other technology. Sizes are given in nm.
 | guard_ring_large | IN OUT S W B |
 
 MOS dummies have drain, gate and source on S. Every MOS array sits in a closed tie ring of its bulk type, with tie
-strips between the rows joined to the ring on Metal1. The capacitor units share one Metal5 bottom plate (BOT), the top
+strips between the rows joined to the ring on Metal1. In the guard-ring cells the PMOS units sit in their well ring
+(W), which is enclosed by a ptap substrate ring (B). The capacitor units share one Metal5 bottom plate (BOT), the top
 plates of each row are joined on TopMetal1 and each group is carried on its own TopMetal2 line. Dummy capacitors have
 their top plate tied to BOT, and dummy resistors are shorted to the nearest end of the string. The dummy row between
 the middle groups of a capacitor array gives every group row the same neighbours. Without it,
@@ -95,6 +96,9 @@ snapping, the template bounding boxes against the PCells drawn directly, the net
 reference, refused inputs, the own checks, and each bench against a hand calculation on a netlist with a planted
 error.
 
-signoff's lvs refuses a schematic that holds no device, so guard_ring_small is not compared by it. That item stays
-open in signoff/pending, and legrid/checks/ring_ports.py (tests/test_ring_ports.py) stands in: each port of the empty
-ring cell must be labelled on a closed Metal1 ring of its own, with no short between them.
+`make check` also runs legrid/checks/ring_ports.py on the guard-ring cells. The well port (W) must be labelled on a
+closed Metal1 ring over a closed ntap ring (Activ without pSD, inside NWell), and the substrate port (B) on a closed
+ptap ring (Activ with pSD, outside NWell) that encloses the well ring, with no short between the two.
+tests/test_ring_ports.py runs the check on altered copies of guard_ring_small (a cut ring, a short, a missing label,
+the two labels exchanged, pSD or NWell removed, the rings pulled apart, an empty cell, a garbled file) and on a cell
+with no rings, and each of these must fail.
