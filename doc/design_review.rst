@@ -127,9 +127,13 @@ Design review of the plan
        holds cases with an empty, a missing and a garbled table, a cell
        missing from the table, a ring with a gap and a device outside its
        ring, each of which must fail. `make check` runs it on all ten
-       primitive cells. The guard_ring_deleted fault, written as the one-line
-       patch, comes with the LDO layout part.
-     - closed for the check, open for the fault
+       primitive cells. The guard_ring_deleted fault in
+       signoff/primitives.toml deletes the line of the MOS array generator
+       that draws the bulk ring, and in `signoff run signoff/primitives.toml`
+       the copy's `make check` fails with the guard-ring check's message. The
+       same fault on the ring around the error amplifier comes with the LDO
+       layout part.
+     - closed for the check and the primitives, open for the LDO
    * - R9
      - C_C breaks the area row and slows start-up. At 30 nV/rtHz input noise
        gm1 must be 28 to 46 uS, so a 200 kHz crossover needs C_C of 23 to
