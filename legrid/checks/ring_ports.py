@@ -44,7 +44,7 @@ def _tie(layers, role, port, ring):
 
 
 def ring_ports(path, cell_name, well="W", substrate="B"):
-    """The well port on a closed ntap ring in NWell, inside the substrate port's closed ptap ring; returns the faults."""
+    """The well port on a closed ntap ring in NWell, inside the substrate port's ptap ring; returns the faults."""
     from legrid.tech import Tech
     tech = Tech()
     layout = pya.Layout()
@@ -107,8 +107,8 @@ def main(path, cell_name, well="W", substrate="B"):
     for fault in found:
         print(f"ring_ports {cell_name}: {fault}")
     if not found:
-        print(f"ring_ports {cell_name}: {well} on a closed ntap ring in NWell, inside {substrate} on a closed ptap ring, "
-              "no short")
+        print(f"ring_ports {cell_name}: {well} on a closed ntap ring in NWell, "
+              f"inside {substrate} on a closed ptap ring, no short")
     sys.stdout.flush()
     return 1 if found else 0
 

@@ -78,9 +78,9 @@ def empty(layout, top):
 
 
 def main():
-    for name, change in (("intact", lambda layout, top: None), ("cut", cut), ("short", short), ("unlabelled", unlabelled),
-                         ("swapped", swapped), ("no_psd", strip("pSD")), ("no_nwell", strip("NWell")),
-                         ("apart", apart), ("empty", empty)):
+    for name, change in (("intact", lambda layout, top: None), ("cut", cut), ("short", short),
+                         ("unlabelled", unlabelled), ("swapped", swapped), ("no_psd", strip("pSD")),
+                         ("no_nwell", strip("NWell")), ("apart", apart), ("empty", empty)):
         variant(name, change)
     with open(os.path.join(out, "garbled.gds"), "w") as handle:  # noqa: F821
         handle.write("not a GDS stream\n")
