@@ -4,10 +4,24 @@ import pya
 import laygo2.object.physical
 
 from legrid import templates
-from legrid.tech import LegridError, Tech, UNIT
+from legrid.grids import PLACEMENT_PITCH
+from legrid.tech import LegridError, Tech, UNIT, on_grid
 
 TRANSFORMS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
               "MX": (0, True), "MY": (2, True), "MXY": (1, True)}
+
+
+def _placed(obj, what):
+    xy = [value for value in np.asarray(obj.xy).ravel()]
+    if not all(on_grid(value, PLACEMENT_PITCH) for value in xy):
+        raise LegridError(f"{what} {obj.name} at {[float(value) for value in xy]} nm is off the "
+                          f"{PLACEMENT_PITCH} nm placement grid")
+
+
+def _on_kit_grid(xy, what, grid):
+    values = np.asarray(xy).ravel()
+    if not all(on_grid(value, grid) for value in values):
+        raise LegridError(f"{what} at {[float(value) for value in values]} nm is off the kit's {grid} nm grid")
 
 
 def _trans(transform, xy):
@@ -28,6 +42,7 @@ class Exporter:
     def __init__(self, layout):
         self.layout = layout
         self.tech = Tech()
+        self.grid = self.tech.rule("grid")
 
     def index(self, name, purpose="drawing"):
         return self.layout.layer(*self.tech.layer(name, purpose))
@@ -35,6 +50,7 @@ class Exporter:
     def rect(self, cell, obj, transform=None):
         xy = np.sort(np.asarray(obj.xy), axis=0)
         xy = xy + np.array([[-obj.hextension, -obj.vextension], [obj.hextension, obj.vextension]])
+        _on_kit_grid(xy, f"{obj.layer[0]} shape {obj.name}", self.grid)
         box = _box(xy)
         if transform is not None:
             box = box.transformed(transform)
@@ -42,6 +58,7 @@ class Exporter:
 
     def pin(self, cell, obj):
         name, _ = obj.layer
+        _on_kit_grid(obj.xy, f"pin {obj.netname}", self.grid)
         box = _box(obj.xy)
         cell.shapes(self.index(name, "pin")).insert(box)
         text = pya.Text(obj.netname, pya.Trans(box.center().x, box.center().y))
@@ -50,6 +67,7 @@ class Exporter:
     def instance(self, cell, obj):
         if obj.cellname not in templates.KINDS:
             raise LegridError(f"instance {obj.name} of {obj.libname}/{obj.cellname} has no PCell behind it")
+        _placed(obj, "instance")
         variant = templates.pcell_params(obj.cellname, obj.params)
         pcell = self.layout.create_cell(obj.cellname, templates.LIBRARY, variant)
         if pcell is None:
@@ -59,6 +77,7 @@ class Exporter:
         cell.insert(pya.CellInstArray(pcell.cell_index(), placed * pya.Trans(-int(origin[0]), -int(origin[1]))))
 
     def virtual(self, cell, obj):
+        _placed(obj, "via")
         placed = _trans(obj.transform, obj.xy)
         for element in obj.native_elements.values():
             self.rect(cell, element, placed)

@@ -1,4 +1,6 @@
 import json
+import math
+import numbers
 import os
 import re
 from pathlib import Path
@@ -14,15 +16,20 @@ class LegridError(Exception):
     pass
 
 
-SCALE = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+SCALE = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A value written as the kit writes it ('0.45u', '1m', '8p', 1300.0)."""
+    match = re.fullmatch(r"\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([munpf]?)\s*", str(text))
+    if not match:
+        raise LegridError(f"the kit gives a value as {text!r}, which Legrid can't read")
+    return float(match[1]) * SCALE[match[2]]
 
 
 def nanometres(text):
     """A length written as the kit writes it ('0.45u', '1m', '300n') in nm."""
-    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munp]?)\s*", str(text))
-    if not match:
-        raise LegridError(f"the kit gives a length as {text!r}, which Legrid can't read")
-    return int(round(float(match[1]) * SCALE[match[2]] * 1e9))
+    return int(round(number(text) * 1e9))
 
 
 def kit_name():
@@ -97,7 +104,7 @@ class Tech:
     def device_limits(self, kind):
         """The kit's minimum and maximum sizes of a device in nm; Legrid holds the finger width to maxW."""
         found = {}
-        for key in ("minW", "minL", "maxW", "maxL", "minLW"):
+        for key in ("minW", "minL", "maxW", "maxL", "minLW", "maxLW"):
             text = self.rules.get(f"{kind}_{key}")
             if text is not None:
                 found[key] = nanometres(text)
@@ -112,14 +119,43 @@ class Tech:
         return int(round(float(self.rules[key]) / UNIT))
 
 
+def whole(kind, key, value, unit="nanometres"):
+    """A whole number; text, booleans and fractions are refused by the parameter's name."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise LegridError(f"{kind}: {key} = {value!r} is not a number of {unit}")
+    if value != int(value):
+        raise LegridError(f"{kind}: {key} = {value!r} is not a whole number of {unit}")
+    return int(value)
+
+
+def capacitance(tech, kind, width, length):
+    """The PCell's own formula: area and perimeter terms on sizes widened by the kit's lwd, in F."""
+    delta = number(tech.rules[f"{kind}_lwd"]) * 1e6
+    area, edge = number(tech.rules[f"{kind}_caspec"]) * 1e-12, number(tech.rules[f"{kind}_cpspec"]) * 1e-6
+    effective_width, effective_length = width * UNIT + delta, length * UNIT + delta
+    return effective_width * effective_length * area + 2 * (effective_width + effective_length) * edge
+
+
 def check_size(kind, params):
-    """Check a device's sizes in nm against the kit's limits; returns (width, length, fingers)."""
-    limits = Tech().device_limits(kind)
-    width, length, fingers = int(params["w"]), int(params["l"]), int(params.get("ng", 1))
+    """Check a device's sizes in nm against the kit's grid and limits; returns (width, length, fingers)."""
+    tech = Tech()
+    limits = tech.device_limits(kind)
+    grid = tech.rule("grid")
+    for key in ("w", "l"):
+        if key not in params:
+            raise LegridError(f"{kind}: the size {key} is missing")
+    width, length = whole(kind, "w", params["w"]), whole(kind, "l", params["l"])
+    fingers = whole(kind, "ng", params.get("ng", 1), "fingers")
+    for key, size in (("w", width), ("l", length)):
+        if size % grid:
+            raise LegridError(f"{kind}: {key} = {size} nm is off the kit's {grid} nm grid")
     if kind in MOS:
-        if fingers < 1:
-            raise LegridError(f"{kind}: ng = {fingers} must be 1 or more")
-        finger = width / fingers
+        most = int(tech.rules.get(f"{kind}_maxNG", fingers))
+        if not 1 <= fingers <= most:
+            raise LegridError(f"{kind}: ng = {fingers} must be from 1 to the kit's maximum of {most}")
+        if width % fingers:
+            raise LegridError(f"{kind}: w = {width} nm does not split into ng = {fingers} fingers of whole nm")
+        finger = width // fingers
         if finger < limits["minW"]:
             raise LegridError(f"{kind}: finger width {finger:g} nm is below the kit's minimum of {limits['minW']} nm")
         if finger > limits["maxW"]:
@@ -131,10 +167,25 @@ def check_size(kind, params):
         if length > limits["maxL"]:
             raise LegridError(f"{kind}: length {length} nm is above the kit's maximum of {limits['maxL']} nm")
         return width, length, fingers
+    if fingers != 1:
+        raise LegridError(f"{kind}: ng = {fingers}, but only a MOS device has fingers")
     least_width = limits.get("minW", limits.get("minLW"))
     least_length = limits.get("minL", limits.get("minLW"))
     if width < least_width or length < least_length:
         raise LegridError(f"{kind}: {width} by {length} nm is below the kit's minimum of {least_width} by {least_length} nm")
+    most_width = limits.get("maxW", limits.get("maxLW"))
+    most_length = limits.get("maxL", limits.get("maxLW"))
+    if width > most_width or length > most_length:
+        raise LegridError(f"{kind}: {width} by {length} nm is above the kit's maximum of {most_width} by {most_length} nm")
+    if f"{kind}_maxC" in tech.rules:
+        value = capacitance(tech, kind, width, length)
+        least, most = number(tech.rules[f"{kind}_minC"]), number(tech.rules[f"{kind}_maxC"])
+        if value > most:
+            raise LegridError(f"{kind}: {width} by {length} nm gives {value * 1e15:.1f} fF, "
+                              f"above the kit's maximum of {most * 1e15:g} fF")
+        if value < least:
+            raise LegridError(f"{kind}: {width} by {length} nm gives {value * 1e15:.3f} fF, "
+                              f"below the kit's minimum of {least * 1e15:g} fF")
     return width, length, fingers
 
 

@@ -1,31 +1,115 @@
+import json
+import re
+
 from legrid import netlist
-from legrid.tech import LegridError, check_size
+from legrid.tech import LegridError, check_size, whole
 
 MODELS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 DUMMY = "x"
+SOURCE = "S"
 TRACK = 500
 TAP_HEIGHT = 1000
 TAP_CLEARANCE = 1000
 SIDE = 1000
 BAR = 300
+VIA_REACH = 145
+REQUIRED = ("name", "device", "w", "l", "ng", "rows", "units", "ports")
+OPTIONAL = ("bulk", "outer")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def _names(cell, key, value):
+    if isinstance(value, str) or not isinstance(value, (list, tuple)) or not value:
+        raise LegridError(f"{cell}: {key} must be a list of names, not {value!r}")
+    for item in value:
+        if not isinstance(item, str) or not NAME.fullmatch(item):
+            raise LegridError(f"{cell}: {key} holds {item!r}, which is not a net name")
+    if len(set(value)) != len(value):
+        raise LegridError(f"{cell}: {key} names a net twice")
+    return tuple(value)
+
+
+def tracks(finger):
+    """Metal2 tracks that fit across a finger of this width, each with room for its via pad."""
+    return (finger - TRACK // 2 - VIA_REACH) // TRACK + 1
 
 
 class MosArray:
     """Rows of equal unit transistors; each letter of a row is a unit, x a dummy tied to the source."""
 
     def __init__(self, name, device, w, l, ng, rows, units, ports, bulk="B", outer=None):
-        self.name, self.device, self.w, self.l, self.ng = name, device, int(w), int(l), int(ng)
-        self.rows, self.units, self.ports = tuple(rows), dict(units), tuple(ports)
-        self.bulk, self.outer = bulk, outer
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise LegridError(f"name {name!r} is not a cell name")
         if device not in MODELS:
-            raise LegridError(f"{name}: {device} is not a MOS template")
-        for row in self.rows:
+            raise LegridError(f"{name}: device {device!r} is not a MOS template; the templates are {', '.join(MODELS)}")
+        self.name, self.device = name, device
+        self.w, self.l = whole(name, "w", w), whole(name, "l", l)
+        self.ng = whole(name, "ng", ng, "fingers")
+        self.ports = _names(name, "ports", ports)
+
+        # ties
+        for key, net in (("bulk", bulk), ("outer", outer)):
+            if net is None and key == "outer":
+                continue
+            if not isinstance(net, str) or net not in self.ports:
+                raise LegridError(f"{name}: {key} = {net!r} is not a port")
+            if net == SOURCE:
+                raise LegridError(f"{name}: {key} = {net} is the source net, which can't be a tie ring")
+        if bulk == outer:
+            raise LegridError(f"{name}: bulk and outer are both {bulk}")
+        self.bulk, self.outer = bulk, outer
+        if SOURCE not in self.ports:
+            raise LegridError(f"{name}: ports has no {SOURCE}, the source net of every unit and dummy")
+
+        # units
+        if not isinstance(units, dict) or not units:
+            raise LegridError(f"{name}: units must map each letter to its drain and gate nets, not {units!r}")
+        self.units = {}
+        for letter, nets in units.items():
+            if not isinstance(letter, str) or len(letter) != 1 or letter == DUMMY or not letter.isalpha():
+                raise LegridError(f"{name}: units has the key {letter!r}, which is not a letter other than {DUMMY}")
+            if isinstance(nets, str) or not isinstance(nets, (list, tuple)) or len(nets) != 2:
+                raise LegridError(f"{name}: units {letter} must be [drain, gate], not {nets!r}")
+            for net in nets:
+                if net not in self.ports:
+                    raise LegridError(f"{name}: units {letter} uses the net {net!r}, which is not a port")
+                if net in (bulk, outer):
+                    raise LegridError(f"{name}: units {letter} uses the tie net {net}")
+            self.units[letter] = tuple(nets)
+
+        # rows
+        if isinstance(rows, str) or not isinstance(rows, (list, tuple)) or not rows:
+            raise LegridError(f"{name}: rows must be a list of strings, one a row, not {rows!r}")
+        for row in rows:
+            if not isinstance(row, str) or not row:
+                raise LegridError(f"{name}: rows holds {row!r}, which is not a string of unit letters")
             for letter in row:
                 if letter != DUMMY and letter not in self.units:
                     raise LegridError(f"{name}: row {row} uses unit {letter}, which has no nets")
-        for net in (bulk, outer):
-            if net is not None and net not in self.ports:
-                raise LegridError(f"{name}: the tie net {net} is not a port")
+        self.rows = tuple(rows)
+        placed = set("".join(self.rows))
+        for letter in self.units:
+            if letter not in placed:
+                raise LegridError(f"{name}: units {letter} is placed in no row")
+        used = {SOURCE, bulk, outer} | {net for letter in placed - {DUMMY} for net in self.units[letter]}
+        for port in self.ports:
+            if port not in used:
+                raise LegridError(f"{name}: ports has {port}, which no placed unit uses")
+
+    @classmethod
+    def from_spec(cls, spec):
+        """An array from a JSON object with exactly the constructor's keys."""
+        if not isinstance(spec, dict):
+            raise LegridError(f"a spec must be a JSON object, not {type(spec).__name__}")
+        label = spec.get("name") if isinstance(spec.get("name"), str) else "spec"
+        missing = [key for key in REQUIRED if key not in spec]
+        if missing:
+            raise LegridError(f"{label}: the key {', '.join(missing)} is missing")
+        unknown = sorted(key for key in spec if key not in REQUIRED + OPTIONAL)
+        if unknown:
+            raise LegridError(f"{label}: the key {', '.join(unknown)} is unknown; "
+                              f"the keys are {', '.join(REQUIRED + OPTIONAL)}")
+        return cls(**spec)
 
     @property
     def params(self):
@@ -37,19 +121,30 @@ class MosArray:
     def gates(self, row):
         return list(dict.fromkeys(self.units[c][1] for c in row if c != DUMMY))
 
+    def check(self):
+        """Sizes and track room, which the netlist and the layout both need."""
+        check_size(self.device, self.params)
+        finger = self.w // self.ng
+        room = tracks(finger)
+        for row in self.rows:
+            needed = 1 + len(self.drains(row))
+            if needed > room:
+                raise LegridError(f"{self.name}: a finger of {finger} nm (w / ng) holds {room} tracks, "
+                                  f"row {row} needs {needed}")
+
     def devices(self):
         from legrid.netlist import value
         found, count = [], 0
         for row in self.rows:
             for letter in row:
                 count += 1
-                drain, gate = ("S", "S") if letter == DUMMY else self.units[letter]
-                found.append((f"XM{count}", (drain, gate, "S", self.bulk), MODELS[self.device],
+                drain, gate = (SOURCE, SOURCE) if letter == DUMMY else self.units[letter]
+                found.append((f"XM{count}", (drain, gate, SOURCE, self.bulk), MODELS[self.device],
                               {"w": value(self.w), "l": value(self.l), "ng": str(self.ng)}))
         return found
 
     def netlist(self, generator="legrid.primitives"):
-        check_size(self.device, self.params)
+        self.check()
         return netlist.subckt(self.name, self.ports, self.devices(), generator)
 
     def ratio(self, numerator, denominator):
@@ -58,4 +153,17 @@ class MosArray:
 
     def layout(self):
         from legrid.primitives import mos_layout
+        self.check()
         return mos_layout.build(self)
+
+
+def load_spec(path):
+    """A MosArray from a JSON spec file."""
+    try:
+        with open(path) as handle:
+            spec = json.load(handle)
+    except OSError as error:
+        raise LegridError(f"the spec {path} can't be read ({error.strerror})")
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LegridError(f"the spec {path} is not valid JSON ({error})")
+    return MosArray.from_spec(spec)

@@ -5,17 +5,21 @@ import laygo2.object.physical
 
 from legrid import grids, templates
 from legrid.primitives import rings
-from legrid.primitives.mos_array import BAR, DUMMY, SIDE, TAP_CLEARANCE, TAP_HEIGHT, TRACK
+from legrid.primitives.mos_array import BAR, DUMMY, SIDE, TAP_CLEARANCE, TAP_HEIGHT, TRACK, VIA_REACH
+from legrid.grids import PLACEMENT_PITCH
 from legrid.tech import LegridError
 
 GATE_END = 180
 PAD = 300
 CONTACT = 160
-VIA_REACH = 145
 
 
 def _up(value, step, offset=0):
     return offset + -(-(value - offset) // step) * step
+
+
+def _down(value, step=PLACEMENT_PITCH):
+    return value - value % step
 
 
 def _rect(design, layer, x0, y0, x1, y1, name=None):
@@ -31,9 +35,6 @@ class _Row:
         self.strips, self.gates, self.finger = strips, gates, finger
         self.drains, self.gate_nets = array.drains(letters), array.gates(letters)
         self.inside = ["S"] + self.drains
-        room = (finger - TRACK // 2 - VIA_REACH) // TRACK + 1
-        if len(self.inside) > room:
-            raise LegridError(f"{array.name}: a finger of {finger} nm holds {room} tracks, the row needs {len(self.inside)}")
         self.gate_first = TRACK // 2 + TRACK * -(-(finger + GATE_END - TRACK // 2 + PAD // 2) // TRACK)
         self.reach = self.gate_first + TRACK * (len(self.gate_nets) - 1) + PAD // 2
 
@@ -58,6 +59,12 @@ def build(array):
     gates = sorted((pin.xy for key, pin in pins.items() if key[0] == "G"), key=lambda xy: xy[0][0])
     active_bottom = int(strips[0][0][1])
     finger = int(strips[0][1][1] - strips[0][0][1])
+    if finger != array.w // array.ng:
+        raise LegridError(f"{array.name}: the kit's PCell draws {finger} nm strips on a {array.w // array.ng} nm finger")
+
+    # An odd ng with a length that ends in 5 nm makes the unit 5 nm off the placement grid. The pitch is
+    # rounded down, so neighbouring units overlap by 5 nm in the thick-oxide or well margin that both draw.
+    pitch = _down(int(width))
     design = laygo2.object.database.Design(name=array.name, libname="legrid")
 
     rows = [_Row(array, letters, flipped=(index > 0), strips=strips, gates=gates, finger=finger)
@@ -65,7 +72,7 @@ def build(array):
     nets = [port for port in array.ports if port not in (array.bulk, array.outer)]
     columns = {net: 2000 + TRACK * index for index, net in enumerate(nets)}
     left = max(columns.values()) + SIDE
-    right = left + width * max(len(r.letters) for r in rows)
+    right = _up(left + pitch * (max(len(r.letters) for r in rows) - 1) + int(width), PLACEMENT_PITCH)
 
     # rows from the bottom up, with a substrate tap below, between and above them
     taps, cursor = [0], TAP_HEIGHT + TAP_CLEARANCE
@@ -82,7 +89,7 @@ def build(array):
     # units
     for row in rows:
         for position, letter in enumerate(row.letters):
-            x = left + position * width
+            x = left + position * pitch
             y = row.edge + active_bottom if row.flipped else row.edge - active_bottom
             xy = grids.check_placement([x, y])
             unit = mos.generate(name=f"{letter}{position}_{row.edge}", transform="MX" if row.flipped else "R0",
@@ -142,11 +149,11 @@ def _unit_wiring(design, library, row, letter, array, x):
     centers = [x + int(xy[0][0] + xy[1][0]) // 2 for xy in row.strips]
     for index, center in enumerate(centers):
         net = "S" if index % 2 == 0 else drain
-        _via12(design, library, center, row.y(row.track(net)))
+        _via12(design, library, _down(center), row.y(row.track(net)))
 
     # gate strap with one contact
     x0, x1 = x + int(row.gates[0][0][0]), x + int(row.gates[-1][1][0])
-    middle = 5 * ((x0 + x1) // 10)
+    middle = _down((x0 + x1) // 2)
     contact = row.gate_first
     _rect(design, "GatPoly", x0, row.y(row.finger + GATE_END), x1, row.y(contact + PAD // 2))
     _rect(design, "Cont", middle - CONTACT // 2, row.y(contact - CONTACT // 2),
