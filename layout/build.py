@@ -10,10 +10,8 @@ def arrays(primitives):
     # cells by name, or one cell described in a JSON file (-rd spec=FILE)
     described = globals().get("spec")
     if described:
-        import json
-        from legrid.primitives.mos_array import MosArray
-        with open(described) as handle:
-            return [MosArray(**json.load(handle))]
+        from legrid.primitives.mos_array import load_spec
+        return [load_spec(described)]
     return [primitives.cell(name) for name in cell_list.split(",") if name]
 
 

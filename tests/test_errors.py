@@ -1,5 +1,7 @@
 import subprocess
 
+import pytest
+
 from conftest import CASES, ROOT, kit_env, klayout
 
 BUILD = ROOT / "layout" / "build.py"
@@ -65,3 +67,33 @@ def test_unknown_cell(tmp_path, pylib):
     assert "no primitive cell mirror_huge" in done.stderr
     assert written == []
 
+
+
+SPEC_FAULTS = [
+    ("pair_off_grid", "l = 453 nm is off the kit's 5 nm grid"),
+    ("pair_fraction_nm", "w = 3301.3 is not a whole number of nanometres"),
+    ("pair_microns", "w = 0.2 is not a whole number of nanometres"),
+    ("pair_few_tracks", "a finger of 1390 nm (w / ng) holds 2 tracks, row xABBAx needs 3"),
+    ("spec_missing_key", "the key ports is missing"),
+    ("spec_unknown_key", "the key width is unknown"),
+    ("spec_text_number", "l = '1u' is not a number of nanometres"),
+    ("spec_ports_string", "ports must be a list of names"),
+    ("spec_unit_net", "units A uses the net 'DX', which is not a port"),
+    ("spec_rows_string", "rows must be a list of strings"),
+    ("spec_garbled", "is not valid JSON"),
+    ("spec_absent", "can't be read"),
+]
+
+
+@pytest.mark.parametrize("case, message", SPEC_FAULTS, ids=[case for case, _ in SPEC_FAULTS])
+def test_spec_fault_draws_nothing(tmp_path, pylib, case, message):
+    done, written = build(tmp_path, spec=CASES / f"{case}.json")
+    assert done.returncode != 0
+    assert message in done.stderr and "Traceback" not in done.stderr, done.stderr
+    assert written == []
+
+
+def test_odd_fingers_with_a_length_on_5_nm_are_placed(tmp_path, pylib):
+    done, written = build(tmp_path, spec=CASES / "pair_odd_fingers.json")
+    assert done.returncode == 0, done.stderr
+    assert [path.name for path in written] == ["pair_odd_fingers.gds"]

@@ -1,11 +1,14 @@
 import re
+import subprocess
+import sys
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT, kit_env
 from legrid import primitives
 from legrid.primitives.mos_array import MosArray
 from legrid.tech import LegridError
+from test_errors import SPEC_FAULTS
 
 
 def body(text):
@@ -99,3 +102,73 @@ def test_pmos_mirror_in_its_well_ring():
     assert {words[4] for words in devices} == {"W"}
     assert {words[5] for words in devices} == {"sg13_hv_pmos"}
     assert array.ratio("O", "I") == 4
+
+
+def write_netlist(tmp_path, *args):
+    out = tmp_path / "netlist"
+    done = subprocess.run([sys.executable, "scripts/netlist.py", "--out", str(out), *args], cwd=ROOT,
+                          env=kit_env(), capture_output=True, text=True, timeout=120)
+    return done, sorted(path.name for path in out.glob("*")) if out.exists() else []
+
+
+@pytest.mark.parametrize("case, message", SPEC_FAULTS, ids=[case for case, _ in SPEC_FAULTS])
+def test_spec_fault_writes_no_netlist(tmp_path, case, message):
+    done, written = write_netlist(tmp_path, "--spec", str(CASES / f"{case}.json"))
+    assert done.returncode != 0
+    assert message in done.stderr and "Traceback" not in done.stderr, done.stderr
+    assert written == []
+
+
+def test_spec_netlist(tmp_path):
+    done, written = write_netlist(tmp_path, "--spec", str(CASES / "pair_odd_fingers.json"))
+    assert done.returncode == 0, done.stderr
+    assert written == ["pair_odd_fingers.spice"]
+    lines = body((tmp_path / "netlist" / "pair_odd_fingers.spice").read_text())
+    assert lines[0] == ".subckt pair_odd_fingers DA DB GA GB S B"
+    assert all(line.endswith("sg13_hv_nmos w=1.42u l=0.455u ng=1") for line in lines[1:-1])
+
+
+def test_spec_and_cell_names_together_are_refused(tmp_path):
+    done, written = write_netlist(tmp_path, "--spec", str(CASES / "pair_minimum.json"), "mirror_small")
+    assert done.returncode != 0 and written == []
+
+
+def pair(**changes):
+    spec = {"name": "pair", "device": "nmosHV", "w": 2840, "l": 1000, "ng": 2, "rows": ["xABBAx"],
+            "units": {"A": ["DA", "GA"], "B": ["DB", "GB"]}, "ports": ["DA", "DB", "GA", "GB", "S", "B"]}
+    spec.update(changes)
+    return {key: value for key, value in spec.items() if value is not None}
+
+
+def test_track_room_at_the_edge():
+    assert MosArray.from_spec(pair(w=2800)).netlist()
+    with pytest.raises(LegridError, match="a finger of 1390 nm .* holds 2 tracks"):
+        MosArray.from_spec(pair(w=2780)).netlist()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"name": None}, "the key name is missing"),
+    ({"bulk": "W"}, "bulk = 'W' is not a port"),
+    ({"bulk": "S"}, "bulk = S is the source net"),
+    ({"ports": ["DA", "DB", "GA", "GB", "B"]}, "ports has no S"),
+    ({"ports": ["DA", "DB", "GA", "GB", "S", "B", "X"]}, "ports has X, which no placed unit uses"),
+    ({"ports": ["DA", "DA", "GA", "GB", "S", "B"]}, "ports names a net twice"),
+    ({"units": {"A": "DA GA", "B": ["DB", "GB"]}}, r"units A must be \[drain, gate\]"),
+    ({"units": {"A": ["DA", "B"], "B": ["DB", "GB"]}}, "units A uses the tie net B"),
+    ({"units": {"A": ["DA", "GA"], "B": ["DB", "GB"], "C": ["DA", "GA"]}}, "units C is placed in no row"),
+    ({"units": {"x": ["DA", "GA"], "B": ["DB", "GB"]}}, "units has the key 'x'"),
+    ({"rows": ["xABBAx", 7]}, "rows holds 7"),
+    ({"rows": []}, "rows must be a list"),
+    ({"device": "nokit_nmos"}, "device 'nokit_nmos' is not a MOS template"),
+    ({"ng": 1.5}, "ng = 1.5 is not a whole number of fingers"),
+    ({"w": None}, "the key w is missing"),
+    ({"w": True}, "w = True is not a number"),
+])
+def test_spec_keys(changes, message):
+    with pytest.raises(LegridError, match=message):
+        MosArray.from_spec(pair(**changes))
+
+
+def test_spec_must_be_an_object():
+    with pytest.raises(LegridError, match="must be a JSON object"):
+        MosArray.from_spec(["pair"])

@@ -123,7 +123,10 @@ class MosArray:
 
     def check(self):
         """Sizes and track room, which the netlist and the layout both need."""
-        check_size(self.device, self.params)
+        try:
+            check_size(self.device, self.params)
+        except LegridError as error:
+            raise LegridError(f"{self.name}: {error}") from None
         finger = self.w // self.ng
         room = tracks(finger)
         for row in self.rows:
