@@ -49,3 +49,14 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# one MOS array from a JSON spec, with the ring table that its own checks need
+.PHONY: cell
+cell: setup
+	@test -n "$(SPEC)" -a -n "$(RINGS)" || { echo "make cell: SPEC=FILE and RINGS=FILE are required" >&2; exit 1; }
+	$(KLAYOUT) -rd spec=$(SPEC) -rd out=build/gds -r layout/build.py
+	$(PYTHON) scripts/netlist.py --out build/netlist --spec $(SPEC)
+	@mkdir -p build/checks
+	name=$$($(PYTHON) -c 'import json, sys; print(json.load(open(sys.argv[1]))["name"])' $(SPEC)) && \
+	$(KLAYOUT) -rd gds=build/gds/$$name.gds -rd cell=$$name -rd out=build/checks/$$name.txt \
+	    -rd rings=$(RINGS) -r legrid/checks/run.py

@@ -1,0 +1,3 @@
+[mirror_example]
+substrate = 1
+well = 0
