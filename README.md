@@ -80,6 +80,40 @@ the middle groups of a capacitor array gives every group row the same neighbours
 `signoff sim signoff/primitives.toml caps --corner tt` gave a systematic ratio error of 0.52 to 0.72 percent on the
 extracted array, and with it -0.08 to 0.10 percent.
 
+## New cells from a spec
+
+A pair or mirror that is not among the primitives is described in a JSON file and built by the same code. The
+example tests/cases/mirror_example.json is a 1:2 NMOS mirror in two rows.
+
+| Key | Meaning |
+|---|---|
+| name | cell and subcircuit name |
+| device | nmosHV or pmosHV |
+| w, l, ng | total width and length of a unit in whole nm on the kit's 5 nm grid, and its number of fingers |
+| rows | a list of strings, one a row, with one letter a unit and x for a dummy |
+| units | each letter mapped to its drain and gate nets, as [drain, gate] |
+| ports | the subcircuit's ports in order, which must include S and every net that a unit uses |
+| bulk | the port on the tie ring around the rows (optional, default B) |
+| outer | the port on an outer substrate ring (optional, used with a PMOS array whose bulk is its well ring) |
+
+Every unit has its source on S. The finger width (w / ng) must be a multiple of 10 nm and wide enough to carry the
+source and drain tracks of its row on Metal2 at a 500 nm pitch. A spec that breaks any of these rules, or has a
+missing or unknown key, is refused with the key's name and nothing is written. An odd ng with a length that ends in
+5 nm is accepted. Its units are then placed at a pitch 5 nm shorter than their width, so that each sits on the 10 nm
+placement grid.
+
+The own checks need a ring table that names the cell and the number of substrate and well rings it must have, in
+the form of tests/cases/mirror_example.rings.toml. The layout, the netlist and the checks are made in one step:
+
+```
+make cell SPEC=tests/cases/mirror_example.json RINGS=tests/cases/mirror_example.rings.toml
+```
+
+This writes build/gds/NAME.gds, build/netlist/NAME.spice and build/checks/NAME.txt, where NAME is the spec's name. The
+same steps can be run one at a time with `layout/build.py -rd spec=FILE`, `scripts/netlist.py --spec FILE` and
+`legrid/checks/run.py -rd rings=FILE`. The kit's DRC and LVS through signoff are run only on the cells listed in
+signoff/primitives.toml, so a new cell must be added there before it is signed off.
+
 ## LDO
 
 The regulator's schematic is cells/ldo.spice, sized by scripts/sizing.py from the gm/ID tables in scripts/lut
