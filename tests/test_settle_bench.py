@@ -1,0 +1,89 @@
+import math
+
+import pytest
+
+from benchrun import run_bench
+from conftest import CASES
+from test_filter_corner import LDO, schematic
+
+NAMES = ("t_settle_us", "t_held_low_us", "speedup", "vout_peak_v")
+EDGE = 0.1e-6
+PULSED_US = 100
+HELD_LOW_US = 3000
+
+
+def settle(tmp_path, standin, substitutions=(), **options):
+    if standin == "ldo":
+        figures = run_bench(tmp_path, "settle", "ldo", substitutions, netlist_path=LDO, **options)
+    else:
+        figures = run_bench(tmp_path, "settle", "ldo", substitutions, (CASES / f"settle_{standin}.spice").read_text())
+    for name in NAMES:
+        value = figures.get(name)
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise AssertionError(f"the settle bench printed no single finite {name}: {value!r}")
+    return figures
+
+
+def ramp_settling_us(tau, error_v=1.2, band_v=0.012):
+    # first-order response to a ramp over EDGE, from the start of the ramp into the band
+    return tau * math.log(error_v / band_v * tau / EDGE * math.expm1(EDGE / tau)) * 1e6
+
+
+def test_never_settling_prints_the_run_length(tmp_path):
+    figures = settle(tmp_path, "never")
+    assert figures["t_settle_us"] > 50
+    assert figures["t_settle_us"] == pytest.approx(PULSED_US, abs=1e-3)
+    assert figures["t_held_low_us"] == pytest.approx(HELD_LOW_US, abs=1e-3)
+
+
+def test_output_that_never_leaves_the_band_prints_the_run_length(tmp_path):
+    assert settle(tmp_path, "stuck")["t_settle_us"] == pytest.approx(PULSED_US, abs=1e-3)
+
+
+def test_settling_matches_the_time_constants(tmp_path):
+    # 200 kOhm alone, and beside 2.020202 kOhm plus the 1 mOhm switch, on 1 nF
+    slow = 200e3 * 1e-9
+    fast = 1 / (1 / 200e3 + 1 / (2.020202e3 + 1e-3)) * 1e-9
+    figures = settle(tmp_path, "rc")
+    assert figures["t_settle_us"] == pytest.approx(ramp_settling_us(fast), rel=0.002)
+    assert figures["t_held_low_us"] == pytest.approx(ramp_settling_us(slow), rel=0.002)
+    assert figures["speedup"] == pytest.approx(ramp_settling_us(slow) / ramp_settling_us(fast), rel=0.004)
+
+
+def test_kick_just_past_the_band_sets_the_settling_time(tmp_path):
+    # FAST_SET falls at 20 us after EN for 100 ns, and the 1 us high-pass then decays back into the band
+    expected = 20.1 + math.log(1.01)
+    assert settle(tmp_path, "kick_outside")["t_settle_us"] == pytest.approx(expected, abs=0.005)
+
+
+def test_kick_just_inside_the_band_is_ignored(tmp_path):
+    # only the start counts: the 1 us low-pass and the rising kick share the time constant and add up
+    kick_v = 0.99 * 0.012 / (10 * -math.expm1(-0.1))
+    expected = ramp_settling_us(1e-6, error_v=1.2 + kick_v)
+    assert settle(tmp_path, "kick_inside")["t_settle_us"] == pytest.approx(expected, rel=0.002)
+
+
+@pytest.mark.parametrize("standin, peak_v", [
+    # ringing only with FAST_SET held low, damping 0.5
+    ("ringing", 1.2 * (1 + math.exp(-math.pi / math.sqrt(3)))),
+    # kick of 1.01 percent only where FAST_SET is pulsed
+    ("kick_outside", 1.2 * 1.0101),
+])
+def test_peak_is_the_greater_of_both_runs(tmp_path, standin, peak_v):
+    assert settle(tmp_path, standin)["vout_peak_v"] == pytest.approx(peak_v, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("printed", ["", "echo t_settle_us = 23us\n", "echo t_settle_us = nan\n",
+                                     "echo t_settle_us = 23\necho t_settle_us = 24\n"])
+def test_missing_or_garbled_figure_fails(tmp_path, printed):
+    with pytest.raises((AssertionError, ValueError)):
+        settle(tmp_path, "rc", [("print t_settle_us\n", printed)])
+
+
+def test_held_low_follows_r_f_c_f_on_the_schematic(tmp_path):
+    # kit model card at the typical corner and 27 C: rhigh 1360 Ohm/sq with a width 0.08 um narrower than drawn,
+    # cap_cmim 1.5 fF/um2. The loop's own start adds a few microseconds to the filter's 1.7 ms, inside 3 percent.
+    resistance = sum(1360 * length / (width - 0.08e-6) for width, length in schematic("XRf"))
+    capacitance = sum(1.5e-3 * width * length for width, length in schematic("XCf"))
+    figures = settle(tmp_path, "ldo")
+    assert figures["t_held_low_us"] == pytest.approx(ramp_settling_us(resistance * capacitance), rel=0.03)
