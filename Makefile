@@ -9,6 +9,10 @@ empty :=
 space := $(empty) $(empty)
 KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR)/$(PYLIB) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+LIBRARY := $(wildcard legrid/*.py legrid/primitives/*.py)
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
 .PHONY: all setup layout netlist check test signoff clean
 
 all: layout netlist
@@ -20,10 +24,15 @@ $(PYLIB)/.installed:
 	/usr/bin/python3 -m pip install --quiet --disable-pip-version-check --target $(PYLIB) laygo2==0.6.9 matplotlib
 	touch $@
 
-layout: setup
+layout: $(GDS)
+
+netlist: $(NETLISTS)
+
+# one KLayout run writes every cell
+$(GDS) &: $(PYLIB)/.installed layout/build.py $(LIBRARY) Makefile
 	$(KLAYOUT) -rd cell_list=$(subst $(space),$(comma),$(CELLS)) -rd out=build/gds -r layout/build.py
 
-netlist:
+$(NETLISTS) &: scripts/netlist.py $(LIBRARY) Makefile
 	$(PYTHON) scripts/netlist.py --out build/netlist $(CELLS)
 
 # own layout checks on every generated cell
