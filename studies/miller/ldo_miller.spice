@@ -1,0 +1,103 @@
+* copy of cells/ldo.spice at commit 4a299c0, kept for the studies in studies/miller; do not edit
+* low-noise 1.2 V regulator: filtered reference, fast-set pre-charge, NMOS-input amplifier, Miller compensation
+
+.subckt ldo VIN VSS VOUT FB VREF EN FAST_SET
+
+* enable and fast-set inverters
+XMie1 ENB EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMie2 ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMif1 FSB FAST_SET VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMif2 FSB FAST_SET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* reference filter, R_F shorted by a transmission gate while FAST_SET is asserted
+XRf1 VREF RF1 VSS rhigh w=0.5u l=894u b=0
+XRf2 RF1 RF2 VSS rhigh w=0.5u l=894u b=0
+XRf3 RF2 RF3 VSS rhigh w=0.5u l=894u b=0
+XRf4 RF3 RF4 VSS rhigh w=0.5u l=894u b=0
+XRf5 RF4 VF VSS rhigh w=0.5u l=894u b=0
+XCf1 VF VSS cap_cmim w=64.5u l=64.5u
+XCf2 VF VSS cap_cmim w=64.5u l=64.5u
+XCf3 VF VSS cap_cmim w=64.5u l=64.5u
+XCf4 VF VSS cap_cmim w=64.5u l=64.5u
+XMfs1 VREF FAST_SET VF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMfs2 VREF FSB VF VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
+
+* master current: VREF across R_B, forced by a small amplifier
+XRb1 X RB1 VSS rhigh w=0.5u l=232u b=0
+XRb2 RB1 VSS VSS rhigh w=0.5u l=232u b=0
+XMp1 X PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
+XMb1 NB1 X BT VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XMb2 PB VREF BT VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XMb3 NB1 NB1 VIN VIN sg13_hv_pmos w=2.6u l=5u ng=1
+XMb4 PB NB1 VIN VIN sg13_hv_pmos w=2.6u l=5u ng=1
+XRbt BT BTE VSS rhigh w=0.5u l=384u b=0
+XMbe BTE EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMbo PB EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+
+* C_B makes PB the dominant pole of the bias loop, which rings at ss, -40 C without it
+XCb PB VIN cap_cmim w=58u l=58u
+
+* NMOS bias line and cascode gate
+XMp2 NB PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
+XMnb NB NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMno NB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMp3 VC PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
+XMv1 VC VC VC1 VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMv2 VC1 VC1 VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+
+* error amplifier: FB on the diode side, the filtered reference on the output side
+XMa1 D1 FB TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
+XMa2 D1 FB TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
+XMa3 D1 FB TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
+XMa4 D1 FB TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
+XMa5 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
+XMa6 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
+XMa7 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
+XMa8 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
+XMc1 O1 VC D1 VSS sg13_hv_nmos w=27.5u l=2u ng=1
+XMc2 GATE VC D2 VSS sg13_hv_nmos w=27.5u l=2u ng=1
+XMl1 O1 O1 VIN VIN sg13_hv_pmos w=14.5u l=5u ng=1
+XMl2 GATE O1 VIN VIN sg13_hv_pmos w=14.5u l=5u ng=1
+
+* tail: five master units, fifteen more while FAST_SET is asserted
+XMt1 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt2 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt3 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt4 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt5 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMtf TAIL FAST_SET TF VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMf1 TF NB VSS VSS sg13_hv_nmos w=39u l=10u ng=3
+
+* Miller compensation from VOUT to the pass gate, with a series zero resistor
+XCc VOUT CZ cap_cmim w=100u l=100u
+XRz CZ GATE VSS rhigh w=1u l=21u b=0
+
+* pass device, held off while EN is low, when VOUT is also pulled to VSS
+XMpass VOUT GATE VIN VIN sg13_hv_pmos w=200u l=0.45u ng=20
+XMoff GATE EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMvo VOUT ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* minimum load, four master units
+XMm1 VOUT NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMm2 VOUT NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMm3 VOUT NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMm4 VOUT NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+
+* output capacitor, 16 units of 6.25 pF
+XCo1 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo2 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo3 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo4 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo5 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo6 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo7 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo8 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo9 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo10 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo11 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo12 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo13 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo14 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo15 VOUT VSS cap_cmim w=64.5u l=64.5u
+XCo16 VOUT VSS cap_cmim w=64.5u l=64.5u
+.ends ldo

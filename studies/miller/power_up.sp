@@ -1,0 +1,16 @@
+power-up of the Miller ldo with EN tied to VIN, VIN ramped from 0 in 10 us
+
+Vin vin 0 pwl(0 0 10u {vdd})
+Vref vref 0 1.2
+Vfast fast 0 0
+Iload vout 0 10u
+Xdut vin 0 vout vout vref vin fast ldo
+
+.control
+tran 5n 60u
+meas tran peak_v max v(vout)
+meas tran final_v find v(vout) at=60u
+print peak_v
+print final_v
+.endc
+.end
