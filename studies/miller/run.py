@@ -14,6 +14,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 SCHEMATIC = HERE / "ldo_miller.spice"
 
 WITHOUT_CB = ("drop", "XCb ")
+WITHOUT_PULL_DOWN = ("drop", "XMvo ")
 FAST_SET_WITH_VIN = ("replace", "Vfast fast 0 0", "Vfast fast vin 0")
 
 CASES = {
@@ -23,6 +24,9 @@ CASES = {
     "bias_kick_no_cb": ("bias_kick", "ss", -40, 2.7, "wcs", [WITHOUT_CB]),
     "power_up": ("power_up", "tt", 27, 3.3, "typ", []),
     "power_up_fast_set": ("power_up", "tt", 27, 3.3, "typ", [FAST_SET_WITH_VIN]),
+    "enable_low": ("enable_low", "tt", 27, 3.3, "typ", []),
+    "enable_low_no_pull_down": ("enable_low", "tt", 27, 3.3, "typ", [WITHOUT_PULL_DOWN]),
+    "fast_set_dc": ("fast_set_dc", "ff", 125, 3.6, "bcs", []),
 }
 
 
