@@ -1,9 +1,10 @@
-power-up of the Miller ldo with EN tied to VIN, VIN ramped from 0 in 10 us
+power-up of the Miller ldo with EN tied to VIN, VIN ramped from 0 in 10 us, 10 uA load at 1.2 V
 
 Vin vin 0 pwl(0 0 10u {vdd})
 Vref vref 0 1.2
 Vfast fast 0 0
-Iload vout 0 10u
+* a resistor, because a current sink would pull VOUT below VSS while VIN is still low
+Rload vout 0 120k
 Xdut vin 0 vout vout vref vin fast ldo
 
 .control

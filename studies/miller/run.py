@@ -24,6 +24,8 @@ CASES = {
     "bias_kick_no_cb": ("bias_kick", "ss", -40, 2.7, "wcs", [WITHOUT_CB]),
     "power_up": ("power_up", "tt", 27, 3.3, "typ", []),
     "power_up_fast_set": ("power_up", "tt", 27, 3.3, "typ", [FAST_SET_WITH_VIN]),
+    "enable_step": ("enable_step", "tt", 27, 3.3, "typ", []),
+    "enable_step_fast_set": ("enable_step", "tt", 27, 3.3, "typ", [FAST_SET_WITH_VIN]),
     "enable_low": ("enable_low", "tt", 27, 3.3, "typ", []),
     "enable_low_no_pull_down": ("enable_low", "tt", 27, 3.3, "typ", [WITHOUT_PULL_DOWN]),
     "fast_set_dc": ("fast_set_dc", "ff", 125, 3.6, "bcs", []),
