@@ -10,17 +10,17 @@ its pending row until the layout exists.
 Circuit
 -------
 
-A master current of VREF over an rhigh resistor (R_B, 1.5 MOhm) is forced by a small NMOS-input amplifier whose
-tail is an rhigh resistor gated by EN. C_B (5 pF from the PMOS bias gate to VIN) makes that gate the dominant pole
-of the bias loop, which rings at ss, -40 C without it. A PMOS mirror copies the master current into an NMOS diode, and NMOS units
-of the same size set the amplifier tail, the minimum load and the cascode gate. R_F (five rhigh segments) and C_F
-(four cap_cmim units) filter VREF, and a transmission gate shorts R_F while FAST_SET is asserted. The error
+A master current of VREF over an rhigh resistor (R_B, 1.5 MOhm) is forced by a small NMOS-input amplifier whose tail
+is an rhigh resistor gated by EN. C_B (5 pF from the PMOS bias gate to VIN) makes that gate the dominant pole of the
+bias loop, which rings at ss, -40 C without it. A PMOS mirror copies the master current into an NMOS diode, and NMOS
+units of the same size set the amplifier tail, the minimum load and the cascode gate. R_F (five rhigh segments) and
+C_F (four cap_cmim units) filter VREF, and a transmission gate shorts R_F while FAST_SET is asserted. The error
 amplifier is the diff_pair_large device set with NMOS cascodes and a PMOS mirror load at VIN. FB drives the diode
 side and the filtered reference the output side, whose drain is the pass gate. C_C with a series R_Z runs from VOUT
 to the pass gate. FAST_SET adds fifteen master units to the tail. When EN is low the pass gate and the PMOS bias
 gate are pulled to VIN, and the NMOS bias line and VOUT to VSS.
 
-.. list-table:: Branch currents at tt, 27 C
+.. list-table:: Branch currents at tt, 27 C, as scripts/sizing.py sets them
    :header-rows: 1
 
    * - Branch
@@ -86,11 +86,11 @@ temperature, supply and load that the limits give and, for the vout row, 40 mism
 Pass gate range (R1)
 ~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/ldo.toml headroom --schematic --at iload=0,10u,2m --at temp=-40,125`` sweeps VIN from 2.7
-to 3.6 V at every corner with EN following VIN. The room above the pass gate for the PMOS load is at least 0.31 V
-(ff, 125 C, zero load, where the pass device needs a VSG of only 0.31 V), the room below it for the output cascode
-at least 0.43 V (ss, -40 C, 2 mA) and the drain-source voltage of the input pair at least 0.64 V. VOUT stays between
-1.1999 and 1.2008 V over the whole sweep.
+``signoff sim signoff/ldo.toml headroom --schematic --at iload=0,10u,2m --at temp=-40,125`` sweeps VIN from 2.7 to
+3.6 V at every corner with EN following VIN. On commit 4a299c0 it gives the figures below. The room above the pass
+gate for the PMOS load is at least 0.31 V (ff, 125 C, zero load, where the pass device needs a VSG of only 0.31 V),
+the room below it for the output cascode at least 0.43 V (ss, -40 C, 2 mA) and the drain-source voltage of the input
+pair at least 0.64 V. VOUT stays between 1.1999 and 1.2008 V over the whole sweep.
 
 Quiescent current (R2)
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -102,13 +102,17 @@ Filter corner (R4)
 ~~~~~~~~~~~~~~~~~~
 
 At ff, 125 C the filter bench gives 810 Hz. From the schematic values and the kit's model card (rhigh at 1020 Ohm
-per square with its temperature coefficients and a width 0.08 um narrower than drawn, cap_cmim at 0.9 times
-1.5 fF/um2) R_F is 8.63 MOhm and C_F 22.5 pF, so 1/(2 pi R_F C_F) is 821 Hz. tests/test_filter_corner.py makes this
-comparison within 3 percent. At tt, 27 C the same bench gives 435 Hz, and the second case of the test holds it at
-or below 480 Hz.
+per square with its temperature coefficients and a width 0.08 um narrower than drawn, cap_cmim at 0.9 times 1.5
+fF/um2) R_F is 8.63 MOhm and C_F 22.5 pF, so 1/(2 pi R_F C_F) is 821 Hz. tests/test_filter_corner.py makes this
+comparison within 3 percent. At tt, 27 C the same bench gives 435 Hz (``signoff sim signoff/ldo.toml filter
+--schematic --corner tt --at temp=27`` on commit 4a299c0), and the second case of the test holds it at or below 480
+Hz.
 
 Phase margin (R7 and the 2 mA case)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table comes from ``signoff sim signoff/ldo.toml loop --schematic --at iload=0,10u,200u,2m --at temp=-40,27,125
+--at vdd=2.7,3.6`` on commit 4a299c0.
 
 .. list-table:: Lowest phase margin in degrees over both supplies
    :header-rows: 1
@@ -164,12 +168,10 @@ Phase margin (R7 and the 2 mA case)
      - 109.4
      - 114.8
 
-The margin at 2 mA and -40 C, 25 degrees in the design review's sketch, is 133 degrees or more with C_C of
-15 pF and R_Z of 31 kOhm. R_Z was chosen from a sweep of 20, 30, 40, 50 and 60 kOhm, run with an ideal resistor
-in place of R_Z from decks outside the repository: at 40 kOhm and above the loop gain at 2 mA rises back to 0 dB or
-more between 2 and 10 MHz at ff, -40 C. The loop bench also prints the gain margin, at least 13.1 dB in every case of
-the same run. Zero load is the weakest case, as the plan expects, because the pass device then carries
-only the minimum load.
+The margin at 2 mA and -40 C is 133 degrees or more with C_C of 15 pF and R_Z of 31 kOhm. R_Z was chosen from a
+sweep of 20 to 60 kOhm whose decks are not kept in the repository, so its results are not given here. The loop bench
+also prints the gain margin, at least 13.1 dB in every case of the same run. Zero load is the weakest case, as the
+plan expects, because the pass device then carries only the minimum load.
 
 Bias loop
 ~~~~~~~~~
@@ -177,30 +179,32 @@ Bias loop
 The bias loop is internal, so no bench of the block can open it. tests/test_bias_loop.py opens it at the gate of
 the bias amplifier's input device in a copy of the schematic and requires a phase margin of 45 degrees at ss, -40 C,
 2.7 V, at tt, and at ff, -40 C and 125 C, 3.6 V. Without C_B the same test finds less than 45 degrees at ss, -40 C,
-where a transient run showed a sustained oscillation.
+where ``python3 studies/miller/run.py bias_kick_no_cb`` shows a sustained oscillation on PB with a period of
+0.173 us after a 1 mV step on VREF.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-The psrr stretch row is missed by a wide margin, 6.2 to 11.3 dB at 100 kHz. C_C ties the pass gate to VOUT, so the
-gate cannot follow a VIN ripple above the loop's crossover. A schematic variant with C_C taken to the cascode source
-on the output side instead reached 52 dB at tt, but its loop gain rose to +9.8 dB near 10 MHz at 2 mA, and a
-variant with regulated cascodes showed an unstable regulator loop (-37 degrees at tt, 27 C, 3.6 V, 10 uA). These
-variants were run from decks outside the repository and are not part of the schematic. The resonance follows from
-the local loop through C_C, the injection node and the pass device. With R_N the impedance of the injection node,
-that loop keeps 45 degrees only while gm_pass C_C / (C_gate C_OUT) stays below 1 / (R_N C_C), that is for a gate
-capacitance of at least gm_pass R_N C_C^2 / C_OUT. At 2 mA (about 20 mS) with C_C of 5.4 pF this is 175 pF for a
-plain cascode (R_N near 30 kOhm) and still about 15 pF for R_N of 2.5 kOhm, so the node must be held far lower than
-a few microamps of cascode current allow. Taking C_C to a cascode node changes the plan's compensation, so it needs
-its own design review before it is built.
+The psrr stretch row is missed by a wide margin, 6.2 to 11.3 dB at 100 kHz in ``signoff sim signoff/ldo.toml psrr
+--schematic`` on commit 4a299c0. C_C ties the pass gate to VOUT, so the gate cannot follow a VIN ripple above the
+loop's crossover. Variants with C_C taken to the cascode source on the output side, and with regulated cascodes,
+were run from decks that are not kept in the repository, so their results are not given. A C_C taken to a cascode
+node closes a local loop through C_C, the injection node and the pass device, which can resonate at 2 mA. With R_N
+the impedance of the injection node, that loop keeps 45 degrees only while gm_pass C_C / (C_gate C_OUT) stays below
+1 / (R_N C_C), that is for a gate capacitance of at least gm_pass R_N C_C^2 / C_OUT. At 2 mA (about 20 mS) with C_C
+of 15 pF and C_OUT of 100 pF this is 1350 pF for a plain cascode (R_N near 30 kOhm) and still about 110 pF for R_N
+of 2.5 kOhm, so the node must be held far lower than a few microamps of cascode current allow. Taking C_C to a
+cascode node changes the plan's compensation, so it needs its own design review before it is built.
 
 Power-up and FAST_SET
 ---------------------
 
-The plan's cold start has VIN present while EN and VREF rise. If EN is instead tied to VIN while VIN ramps from 0 to
-3.3 V in 10 us, VOUT overshoots to 1.42 V (1.30 V with FAST_SET asserted), because the amplifier tail cannot lift the
-pass gate against C_C as fast as VIN rises. If VREF is present before VIN, C_F charges through the PMOS half of the
-fast-set gate. EN must therefore be asserted after VIN is good, and VREF must not lead VIN. While FAST_SET is
-asserted, VOUT sits up to 1 percent high at ff, 125 C, which the settle bench will cover once FAST_SET is released.
-These figures come from the schematic review recorded in the design review document, run from decks outside the
-repository.
+The plan's cold start has VIN present while EN and VREF rise. With VIN and VREF present and EN raised in 100 ns,
+VOUT peaks at 1.2016 V at tt, 27 C with a 10 uA load. If EN is instead tied to VIN while VIN ramps from 0 to 3.3 V
+in 10 us, VOUT overshoots to 2.70 V, with FAST_SET asserted or not, because the bias line (NB) reaches 0.5 V only at
+15 us, 5 us after VIN reaches 3.3 V, and neither tail carries current before then. If VREF is present before VIN,
+C_F charges through the PMOS half of the fast-set gate. EN must therefore be asserted after VIN is good, and VREF
+must not lead VIN. While FAST_SET is asserted, VOUT sits 1.05 percent high at ff, 125 C, 3.6 V, 10 uA, which the
+settle bench will cover once FAST_SET is released. These figures come from ``python3 studies/miller/run.py`` (cases
+enable_step, power_up, power_up_fast_set and fast_set_dc), which runs the decks in studies/miller on a copy of the
+schematic at commit 4a299c0.

@@ -11,7 +11,9 @@ Xdut vin 0 vout vout vref vin fast ldo
 tran 5n 60u
 meas tran peak_v max v(vout)
 meas tran final_v find v(vout) at=60u
+meas tran bias_up_s when v(xdut.nb)=0.5 rise=1
 print peak_v
 print final_v
+print bias_up_s
 .endc
 .end

@@ -76,9 +76,16 @@ MOS dummies have drain, gate and source on S. Every MOS array sits in a closed t
 strips between the rows joined to the ring on Metal1. The capacitor units share one Metal5 bottom plate (BOT), the top
 plates of each row are joined on TopMetal1 and each group is carried on its own TopMetal2 line. Dummy capacitors have
 their top plate tied to BOT, and dummy resistors are shorted to the nearest end of the string. The dummy row between
-the middle groups of a capacitor array gives every group row the same neighbours. Without it,
-`signoff sim signoff/primitives.toml caps --corner tt` gave a systematic ratio error of 0.52 to 0.72 percent on the
-extracted array, and with it -0.08 to 0.10 percent.
+the middle groups of a capacitor array gives every group row the same neighbours. The study in studies/cap_dummy_row
+takes it out in a copy of the project (rows A B B A) and runs `make` and
+`signoff sim signoff/primitives.toml caps --corner tt` there and in an unpatched copy, on the extracted
+cap_array_large. `studies/cap_dummy_row/run.sh` repeats it and gave these ratio errors over the 120 mismatch
+samples and temperatures of the bench:
+
+| Rows | Ratio error |
+|---|---|
+| A B x B A | -0.084 to 0.102 percent |
+| A B B A | 0.518 to 0.722 percent, outside the specification's limit of 0.5 percent |
 
 ## LDO
 
@@ -86,14 +93,25 @@ The regulator's schematic is cells/ldo.spice, sized by scripts/sizing.py from th
 (written by scripts/gmid.py, or by `scripts/sizing.py --tables`). scripts/budget.py gives the output noise that the
 phase-noise budget allows. signoff/ldo.toml holds the benches dc, quiescent, noise, filter, loop and psrr, and
 headroom for the pass-gate range. There is no LDO layout yet, so its rows are measured on the schematic, and the
-results are in doc/ldo_schematic.rst.
+results are in the LDO schematic document in doc/.
+
+## Studies
+
+A study repeats a run that a document quotes but that no bench or test makes. Its output goes to build/studies.
+
+| Study | Command | Contents |
+|---|---|---|
+| studies/cap_dummy_row | `studies/cap_dummy_row/run.sh` | the caps bench with and without the dummy row of the capacitor array, each in its own copy of the project |
+| studies/miller | `python3 studies/miller/run.py [CASE ...]` | load step, bias-loop kick, power-up, enable and FAST_SET runs on a frozen copy of the Miller-compensated schematic (cells/ldo.spice at commit 4a299c0), one ngspice thread each, with the kit's .spiceinit |
 
 ## Tests
 
-`make test` runs pytest (tests/) and then `signoff run signoff/primitives.toml`. The tests cover grid pitches and
-snapping, the template bounding boxes against the PCells drawn directly, the netlist of a 1:4 mirror against a
-reference, refused inputs, the own checks, and each bench against a hand calculation on a netlist with a planted
-error.
+`make test` runs the own layout checks, pytest (tests/) and then `make signoff`, which starts both sign-off runs.
+The layouts and netlists are file targets that depend on the library, layout/build.py and scripts/netlist.py, so
+`make signoff` after `make` builds nothing again, while a changed source rebuilds them. The tests cover grid pitches
+and snapping, the template bounding boxes against the PCells drawn directly, the netlist of a 1:4 mirror against a
+reference, refused inputs, the own checks, each bench against a hand calculation on a netlist with a planted error,
+and the parsing of the Miller study (tests/test_studies.py).
 
 signoff's lvs refuses a schematic that holds no device, so guard_ring_small is not compared by it. That item stays
 open in signoff/pending, and legrid/checks/ring_ports.py (tests/test_ring_ports.py) stands in: each port of the empty
