@@ -9,7 +9,9 @@ without the fix. Severity is the rating given by the design review. The fix
 column gives the change to the plan, or the reason why none was made. The
 coverage column names the part of the work that carries the test or run, and
 then the bench, row or test itself. Status is closed when that test or run is
-in place, and open when its part is not built yet.
+in place, and open when its part is not built yet. The figures in the failing
+case and fix columns of Table 1 are the estimates and targets of the design
+review of the plan, not runs of the project.
 
 Design review of the plan
 -------------------------
@@ -35,8 +37,10 @@ Design review of the plan
      - Gm/ID sizing study and schematic part. A .dc sweep of VIN from 2.7 to
        3.6 V at 0, 10 uA and 2 mA on the schematic at each corner, at -40 and
        125 C, printing the pass gate against its range. The vout row.
-       Run on the schematic with benches/headroom.sp: at least 0.31 V above
-       the pass gate and 0.43 V below it, VOUT 1.1999 to 1.2008 V.
+       signoff sim signoff/ldo.toml headroom --schematic --at
+       iload=0,10u,2m --at temp=-40,125 on commit 4a299c0 gives at least
+       0.31 V above the pass gate and 0.43 V below it, VOUT 1.1999 to
+       1.2008 V.
      - schematic done, open until extraction
    * - R2
      - Quiescent current passes the specification's 30 uA limit at the worst
@@ -48,8 +52,9 @@ Design review of the plan
        27 uA there before layout.
      - Gm/ID sizing study and schematic part. The quiescent bench at ff,
        125 C and 3.6 V on the schematic, then the quiescent row after
-       extraction, where the mirror-ratio fault must fail. The schematic
-       gives 16.7 uA there.
+       extraction, where the mirror-ratio fault must fail. signoff run
+       signoff/ldo.toml on commit 9523f94 gives 16.7 uA there on the
+       schematic.
      - schematic done, open until extraction
    * - R3
      - The transient boost as first drawn cannot supply its current. On a 0 to
@@ -73,8 +78,11 @@ Design review of the plan
        -40 C.
      - Gm/ID sizing study and schematic part. The filter bench at ff, 125 C
        at both supplies, compared once with 1/(2 pi R_F C_F) from the
-       extracted values. On the schematic the bench gives 810 Hz against a
-       hand value of 821 Hz (tests/test_filter_corner.py), and 435 Hz at tt.
+       extracted values. On the schematic signoff run signoff/ldo.toml on
+       commit 9523f94 gives 810 Hz against a hand value of 821 Hz
+       (tests/test_filter_corner.py), and signoff sim signoff/ldo.toml
+       filter --schematic --corner tt --at temp=27 on commit 4a299c0 gives
+       435 Hz.
      - schematic done, open until extraction
    * - R5
      - A load release leaves VOUT high between bursts. After a 2 mA to 10 uA
@@ -110,9 +118,11 @@ Design review of the plan
      - A stretch row records the margin at zero load. If it is short, a copy
        of the pass current is added to the amplifier tail.
      - Gm/ID sizing study and schematic part. The loop bench at iload = 0 at
-       all corners (row phase_margin_no_load). On the schematic the margin
-       is 45.4 to 59.7 degrees at zero load, and at least 74.8 degrees at the
-       binding loads.
+       all corners (row phase_margin_no_load). On the schematic signoff sim
+       signoff/ldo.toml loop --schematic --at iload=0,10u,200u,2m --at
+       temp=-40,27,125 --at vdd=2.7,3.6 on commit 4a299c0 gives 45.4 to
+       59.7 degrees at zero load, and at least 74.8 degrees at the binding
+       loads.
      - schematic done, open until extraction
    * - R8
      - The guard-ring check can be silenced by the fault that it must catch.
@@ -158,11 +168,13 @@ Design review of the plan
 Second review of the plan
 -------------------------
 
-The cases below were found by reading the plan. Each was then run on the LDO
-schematic (cells/ldo.spice), which follows the plan with Miller compensation
-to the pass gate and has no transient boost yet. The decks for the transient
-and for the cascode variants are outside the repository, and their figures
-are given in the LDO schematic document, section Runs.
+The cases below were found by reading the plan, and the failing case column
+gives the estimates of that reading. Each was then run on the LDO schematic
+(cells/ldo.spice), which follows the plan with Miller compensation to the
+pass gate and has no transient boost yet. The transient runs are repeated by
+python3 studies/miller/run.py on a copy of the schematic at commit 4a299c0
+(studies/miller). The decks of the cascode variants are not kept in the
+repository, so their figures are not given.
 
 .. list-table:: Table 2. Cases of the second review of the plan
    :header-rows: 1
@@ -179,10 +191,14 @@ are given in the LDO schematic document, section Runs.
        show an oscillation, the specification's load_step limit allows
        100 mV, the duty rows look only between bursts, and settling runs at
        10 uA.
-     - A 0 to 2 mA to 0 load step at tt 27 C, ss -40 C and ff 125 C. Late in
-       the 2 mA plateau VOUT moved by at most 0.97 mV peak to peak (ss, still
-       recovering from the edge), and late at zero load by at most 2.7 uV, so
-       the Miller loop does not ring. The boost loop of the case is not built.
+     - A 0 to 2 mA to 0 load step with 100 ns edges at tt, 27 C, 3.3 V, at
+       ss, -40 C, 2.7 V and at ff, 125 C, 3.6 V (cases load_step_tt,
+       load_step_ss and load_step_ff). Over the last 10 us of the 50 us
+       plateau at 2 mA VOUT moved by at most 61 nV peak to peak, and over the
+       last 10 us of the 140 us plateau at zero load by at most 0.66 uV, so
+       the Miller loop does not ring. After the release VOUT falls through
+       1.2 V to 1.060 V at ss before it settles. The boost loop of the case
+       is not built.
      - The step bench prints the peak-to-peak VOUT late in the 2 mA and zero
        load plateaus, held to 5 mV in the project's own tests, with a ringing
        case that must fail.
@@ -190,8 +206,9 @@ are given in the LDO schematic document, section Runs.
    * - C2
      - The boost cannot deliver the charge that the pass gate needs on the 0
        to 2 mA step in 100 ns while C_C loads the pass gate.
-     - Without a boost the same step drooped VOUT to 0.665 V at tt and
-       overshot to 1.61 V on release. C_C is 15 pF on the pass gate in the
+     - Without a boost the same step droops VOUT to 0.665 V at tt and
+       overshoots to 1.61 V on release (0.614 to 0.681 V and 1.59 to 1.65 V
+       over the three corners). C_C is 15 pF on the pass gate in the
        present schematic, so the charge of the case is larger still.
      - The boost is sized by the charge that the pass gate needs, and
        load_step is shown on the schematic before layout.
@@ -200,12 +217,11 @@ are given in the LDO schematic document, section Runs.
      - Miller compensation to the pass gate limits the rejection of VIN at
        100 kHz to about 7 dB, against the specification's stretch psrr limit
        of 30 dB.
-     - The psrr bench gives 6.2 to 11.3 dB at 100 kHz over all corners, so
-       the case holds. C_C taken to the cascode source on the output side gave
-       52 dB at tt, but a loop-gain resonance near 10 MHz at 2 mA (+9.8 dB).
-       Regulated cascodes removed that resonance at most corners and gave 58
-       to 62 dB, but their own loop was unstable at tt, 27 C, 3.6 V, 10 uA
-       (-37 degrees).
+     - signoff sim signoff/ldo.toml psrr --schematic on commit 4a299c0
+       gives 6.2 to 11.3 dB at 100 kHz over all corners, so the case holds.
+       Variants with C_C taken to the cascode source on the output side, and
+       with regulated cascodes, were run from decks that are not kept, so
+       their figures are not given.
      - C_C to a cascode node with a compensated cascode regulator, after its
        own design review.
      - still open, psrr printed unmet by every LDO run
@@ -221,7 +237,10 @@ Review of the LDO schematic
 The LDO schematic was reviewed against the plan by one reviewer who had no
 part in it, from the plan, its review, the locked limits, the schematic, the
 sizing script, the benches and the LDO schematic document, with short ngspice
-runs of the reviewer's own. The reviewer found that none of the departures
+runs that were not kept. The figures in Table 3 come from the cases of
+python3 studies/miller/run.py, named in each row, on a copy of the schematic
+at commit 4a299c0. A case that drops a device from the copy shows the
+finding on the schematic as it was before its fix. The reviewer found that none of the departures
 changes the architecture: the cascodes in the amplifier, the resistor tail of
 the bias amplifier and the single fast-set tail device are details inside
 their blocks, and the boost and the output pull-down are missing blocks, not
@@ -237,8 +256,9 @@ different ones.
      - Fix or reason for none
      - Status
    * - S1
-     - The bias loop oscillates at ss, -40 C, 2.7 V after a 1 mV kick on
-       VREF, with a period of about 0.17 us.
+     - The bias loop oscillates at ss, -40 C, 2.7 V after a 1 mV step on
+       VREF, with a period of 0.173 us and 40 mV peak to peak on PB 14 to
+       19 us after the step (case bias_kick_no_cb, without C_B).
      - high
      - C_B of 5 pF from the PMOS bias gate to VIN. tests/test_bias_loop.py
        opens the loop in a copy of the schematic and requires 45 degrees at
@@ -246,21 +266,25 @@ different ones.
      - fixed
    * - S2
      - The boost and the output pull-down are missing, so a 0 to 2 mA step
-       droops VOUT to 0.665 V.
+       droops VOUT to 0.665 V (case load_step_tt).
      - high
      - They come with the transient part, with the step and duty benches.
      - open (pending rows load_step, duty_low, duty_high)
    * - S3
-     - VOUT floats to 3.3 V while EN is low.
+     - VOUT floats to 3.30 V at tt, 3.3 V while EN is low (case
+       enable_low_no_pull_down, without the pull-down).
      - medium
-     - An NMOS pull-down on VOUT driven by the inverted EN.
+     - An NMOS pull-down on VOUT driven by the inverted EN, which holds
+       VOUT at 69 nV (case enable_low).
      - fixed
    * - S4
      - With EN tied to VIN during a 10 us VIN ramp, VOUT overshoots to
-       1.42 V.
+       2.70 V at tt, 27 C with a 10 uA load, with FAST_SET asserted or not
+       (cases power_up and power_up_fast_set).
      - medium
      - EN is asserted after VIN is good, as in the plan's enable sequence.
-       The LDO schematic document states the order.
+       VOUT then peaks at 1.2016 V (case enable_step). The LDO schematic
+       document states the order.
      - documented
    * - S5
      - If VREF leads VIN, C_F charges through the PMOS half of the fast-set
@@ -269,14 +293,15 @@ different ones.
      - VREF must not lead VIN. The LDO schematic document states it.
      - documented
    * - S6
-     - While FAST_SET is asserted, VOUT sits 1 percent high at ff, 125 C,
-       3.6 V, 10 uA.
+     - While FAST_SET is asserted, VOUT sits 1.05 percent high at ff,
+       125 C, 3.6 V, 10 uA (case fast_set_dc).
      - low
      - Only during the pre-charge. The settle bench covers it after FAST_SET
        is released.
      - open (pending row settling)
    * - S7
-     - C_OUT was 101.6 pF, over the plan's 100 pF.
+     - C_OUT was 16 units of 65 um by 65 um, 101.4 pF at 1.5 fF/um2, over
+       the plan's 100 pF.
      - low
      - The sizing script now rounds the unit side down, to 64.5 um.
      - fixed
