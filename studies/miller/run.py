@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transient runs on the frozen Miller schematic (ldo_miller.spice), one ngspice thread each."""
+"""Runs of the decks in this folder on the frozen Miller schematic (ldo_miller.spice), one ngspice thread each."""
 import argparse
 import os
 import re
