@@ -53,22 +53,30 @@ def latchup_cases():
     }
 
 
-def guard_ring(gap=None, metal_cut=False, outside=False, well=False):
-    contacts = [box(x, y, x + 160, y + 160) for x, y in ((420, 9920), (19420, 9920), (9920, 420), (9920, 19420))]
-    metal = ring(0, 0, 20000, 20000, 1000)
+def guard_ring(gap=None, metal_cut=False, outside=(), well=False, contacts=True, metal_cut_at=None):
+    """A 20 um tie ring with one contact on each side around one device, and further devices outside."""
+    places = ((420, 9920), (19420, 9920), (9920, 420), (9920, 19420)) if contacts else ()
+    metal = pya.Region(ring(0, 0, 20000, 20000, 1000))
+
+    # the device keeps its own contact when the ring has none, so the cell still draws Cont
+    if not contacts:
+        places = ((6000, 9920),)
+        metal += pya.Region(pya.Box(5900, 9820, 6260, 10180))
     if metal_cut:
-        metal = list((pya.Region(metal) - pya.Region(pya.Box(0, 4000, 1000, 5000))
-                      - pya.Region(pya.Box(19000, 4000, 20000, 5000))).each())
-    devices = [(5000, 8000, 15000, 12000)] + ([(25000, 8000, 35000, 12000)] if outside else [])
+        metal -= pya.Region(pya.Box(0, 4000, 1000, 5000)) + pya.Region(pya.Box(19000, 4000, 20000, 5000))
+    if metal_cut_at is not None:
+        # pulls the ring's Metal1 back to metal_cut_at beside the right-hand contact (19.42 um to 19.58 um)
+        metal -= pya.Region(pya.Box(19000, 9000, metal_cut_at, 11000))
+    devices = [(5000, 8000, 15000, 12000)] + [(x, 8000, x + 10000, 12000) for x in outside]
     shapes = {"Activ": ring(0, 0, 20000, 20000, 1000, gap) + [box(*device) for device in devices],
               "GatPoly": [box(x0 + 4500, y0 - 1000, x0 + 5500, y1 + 1000) for x0, y0, x1, y1 in devices],
-              "Cont": contacts, "Metal1": metal}
-    implant = ring(-30, -30, 20030, 20030, 1060)
+              "Cont": [box(x, y, x + 160, y + 160) for x, y in places], "Metal1": list(metal.each())}
     if well:
-        shapes["NWell"] = [box(-1000, -1000, 21000, 21000)]
-        shapes["pSD"] = [box(4700, 7700, 15300, 12300)]
+        right = max(x1 for x0, y0, x1, y1 in devices)
+        shapes["NWell"] = [box(-1000, -1000, max(21000, right + 1000), 21000)]
+        shapes["pSD"] = [box(x0 - 300, y0 - 300, x1 + 300, y1 + 300) for x0, y0, x1, y1 in devices]
     else:
-        shapes["pSD"] = implant
+        shapes["pSD"] = ring(-30, -30, 20030, 20030, 1060)
     return shapes
 
 
@@ -77,8 +85,15 @@ def ring_cases():
         "ring_closed": guard_ring(),
         "ring_gap": guard_ring(gap=(9000, 11000)),
         "ring_metal_cut": guard_ring(metal_cut=True),
-        "ring_device_outside": guard_ring(outside=True),
+        "ring_device_outside": guard_ring(outside=[25000]),
+        "ring_no_contact": guard_ring(contacts=False),
+        "ring_contact_uncovered": guard_ring(metal_cut_at=19430),
+        "ring_contact_flush": guard_ring(metal_cut_at=19420),
+        "ring_outside_order_near_first": guard_ring(outside=[25000, 40000]),
+        "ring_outside_order_far_first": guard_ring(outside=[40000, 25000]),
         "ring_well": guard_ring(well=True),
+        "ring_well_gap": guard_ring(well=True, gap=(9000, 11000)),
+        "ring_well_device_outside": guard_ring(well=True, outside=[25000]),
     }
 
 
@@ -96,10 +111,22 @@ def metal_cases():
         "m2_past": pair("Metal2", 400, 1100, 235),
         "m2_inside": pair("Metal2", 400, 1100, 245),
         "m2_short_run": pair("Metal2", 400, 1000, 235),
+        "m2_width_390": pair("Metal2", 390, 1100, 235),
         "m1_past": pair("Metal1", 310, 1100, 215),
         "m1_inside": pair("Metal1", 310, 1100, 225),
+        "m1_width_300": pair("Metal1", 300, 1100, 215),
+        "m1_wide_past": pair("Metal1", 10100, 10100, 590, 300),
+        "m1_wide_inside": pair("Metal1", 10100, 10100, 610, 300),
         "m3_wide_past": pair("Metal3", 10100, 10100, 590, 300),
         "m3_wide_inside": pair("Metal3", 10100, 10100, 610, 300),
+        "m4_past": pair("Metal4", 400, 1100, 235),
+        "m4_inside": pair("Metal4", 400, 1100, 245),
+        "m4_wide_past": pair("Metal4", 10100, 10100, 590, 300),
+        "m4_wide_inside": pair("Metal4", 10100, 10100, 610, 300),
+        "m5_past": pair("Metal5", 400, 1100, 235),
+        "m5_inside": pair("Metal5", 400, 1100, 245),
+        "m5_wide_past": pair("Metal5", 10100, 10100, 590, 300),
+        "m5_wide_inside": pair("Metal5", 10100, 10100, 610, 300),
         "tm2_past": pair("TopMetal2", 5100, 51000, 4900, 2000),
         "tm2_inside": pair("TopMetal2", 5100, 51000, 5100, 2000),
         "m2_order_left_first": flanked("left", "right"),
@@ -107,15 +134,34 @@ def metal_cases():
     }
 
 
-def write(directory, name, shapes):
+def named_cases():
+    """Cells named after built cells, so that the committed ring table applies, in folders by fault."""
+    return {
+        ("empty", "cap_array_small"): {},
+        ("empty", "guard_ring_small"): {},
+        ("labels", "cap_array_small"): {"Metal1.text": [pya.Text("VDD", 0, 0)]},
+        ("foreign", "cap_array_small"): {"999/0": [box(0, 0, 10000, 10000)]},
+        ("foreign", "guard_ring_small"): {"999/0": [box(0, 0, 10000, 10000)]},
+        ("no_ties", "guard_ring_small"): {"Metal5": [box(0, 0, 10000, 10000)]},
+        ("no_well", "guard_ring_small"): guard_ring(),
+    }
+
+
+def layer_index(layout, key):
+    if "/" in key:
+        return layout.layer(*(int(number) for number in key.split("/")))
+    return layout.layer(*TECH.layer(*key.split(".")))
+
+
+def write(path, name, shapes):
     layout = pya.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
-    for layer, polygons in shapes.items():
-        index = layout.layer(*TECH.layer(layer))
-        for polygon in polygons:
-            cell.shapes(index).insert(polygon)
-    layout.write(os.path.join(directory, name + ".gds"))
+    for key, items in shapes.items():
+        index = layer_index(layout, key)
+        for item in items:
+            cell.shapes(index).insert(item)
+    layout.write(path)
 
 
 def main():
@@ -123,8 +169,12 @@ def main():
     os.makedirs(directory, exist_ok=True)
     cases = {**latchup_cases(), **ring_cases(), **metal_cases()}
     for name, shapes in cases.items():
-        write(directory, name, shapes)
-    print(f"check_cases: wrote {len(cases)} cases to {directory}")
+        write(os.path.join(directory, name + ".gds"), name, shapes)
+    named = named_cases()
+    for (folder, name), shapes in named.items():
+        os.makedirs(os.path.join(directory, folder), exist_ok=True)
+        write(os.path.join(directory, folder, name + ".gds"), name, shapes)
+    print(f"check_cases: wrote {len(cases) + len(named)} cases to {directory}")
     return 0
 
 

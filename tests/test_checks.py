@@ -17,11 +17,21 @@ DRC = Path(kit_env()["KLAYOUT_PATH"]) / "tech" / "drc"
 WORKERS = 2
 KIT_CASES = [("lu_past", "latchup", "LU.b", True), ("lu_inside", "latchup", "LU.b", False),
              ("m1_past", "metal1", "M1.e", True), ("m1_inside", "metal1", "M1.e", False),
+             ("m1_width_300", "metal1", "M1.e", False),
+             ("m1_wide_past", "metal1", "M1.f", True), ("m1_wide_inside", "metal1", "M1.f", False),
              ("m2_past", "metaln", "M2.e", True), ("m2_inside", "metaln", "M2.e", False),
+             ("m2_width_390", "metaln", "M2.e", False),
              ("m3_wide_past", "metaln", "M3.f", True), ("m3_wide_inside", "metaln", "M3.f", False),
+             ("m4_past", "metaln", "M4.e", True), ("m4_inside", "metaln", "M4.e", False),
+             ("m4_wide_past", "metaln", "M4.f", True), ("m4_wide_inside", "metaln", "M4.f", False),
+             ("m5_past", "metaln", "M5.e", True), ("m5_inside", "metaln", "M5.e", False),
+             ("m5_wide_past", "metaln", "M5.f", True), ("m5_wide_inside", "metaln", "M5.f", False),
              ("tm2_past", "topmetal2", "TM2.bR", True), ("tm2_inside", "topmetal2", "TM2.bR", False)]
 RING_CELLS = {"ring_closed": (1, 0), "ring_gap": (1, 0), "ring_metal_cut": (1, 0), "ring_device_outside": (1, 0),
-              "ring_well": (0, 1)}
+              "ring_no_contact": (1, 0), "ring_contact_uncovered": (1, 0), "ring_contact_flush": (1, 0),
+              "ring_outside_order_near_first": (1, 0), "ring_outside_order_far_first": (1, 0),
+              "ring_well": (0, 1), "ring_well_gap": (0, 1), "ring_well_device_outside": (0, 1)}
+SECTIONS = ("guard ring", "LU.b", "wide-metal spacing")
 
 
 @pytest.fixture(scope="session")
@@ -102,13 +112,31 @@ def test_latchup_without_tie(reports):
 @pytest.mark.parametrize("cell, rule, space, verdict", [
     ("m2_past", "M2.e", 0.235, "FAIL"), ("m2_inside", "M2.e", 0.245, "PASS"),
     ("m1_past", "M1.e", 0.215, "FAIL"), ("m1_inside", "M1.e", 0.225, "PASS"),
+    ("m1_wide_past", "M1.f", 0.59, "FAIL"), ("m1_wide_inside", "M1.f", 0.61, "PASS"),
     ("m3_wide_past", "M3.f", 0.59, "FAIL"), ("m3_wide_inside", "M3.f", 0.61, "PASS"),
+    ("m4_past", "M4.e", 0.235, "FAIL"), ("m4_inside", "M4.e", 0.245, "PASS"),
+    ("m4_wide_past", "M4.f", 0.59, "FAIL"), ("m4_wide_inside", "M4.f", 0.61, "PASS"),
+    ("m5_past", "M5.e", 0.235, "FAIL"), ("m5_inside", "M5.e", 0.245, "PASS"),
+    ("m5_wide_past", "M5.f", 0.59, "FAIL"), ("m5_wide_inside", "M5.f", 0.61, "PASS"),
     ("tm2_past", "TM2.bR", 4.9, "FAIL"), ("tm2_inside", "TM2.bR", 5.1, "PASS")])
 def test_wide_space(reports, cell, rule, space, verdict):
     done, report = reports[cell]
     found, lines = section(report, "wide-metal spacing")
     assert found == verdict
     assert figure(lines, f"{re.escape(rule)}: smallest space") == pytest.approx(space, abs=0.0005)
+    assert (done.returncode != 0) == (verdict == "FAIL")
+
+
+# the same pair of lines with the wider one at the rule's width and 10 nm over it, at a space under the rule
+@pytest.mark.parametrize("cell, rule, message, verdict", [
+    ("m1_width_300", "M1.e", "no Metal1 over 0.300 um wide", "PASS"),
+    ("m1_past", "M1.e", "smallest space 0.215 um", "FAIL"),
+    ("m2_width_390", "M2.e", "no Metal2 over 0.390 um wide", "PASS"),
+    ("m2_past", "M2.e", "smallest space 0.235 um", "FAIL")])
+def test_wide_space_width_threshold(reports, cell, rule, message, verdict):
+    done, report = reports[cell]
+    found, lines = section(report, "wide-metal spacing")
+    assert found == verdict and f"{rule}: {message}" in lines
     assert (done.returncode != 0) == (verdict == "FAIL")
 
 
@@ -135,12 +163,31 @@ def test_wide_space_least_in_either_order(reports, cell):
     ("ring_gap", "FAIL", "substrate rings: 0 found, 1 required by the ring table"),
     ("ring_metal_cut", "FAIL", "has its contacts on 2 separate Metal1 shapes"),
     ("ring_device_outside", "FAIL", "substrate ring: 1 of 2, first at (30.000, 10.000) um"),
-    ("ring_well", "PASS", "PMOS gates outside a closed, connected well ring: 0 of 1")])
+    ("ring_no_contact", "FAIL", "substrate ring at (10.000, 10.000) um has no contact"),
+    ("ring_contact_uncovered", "FAIL", "substrate ring at (10.000, 10.000) um has contacts that Metal1 does not cover"),
+    ("ring_contact_flush", "PASS", "NMOS gates outside a closed, connected substrate ring: 0 of 1"),
+    ("ring_well", "PASS", "PMOS gates outside a closed, connected well ring: 0 of 1"),
+    ("ring_well_gap", "FAIL", "well rings: 0 found, 1 required by the ring table"),
+    ("ring_well_device_outside", "FAIL", "well ring: 1 of 2, first at (30.000, 10.000) um")])
 def test_guard_ring(reports, cell, verdict, message):
     done, report = reports[cell]
     found, lines = section(report, "guard ring")
     assert found == verdict and message in lines
     assert (done.returncode != 0) == (verdict == "FAIL")
+
+
+def test_guard_ring_gap_leaves_the_device_outside(reports):
+    for cell, bulk, kind in (("ring_gap", "NMOS", "substrate"), ("ring_well_gap", "PMOS", "well")):
+        lines = section(reports[cell][1], "guard ring")[1]
+        assert f"{bulk} gates outside a closed, connected {kind} ring: 1 of 1, first at (10.000, 10.000) um" in lines
+
+
+@pytest.mark.parametrize("cell", ["ring_outside_order_near_first", "ring_outside_order_far_first"])
+def test_guard_ring_first_outside_in_either_order(reports, cell):
+    done, report = reports[cell]
+    found, lines = section(report, "guard ring")
+    assert done.returncode != 0 and found == "FAIL"
+    assert "substrate ring: 2 of 3, first at (30.000, 10.000) um" in lines
 
 
 @pytest.mark.parametrize("text, message", [
@@ -167,6 +214,35 @@ def test_ring_count_differs_from_table(cases, tmp_path):
     done, report = check(cases, "ring_closed", rings=table, out=tmp_path / "report.txt")
     assert done.returncode != 0
     assert "substrate rings: 1 found, 2 required by the ring table" in section(report, "guard ring")[1]
+
+
+# cells that no check can judge, under the names of built cells so that the committed ring table applies
+
+@pytest.mark.parametrize("folder, cell, message", [
+    ("empty", "cap_array_small", "the cell cap_array_small holds no shapes"),
+    ("empty", "guard_ring_small", "the cell guard_ring_small holds no shapes"),
+    ("labels", "cap_array_small", "the cell cap_array_small holds no shapes"),
+    ("foreign", "cap_array_small", "the cell cap_array_small holds no shapes on a layer of the kit (only on 999/0)"),
+    ("foreign", "guard_ring_small", "the cell guard_ring_small holds no shapes on a layer of the kit (only on 999/0)")])
+def test_cell_that_no_check_can_judge(cases, tmp_path, folder, cell, message):
+    done, report = check(cases, cell, rings=ROOT / "tests" / "cases" / "guard_rings.toml",
+                         gds=cases / folder / f"{cell}.gds", out=tmp_path / "report.txt")
+    assert done.returncode != 0
+    assert report.endswith(f"checks: FAIL {', '.join(SECTIONS)}\n")
+    for name in SECTIONS:
+        assert section(report, name) == ("FAIL", f"  {message}\n")
+
+
+@pytest.mark.parametrize("folder, missing", [
+    ("no_ties", "Activ, pSD, Cont, Metal1, NWell"),
+    ("no_well", "NWell")])
+def test_cell_without_ring_layers(cases, tmp_path, folder, missing):
+    done, report = check(cases, "guard_ring_small", rings=ROOT / "tests" / "cases" / "guard_rings.toml",
+                         gds=cases / folder / "guard_ring_small.gds", out=tmp_path / "report.txt")
+    assert done.returncode != 0
+    assert section(report, "guard ring") == (
+        "FAIL", f"  the ring table requires rings (1 substrate, 1 well) in guard_ring_small, "
+        f"but the cell has no {missing} shapes\n")
 
 
 # inputs

@@ -7,6 +7,10 @@ from legrid.checks import CheckError, Result, place
 
 KINDS = ("substrate", "well")
 
+# a cell that the ring table gives rings must draw them on these layers; the ring cells hold no gates,
+# so GatPoly is not asked for
+RING_LAYERS = {"substrate": ("Activ", "pSD", "Cont", "Metal1"), "well": ("Activ", "NWell", "Cont", "Metal1")}
+
 
 def read_table(path, cell_name):
     """Tie rings that the cell must have, by kind, from the committed ring table."""
@@ -59,6 +63,17 @@ def connected(ring, cont, metal1):
 
 def check(shapes, table_path):
     required = read_table(table_path, shapes.cell.name)
+    if shapes.unfit:
+        return Result("guard ring", False, [shapes.unfit])
+    wanted = [kind for kind in KINDS if required[kind]]
+    missing = []
+    for kind in wanted:
+        missing += [layer for layer in RING_LAYERS[kind] if layer not in missing and shapes[layer].is_empty()]
+    if missing:
+        counts = ", ".join(f"{required[kind]} {kind}" for kind in wanted)
+        return Result("guard ring", False, [f"the ring table requires rings ({counts}) in {shapes.cell.name}, "
+                                            f"but the cell has no {', '.join(missing)} shapes"])
+
     activ, psd, nwell = shapes["Activ"], shapes["pSD"], shapes["NWell"]
     gates = (shapes["GatPoly"] & activ).merged()
     devices = {"substrate": gates.not_overlapping(nwell), "well": gates.overlapping(nwell)}

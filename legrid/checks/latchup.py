@@ -48,6 +48,8 @@ def farthest(active, ties):
 
 
 def check(shapes):
+    if shapes.unfit:
+        return Result("LU.b", False, [shapes.unfit])
     limit = shapes.rule("LU_b")
     activ, psd, nwell = shapes["Activ"], shapes["pSD"], shapes["NWell"]
     active = ((activ - psd) - nwell).merged()

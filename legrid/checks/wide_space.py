@@ -32,6 +32,8 @@ def spaces(metal, space, width, run):
 
 
 def check(shapes):
+    if shapes.unfit:
+        return Result("wide-metal spacing", False, [shapes.unfit])
     lines, passed = [], True
     for name, layer, space, width, run in rules(shapes):
         pairs = spaces(shapes[layer], space, width, run)
