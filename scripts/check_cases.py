@@ -101,6 +101,12 @@ def metal_cases():
     def pair(layer, width, run, space, neighbour=200):
         return {layer: [box(0, 0, width, run), box(width + space, 0, width + space + neighbour, run)]}
 
+    def notch(layer, width, run, space, neighbour=200):
+        # one polygon: a wide arm and a narrow arm joined at the top, so the space is a notch
+        arms = pya.Region(pair(layer, width, run, space, neighbour)[layer])
+        bridge = pya.Region(pya.Box(0, run, width + space + neighbour, run + 300))
+        return {layer: list((arms + bridge).merged().each())}
+
     def flanked(first, second):
         # a wide Metal2 line with neighbours 0.30 um to its left and 0.26 um to its right
         left, right = box(-500, 0, -300, 2000), box(660, 0, 860, 2000)
@@ -112,6 +118,8 @@ def metal_cases():
         "m2_inside": pair("Metal2", 400, 1100, 245),
         "m2_short_run": pair("Metal2", 400, 1000, 235),
         "m2_width_390": pair("Metal2", 390, 1100, 235),
+        "m2_notch_past": notch("Metal2", 400, 1500, 235),
+        "m2_notch_inside": notch("Metal2", 400, 1500, 245),
         "m1_past": pair("Metal1", 310, 1100, 215),
         "m1_inside": pair("Metal1", 310, 1100, 225),
         "m1_width_300": pair("Metal1", 300, 1100, 215),

@@ -21,6 +21,7 @@ KIT_CASES = [("lu_past", "latchup", "LU.b", True), ("lu_inside", "latchup", "LU.
              ("m1_wide_past", "metal1", "M1.f", True), ("m1_wide_inside", "metal1", "M1.f", False),
              ("m2_past", "metaln", "M2.e", True), ("m2_inside", "metaln", "M2.e", False),
              ("m2_width_390", "metaln", "M2.e", False),
+             ("m2_notch_past", "metaln", "M2.e", True), ("m2_notch_inside", "metaln", "M2.e", False),
              ("m3_wide_past", "metaln", "M3.f", True), ("m3_wide_inside", "metaln", "M3.f", False),
              ("m4_past", "metaln", "M4.e", True), ("m4_inside", "metaln", "M4.e", False),
              ("m4_wide_past", "metaln", "M4.f", True), ("m4_wide_inside", "metaln", "M4.f", False),
@@ -112,6 +113,7 @@ def test_latchup_without_tie(reports):
 @pytest.mark.parametrize("cell, rule, space, verdict", [
     ("m2_past", "M2.e", 0.235, "FAIL"), ("m2_inside", "M2.e", 0.245, "PASS"),
     ("m1_past", "M1.e", 0.215, "FAIL"), ("m1_inside", "M1.e", 0.225, "PASS"),
+    ("m2_notch_past", "M2.e", 0.235, "FAIL"), ("m2_notch_inside", "M2.e", 0.245, "PASS"),
     ("m1_wide_past", "M1.f", 0.59, "FAIL"), ("m1_wide_inside", "M1.f", 0.61, "PASS"),
     ("m3_wide_past", "M3.f", 0.59, "FAIL"), ("m3_wide_inside", "M3.f", 0.61, "PASS"),
     ("m4_past", "M4.e", 0.235, "FAIL"), ("m4_inside", "M4.e", 0.245, "PASS"),

@@ -28,7 +28,9 @@ def spaces(metal, space, width, run):
     wide = metal.sized(-(width // 2)).sized(width // 2)
     if wide.is_empty():
         return None
-    return metal.separation_check(wide, WINDOW * space, False, pya.Region.Projection, None, run + 1, None)
+    # Euclidian with a least projection, as the kit's deck has it: the Projection metric drops the space across
+    # a notch between a wide arm and a narrow arm of one polygon
+    return metal.separation_check(wide, WINDOW * space, False, pya.Region.Euclidian, None, run + 1, None)
 
 
 def check(shapes):
