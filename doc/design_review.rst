@@ -320,3 +320,159 @@ different ones.
      - medium
      - They come with the transient part.
      - open (pending rows settling, load_step, duty_low, duty_high)
+
+Review of the primitives and the LDO schematic
+----------------------------------------------
+
+The primitives and the LDO schematic were read and run at review, and cells
+were generated at parameter sets that no test of the project used. Each
+finding below is a repair with a test that fails on the code before the repair
+and passes after it. A case that still fails stays in as a strict xfail and a
+legrid:miss row of the pending list.
+
+.. list-table:: Table 4. Repairs from the review of the primitives and the LDO schematic
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Item
+     - Failing case
+     - Repair
+     - Test
+   * - Guard ring for LVS
+     - guard_ring_small held no device, so signoff's lvs refused it and the
+       primitives run stayed open.
+     - guard_ring_small is one sg13_hv_pmos (1u / 1u) in its well ring (W)
+       inside the substrate ring (B), drawn by the MOS array generator.
+       ``signoff run signoff/primitives.toml`` passes drc, lvs and pex on all
+       ten cells.
+     - lvs item guard_ring_small; tests/test_netlist.py
+       test_guard_ring_small_holds_one_pmos_on_its_well
+   * - Ring ports, W against B
+     - With the W and B labels exchanged on the built cell, the ring-port
+       check and ``make check`` passed.
+     - legrid/checks/ring_ports.py requires W on a closed ntap ring in NWell
+       and B on a closed ptap ring (pSD, outside NWell) around it. ``make
+       check`` runs it on both ring cells.
+     - tests/test_ring_ports.py test_broken_rings_fail (swapped, no pSD, no
+       NWell, apart, empty), test_foreign_cell_fails,
+       test_roles_given_the_other_way_round_fail
+   * - Own checks on an empty cell
+     - An empty GDS cell named cap_array_small gave ``checks: PASS``.
+     - Every own check fails on a cell with no shapes, or with shapes only on
+       layers that the kit does not define. The guard-ring check names the
+       tie and device layers that a required ring lacks.
+     - tests/test_checks.py test_cell_that_no_check_can_judge,
+       test_cell_without_ring_layers
+   * - Missing check cases
+     - No case had a well-ring gap, a PMOS outside its ring, a ring without
+       contact, contacts outside Metal1, lines at exactly 300 nm (Metal1) and
+       390 nm (Metal2), or the M1.f, M4 and M5 rules.
+     - The cases were added. A notch of 235 nm between a wide and a narrow arm
+       of one Metal2 polygon passed the wide-metal check and failed M2.e in
+       the kit's deck, so the check now measures as the deck does (Euclidian,
+       with a least projection).
+     - tests/test_checks.py test_guard_ring, test_wide_space,
+       test_wide_space_width_threshold, test_against_kit_deck (17 cases
+       compared with the kit's deck)
+   * - Gate length off the 5 nm grid
+     - The PCell rounded the length down, so layout and netlist differed by up
+       to 4 nm and DRC and LVS passed.
+     - ``check_size`` refuses a w or l off the kit's grid, naming the
+       parameter, before anything is drawn.
+     - tests/test_sizes.py test_refused
+   * - Odd fingers at a length ending in 5 nm
+     - The cell was refused with a message about the 10 nm grid that named no
+       parameter.
+     - The units are placed at a pitch 5 nm shorter than their width, so the
+       neighbours overlap by 5 nm in their margin. Gate contacts and vias are
+       held to the 10 nm grid.
+     - tests/test_errors.py test_odd_fingers_with_a_length_on_5_nm_are_placed,
+       tests/test_spec_cell.py test_odd_fingers_end_to_end
+   * - Fractions of a nanometre
+     - 3301.3 nm became 3301 nm, and 0.2 given in microns became 0 nm.
+     - A size that is not a whole number of nanometres is refused.
+     - tests/test_sizes.py test_refused
+   * - Spec keys
+     - A missing or unknown key, text for a number, ports or rows as one
+       string, or a unit on nets that are not ports gave a traceback or a
+       netlist with wrong nets.
+     - ``MosArray.from_spec`` refuses each with a LegridError that names the
+       key, and nothing is written.
+     - tests/test_errors.py test_spec_fault_draws_nothing,
+       tests/test_netlist.py test_spec_fault_writes_no_netlist, test_spec_keys
+   * - Netlist of a refused spec
+     - ``MosArray.netlist()`` wrote a netlist for a finger too narrow for its
+       tracks.
+     - ``MosArray.check()`` holds the size and track checks, and both the
+       netlist and the layout run it.
+     - tests/test_netlist.py test_track_room_at_the_edge
+   * - Placement off the 10 nm grid
+     - An instance placed at 1.3 nm was written at 1 nm.
+     - ``export.to_layout`` refuses an instance or via off the 10 nm grid and a
+       shape off the 5 nm grid. laygo2 cuts a placement to whole nanometres
+       when it is assigned, so 10.3 nm reaches the exporter as 10 nm and is
+       placed.
+     - tests/test_export.py test_placement_grid_on_export; the 10.3 nm case
+       is the strict xfail test_fraction_on_the_grid_is_refused
+       (legrid:miss:export_truncated_placement)
+   * - New cells
+     - A new cell could not be checked without editing the ring table, and
+       its netlist had no documented command.
+     - ``make cell SPEC=FILE RINGS=FILE`` writes the layout and the netlist
+       and runs the own checks with the cell's own ring table. README.md,
+       section New cells from a spec, gives the steps, and
+       tests/cases/mirror_example.json is the example.
+     - tests/test_spec_cell.py test_example_end_to_end,
+       test_example_needs_its_own_ring_table
+   * - Loop bench
+     - A stand-in with a pole at 1 kHz and a Q of 30 at 10 MHz, which is
+       unstable, read 89.9 degrees. The bias-loop deck read the same way.
+     - benches/loop.sp prints the least margin over every 0 dB crossing, and
+       a margin of zero or less where the gain is above 0 dB at a phase lag of
+       180 degrees. The bias-loop test runs the same deck.
+     - tests/test_loop_bench.py test_peak_past_the_crossing_fails,
+       test_least_of_two_crossings, test_no_crossing_fails;
+       tests/test_bias_loop.py test_bias_loop_bench_on_a_stand_in
+   * - Headroom bench
+     - No row or test ran it.
+     - Five rows of the project's own in signoff/ldo.toml, each limit the
+       worst saturation voltage plus 0.1 V. headroom_top is missed on the
+       schematic at zero load and 125 C, and its pending row gives the figure.
+     - tests/test_headroom_bench.py
+   * - Template test
+     - w and l swapped in the templates still passed.
+     - The templates' boxes and pins are compared with figures computed from
+       the kit's rule values.
+     - tests/test_templates.py test_boxes_and_pins_follow_the_rules,
+       test_swapped_w_and_l_is_caught
+   * - Sizing script
+     - Only some instances were printed, so XMoff at w=9u passed.
+     - scripts/sizing.py prints every instance, the fixed ones with the reason
+       for their size, and ``--check`` fails on an instance that is missing,
+       extra or different.
+     - tests/test_sizing.py test_fixed_switch_is_checked,
+       test_extra_instance_is_found
+   * - Device limits in the schematic
+     - Fingers of 27.5, 14.5 and 13 um and a 15 pF cap_cmim were over the
+       kit's 10 um and 8 pF.
+     - The fingers are split with ng and C_C into two units.
+     - tests/test_schematic_sizes.py test_every_device_is_within_the_kit,
+       test_device_past_a_limit_fails
+   * - Figures in the documents
+     - Figures came from decks outside the repository, C_C was given as
+       5.4 pF beside a 15 pF schematic, the README named one sign-off run of
+       two, and ``make signoff`` laid every cell out again.
+     - studies/cap_dummy_row and studies/miller repeat the quoted runs, the
+       variant figures that were not kept are taken out, and the layouts and
+       netlists are file targets.
+     - tests/test_studies.py; ``python3 studies/miller/run.py`` and
+       ``studies/cap_dummy_row/run.sh``
+   * - Guard-ring fault
+     - No planted fault showed that the guard-ring check catches a missing
+       ring.
+     - tests/faults/guard_ring_deleted.patch deletes the bulk ring line of the
+       MOS array generator, and the [[fault]] entry of
+       signoff/primitives.toml runs ``make check``, which fails with
+       "substrate rings: 0 found, 1 required by the ring table".
+     - faults item guard_ring_deleted of ``signoff run
+       signoff/primitives.toml``
