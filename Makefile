@@ -3,11 +3,16 @@ export PDK_ROOT
 PYTHON ?= python3
 PYLIB := build/pylib
 CELLS := diff_pair_small diff_pair_large mirror_small mirror_large cap_array_small cap_array_large res_string_small res_string_large guard_ring_small guard_ring_large
+RING_CELLS := guard_ring_small guard_ring_large
 
 comma := ,
 empty :=
 space := $(empty) $(empty)
 KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR)/$(PYLIB) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+LIBRARY := $(wildcard legrid/*.py legrid/primitives/*.py)
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup layout netlist check test signoff clean
 
@@ -20,10 +25,15 @@ $(PYLIB)/.installed:
 	/usr/bin/python3 -m pip install --quiet --disable-pip-version-check --target $(PYLIB) laygo2==0.6.9 matplotlib
 	touch $@
 
-layout: setup
+layout: $(GDS)
+
+netlist: $(NETLISTS)
+
+# one KLayout run writes every cell
+$(GDS) &: $(PYLIB)/.installed layout/build.py $(LIBRARY) Makefile
 	$(KLAYOUT) -rd cell_list=$(subst $(space),$(comma),$(CELLS)) -rd out=build/gds -r layout/build.py
 
-netlist:
+$(NETLISTS) &: scripts/netlist.py $(LIBRARY) Makefile
 	$(PYTHON) scripts/netlist.py --out build/netlist $(CELLS)
 
 # own layout checks on every generated cell
@@ -32,6 +42,10 @@ check: layout
 	@status=0; for cell in $(CELLS); do \
 	    $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd out=build/checks/$$cell.txt \
 	        -rd rings=tests/cases/guard_rings.toml -r legrid/checks/run.py || status=1; \
+	done; \
+	for cell in $(RING_CELLS); do \
+	    $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd well=W -rd substrate=B \
+	        -r legrid/checks/ring_ports.py || status=1; \
 	done; exit $$status
 
 test: all check
@@ -49,3 +63,14 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# one MOS array from a JSON spec, with the ring table that its own checks need
+.PHONY: cell
+cell: setup
+	@test -n "$(SPEC)" -a -n "$(RINGS)" || { echo "make cell: SPEC=FILE and RINGS=FILE are required" >&2; exit 1; }
+	$(KLAYOUT) -rd spec=$(SPEC) -rd out=build/gds -r layout/build.py
+	$(PYTHON) scripts/netlist.py --out build/netlist --spec $(SPEC)
+	@mkdir -p build/checks
+	name=$$($(PYTHON) -c 'import json, sys; print(json.load(open(sys.argv[1]))["name"])' $(SPEC)) && \
+	$(KLAYOUT) -rd gds=build/gds/$$name.gds -rd cell=$$name -rd out=build/checks/$$name.txt \
+	    -rd rings=$(RINGS) -r legrid/checks/run.py

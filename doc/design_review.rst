@@ -9,7 +9,9 @@ without the fix. Severity is the rating given by the design review. The fix
 column gives the change to the plan, or the reason why none was made. The
 coverage column names the part of the work that carries the test or run, and
 then the bench, row or test itself. Status is closed when that test or run is
-in place, and open when its part is not built yet.
+in place, and open when its part is not built yet. The figures in the failing
+case and fix columns of Table 1 are the estimates and targets of the design
+review of the plan, not runs of the project.
 
 Design review of the plan
 -------------------------
@@ -35,8 +37,10 @@ Design review of the plan
      - Gm/ID sizing study and schematic part. A .dc sweep of VIN from 2.7 to
        3.6 V at 0, 10 uA and 2 mA on the schematic at each corner, at -40 and
        125 C, printing the pass gate against its range. The vout row.
-       Run on the schematic with benches/headroom.sp: at least 0.31 V above
-       the pass gate and 0.43 V below it, VOUT 1.1999 to 1.2008 V.
+       signoff sim signoff/ldo.toml headroom --schematic --at
+       iload=0,10u,2m --at temp=-40,125 on commit 4a299c0 gives at least
+       0.31 V above the pass gate and 0.43 V below it, VOUT 1.1999 to
+       1.2008 V.
      - schematic done, open until extraction
    * - R2
      - Quiescent current passes the specification's 30 uA limit at the worst
@@ -48,8 +52,9 @@ Design review of the plan
        27 uA there before layout.
      - Gm/ID sizing study and schematic part. The quiescent bench at ff,
        125 C and 3.6 V on the schematic, then the quiescent row after
-       extraction, where the mirror-ratio fault must fail. The schematic
-       gives 16.7 uA there.
+       extraction, where the mirror-ratio fault must fail. signoff run
+       signoff/ldo.toml on commit 9523f94 gives 16.7 uA there on the
+       schematic.
      - schematic done, open until extraction
    * - R3
      - The transient boost as first drawn cannot supply its current. On a 0 to
@@ -73,8 +78,11 @@ Design review of the plan
        -40 C.
      - Gm/ID sizing study and schematic part. The filter bench at ff, 125 C
        at both supplies, compared once with 1/(2 pi R_F C_F) from the
-       extracted values. On the schematic the bench gives 810 Hz against a
-       hand value of 821 Hz (tests/test_filter_corner.py), and 435 Hz at tt.
+       extracted values. On the schematic signoff run signoff/ldo.toml on
+       commit 9523f94 gives 810 Hz against a hand value of 821 Hz
+       (tests/test_filter_corner.py), and signoff sim signoff/ldo.toml
+       filter --schematic --corner tt --at temp=27 on commit 4a299c0 gives
+       435 Hz.
      - schematic done, open until extraction
    * - R5
      - A load release leaves VOUT high between bursts. After a 2 mA to 10 uA
@@ -110,9 +118,11 @@ Design review of the plan
      - A stretch row records the margin at zero load. If it is short, a copy
        of the pass current is added to the amplifier tail.
      - Gm/ID sizing study and schematic part. The loop bench at iload = 0 at
-       all corners (row phase_margin_no_load). On the schematic the margin
-       is 45.4 to 59.7 degrees at zero load, and at least 74.8 degrees at the
-       binding loads.
+       all corners (row phase_margin_no_load). On the schematic signoff sim
+       signoff/ldo.toml loop --schematic --at iload=0,10u,200u,2m --at
+       temp=-40,27,125 --at vdd=2.7,3.6 on commit 4a299c0 gives 45.4 to
+       59.7 degrees at zero load, and at least 74.8 degrees at the binding
+       loads.
      - schematic done, open until extraction
    * - R8
      - The guard-ring check can be silenced by the fault that it must catch.
@@ -127,9 +137,13 @@ Design review of the plan
        holds cases with an empty, a missing and a garbled table, a cell
        missing from the table, a ring with a gap and a device outside its
        ring, each of which must fail. `make check` runs it on all ten
-       primitive cells. The guard_ring_deleted fault, written as the one-line
-       patch, comes with the LDO layout part.
-     - closed for the check, open for the fault
+       primitive cells. The guard_ring_deleted fault in
+       signoff/primitives.toml deletes the line of the MOS array generator
+       that draws the bulk ring, and in `signoff run signoff/primitives.toml`
+       the copy's `make check` fails with the guard-ring check's message. The
+       same fault on the ring around the error amplifier comes with the LDO
+       layout part.
+     - closed for the check and the primitives, open for the LDO
    * - R9
      - C_C breaks the area row and slows start-up. At 30 nV/rtHz input noise
        gm1 must be 28 to 46 uS, so a 200 kHz crossover needs C_C of 23 to
@@ -158,11 +172,13 @@ Design review of the plan
 Second review of the plan
 -------------------------
 
-The cases below were found by reading the plan. Each was then run on the LDO
-schematic (cells/ldo.spice), which follows the plan with Miller compensation
-to the pass gate and has no transient boost yet. The decks for the transient
-and for the cascode variants are outside the repository, and their figures
-are given in the LDO schematic document, section Runs.
+The cases below were found by reading the plan, and the failing case column
+gives the estimates of that reading. Each was then run on the LDO schematic
+(cells/ldo.spice), which follows the plan with Miller compensation to the
+pass gate and has no transient boost yet. The transient runs are repeated by
+python3 studies/miller/run.py on a copy of the schematic at commit 4a299c0
+(studies/miller). The decks of the cascode variants are not kept in the
+repository, so their figures are not given.
 
 .. list-table:: Table 2. Cases of the second review of the plan
    :header-rows: 1
@@ -179,10 +195,14 @@ are given in the LDO schematic document, section Runs.
        show an oscillation, the specification's load_step limit allows
        100 mV, the duty rows look only between bursts, and settling runs at
        10 uA.
-     - A 0 to 2 mA to 0 load step at tt 27 C, ss -40 C and ff 125 C. Late in
-       the 2 mA plateau VOUT moved by at most 0.97 mV peak to peak (ss, still
-       recovering from the edge), and late at zero load by at most 2.7 uV, so
-       the Miller loop does not ring. The boost loop of the case is not built.
+     - A 0 to 2 mA to 0 load step with 100 ns edges at tt, 27 C, 3.3 V, at
+       ss, -40 C, 2.7 V and at ff, 125 C, 3.6 V (cases load_step_tt,
+       load_step_ss and load_step_ff). Over the last 10 us of the 50 us
+       plateau at 2 mA VOUT moved by at most 61 nV peak to peak, and over the
+       last 10 us of the 140 us plateau at zero load by at most 0.66 uV, so
+       the Miller loop does not ring. After the release VOUT falls through
+       1.2 V to 1.060 V at ss before it settles. The boost loop of the case
+       is not built.
      - The step bench prints the peak-to-peak VOUT late in the 2 mA and zero
        load plateaus, held to 5 mV in the project's own tests, with a ringing
        case that must fail.
@@ -190,8 +210,9 @@ are given in the LDO schematic document, section Runs.
    * - C2
      - The boost cannot deliver the charge that the pass gate needs on the 0
        to 2 mA step in 100 ns while C_C loads the pass gate.
-     - Without a boost the same step drooped VOUT to 0.665 V at tt and
-       overshot to 1.61 V on release. C_C is 15 pF on the pass gate in the
+     - Without a boost the same step droops VOUT to 0.665 V at tt and
+       overshoots to 1.61 V on release (0.614 to 0.681 V and 1.59 to 1.65 V
+       over the three corners). C_C is 15 pF on the pass gate in the
        present schematic, so the charge of the case is larger still.
      - The boost is sized by the charge that the pass gate needs, and
        load_step is shown on the schematic before layout.
@@ -200,12 +221,11 @@ are given in the LDO schematic document, section Runs.
      - Miller compensation to the pass gate limits the rejection of VIN at
        100 kHz to about 7 dB, against the specification's stretch psrr limit
        of 30 dB.
-     - The psrr bench gives 6.2 to 11.3 dB at 100 kHz over all corners, so
-       the case holds. C_C taken to the cascode source on the output side gave
-       52 dB at tt, but a loop-gain resonance near 10 MHz at 2 mA (+9.8 dB).
-       Regulated cascodes removed that resonance at most corners and gave 58
-       to 62 dB, but their own loop was unstable at tt, 27 C, 3.6 V, 10 uA
-       (-37 degrees).
+     - signoff sim signoff/ldo.toml psrr --schematic on commit 4a299c0
+       gives 6.2 to 11.3 dB at 100 kHz over all corners, so the case holds.
+       Variants with C_C taken to the cascode source on the output side, and
+       with regulated cascodes, were run from decks that are not kept, so
+       their figures are not given.
      - C_C to a cascode node with a compensated cascode regulator, after its
        own design review.
      - still open, psrr printed unmet by every LDO run
@@ -221,7 +241,10 @@ Review of the LDO schematic
 The LDO schematic was reviewed against the plan by one reviewer who had no
 part in it, from the plan, its review, the locked limits, the schematic, the
 sizing script, the benches and the LDO schematic document, with short ngspice
-runs of the reviewer's own. The reviewer found that none of the departures
+runs that were not kept. The figures in Table 3 come from the cases of
+python3 studies/miller/run.py, named in each row, on a copy of the schematic
+at commit 4a299c0. A case that drops a device from the copy shows the
+finding on the schematic as it was before its fix. The reviewer found that none of the departures
 changes the architecture: the cascodes in the amplifier, the resistor tail of
 the bias amplifier and the single fast-set tail device are details inside
 their blocks, and the boost and the output pull-down are missing blocks, not
@@ -237,8 +260,9 @@ different ones.
      - Fix or reason for none
      - Status
    * - S1
-     - The bias loop oscillates at ss, -40 C, 2.7 V after a 1 mV kick on
-       VREF, with a period of about 0.17 us.
+     - The bias loop oscillates at ss, -40 C, 2.7 V after a 1 mV step on
+       VREF, with a period of 0.173 us and 40 mV peak to peak on PB 14 to
+       19 us after the step (case bias_kick_no_cb, without C_B).
      - high
      - C_B of 5 pF from the PMOS bias gate to VIN. tests/test_bias_loop.py
        opens the loop in a copy of the schematic and requires 45 degrees at
@@ -246,21 +270,25 @@ different ones.
      - fixed
    * - S2
      - The boost and the output pull-down are missing, so a 0 to 2 mA step
-       droops VOUT to 0.665 V.
+       droops VOUT to 0.665 V (case load_step_tt).
      - high
      - They come with the transient part, with the step and duty benches.
      - open (pending rows load_step, duty_low, duty_high)
    * - S3
-     - VOUT floats to 3.3 V while EN is low.
+     - VOUT floats to 3.30 V at tt, 3.3 V while EN is low (case
+       enable_low_no_pull_down, without the pull-down).
      - medium
-     - An NMOS pull-down on VOUT driven by the inverted EN.
+     - An NMOS pull-down on VOUT driven by the inverted EN, which holds
+       VOUT at 69 nV (case enable_low).
      - fixed
    * - S4
      - With EN tied to VIN during a 10 us VIN ramp, VOUT overshoots to
-       1.42 V.
+       2.70 V at tt, 27 C with a 10 uA load, with FAST_SET asserted or not
+       (cases power_up and power_up_fast_set).
      - medium
      - EN is asserted after VIN is good, as in the plan's enable sequence.
-       The LDO schematic document states the order.
+       VOUT then peaks at 1.2016 V (case enable_step). The LDO schematic
+       document states the order.
      - documented
    * - S5
      - If VREF leads VIN, C_F charges through the PMOS half of the fast-set
@@ -269,14 +297,15 @@ different ones.
      - VREF must not lead VIN. The LDO schematic document states it.
      - documented
    * - S6
-     - While FAST_SET is asserted, VOUT sits 1 percent high at ff, 125 C,
-       3.6 V, 10 uA.
+     - While FAST_SET is asserted, VOUT sits 1.05 percent high at ff,
+       125 C, 3.6 V, 10 uA (case fast_set_dc).
      - low
      - Only during the pre-charge. The settle bench covers it after FAST_SET
        is released.
      - open (pending row settling)
    * - S7
-     - C_OUT was 101.6 pF, over the plan's 100 pF.
+     - C_OUT was 16 units of 65 um by 65 um, 101.4 pF at 1.5 fF/um2, over
+       the plan's 100 pF.
      - low
      - The sizing script now rounds the unit side down, to 64.5 um.
      - fixed
@@ -291,3 +320,159 @@ different ones.
      - medium
      - They come with the transient part.
      - open (pending rows settling, load_step, duty_low, duty_high)
+
+Review of the primitives and the LDO schematic
+----------------------------------------------
+
+The primitives and the LDO schematic were read and run at review, and cells
+were generated at parameter sets that no test of the project used. Each
+finding below is a repair with a test that fails on the code before the repair
+and passes after it. A case that still fails stays in as a strict xfail and a
+legrid:miss row of the pending list.
+
+.. list-table:: Table 4. Repairs from the review of the primitives and the LDO schematic
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Item
+     - Failing case
+     - Repair
+     - Test
+   * - Guard ring for LVS
+     - guard_ring_small held no device, so signoff's lvs refused it and the
+       primitives run stayed open.
+     - guard_ring_small is one sg13_hv_pmos (1u / 1u) in its well ring (W)
+       inside the substrate ring (B), drawn by the MOS array generator.
+       ``signoff run signoff/primitives.toml`` passes drc, lvs and pex on all
+       ten cells.
+     - lvs item guard_ring_small; tests/test_netlist.py
+       test_guard_ring_small_holds_one_pmos_on_its_well
+   * - Ring ports, W against B
+     - With the W and B labels exchanged on the built cell, the ring-port
+       check and ``make check`` passed.
+     - legrid/checks/ring_ports.py requires W on a closed ntap ring in NWell
+       and B on a closed ptap ring (pSD, outside NWell) around it. ``make
+       check`` runs it on both ring cells.
+     - tests/test_ring_ports.py test_broken_rings_fail (swapped, no pSD, no
+       NWell, apart, empty), test_foreign_cell_fails,
+       test_roles_given_the_other_way_round_fail
+   * - Own checks on an empty cell
+     - An empty GDS cell named cap_array_small gave ``checks: PASS``.
+     - Every own check fails on a cell with no shapes, or with shapes only on
+       layers that the kit does not define. The guard-ring check names the
+       tie and device layers that a required ring lacks.
+     - tests/test_checks.py test_cell_that_no_check_can_judge,
+       test_cell_without_ring_layers
+   * - Missing check cases
+     - No case had a well-ring gap, a PMOS outside its ring, a ring without
+       contact, contacts outside Metal1, lines at exactly 300 nm (Metal1) and
+       390 nm (Metal2), or the M1.f, M4 and M5 rules.
+     - The cases were added. A notch of 235 nm between a wide and a narrow arm
+       of one Metal2 polygon passed the wide-metal check and failed M2.e in
+       the kit's deck, so the check now measures as the deck does (Euclidian,
+       with a least projection).
+     - tests/test_checks.py test_guard_ring, test_wide_space,
+       test_wide_space_width_threshold, test_against_kit_deck (17 cases
+       compared with the kit's deck)
+   * - Gate length off the 5 nm grid
+     - The PCell rounded the length down, so layout and netlist differed by up
+       to 4 nm and DRC and LVS passed.
+     - ``check_size`` refuses a w or l off the kit's grid, naming the
+       parameter, before anything is drawn.
+     - tests/test_sizes.py test_refused
+   * - Odd fingers at a length ending in 5 nm
+     - The cell was refused with a message about the 10 nm grid that named no
+       parameter.
+     - The units are placed at a pitch 5 nm shorter than their width, so the
+       neighbours overlap by 5 nm in their margin. Gate contacts and vias are
+       held to the 10 nm grid.
+     - tests/test_errors.py test_odd_fingers_with_a_length_on_5_nm_are_placed,
+       tests/test_spec_cell.py test_odd_fingers_end_to_end
+   * - Fractions of a nanometre
+     - 3301.3 nm became 3301 nm, and 0.2 given in microns became 0 nm.
+     - A size that is not a whole number of nanometres is refused.
+     - tests/test_sizes.py test_refused
+   * - Spec keys
+     - A missing or unknown key, text for a number, ports or rows as one
+       string, or a unit on nets that are not ports gave a traceback or a
+       netlist with wrong nets.
+     - ``MosArray.from_spec`` refuses each with a LegridError that names the
+       key, and nothing is written.
+     - tests/test_errors.py test_spec_fault_draws_nothing,
+       tests/test_netlist.py test_spec_fault_writes_no_netlist, test_spec_keys
+   * - Netlist of a refused spec
+     - ``MosArray.netlist()`` wrote a netlist for a finger too narrow for its
+       tracks.
+     - ``MosArray.check()`` holds the size and track checks, and both the
+       netlist and the layout run it.
+     - tests/test_netlist.py test_track_room_at_the_edge
+   * - Placement off the 10 nm grid
+     - An instance placed at 1.3 nm was written at 1 nm.
+     - ``export.to_layout`` refuses an instance or via off the 10 nm grid and a
+       shape off the 5 nm grid. laygo2 cuts a placement to whole nanometres
+       when it is assigned, so 10.3 nm reaches the exporter as 10 nm and is
+       placed.
+     - tests/test_export.py test_placement_grid_on_export; the 10.3 nm case
+       is the strict xfail test_fraction_on_the_grid_is_refused
+       (legrid:miss:export_truncated_placement)
+   * - New cells
+     - A new cell could not be checked without editing the ring table, and
+       its netlist had no documented command.
+     - ``make cell SPEC=FILE RINGS=FILE`` writes the layout and the netlist
+       and runs the own checks with the cell's own ring table. README.md,
+       section New cells from a spec, gives the steps, and
+       tests/cases/mirror_example.json is the example.
+     - tests/test_spec_cell.py test_example_end_to_end,
+       test_example_needs_its_own_ring_table
+   * - Loop bench
+     - A stand-in with a pole at 1 kHz and a Q of 30 at 10 MHz, which is
+       unstable, read 89.9 degrees. The bias-loop deck read the same way.
+     - benches/loop.sp prints the least margin over every 0 dB crossing, and
+       a margin of zero or less where the gain is above 0 dB at a phase lag of
+       180 degrees. The bias-loop test runs the same deck.
+     - tests/test_loop_bench.py test_peak_past_the_crossing_fails,
+       test_least_of_two_crossings, test_no_crossing_fails;
+       tests/test_bias_loop.py test_bias_loop_bench_on_a_stand_in
+   * - Headroom bench
+     - No row or test ran it.
+     - Five rows of the project's own in signoff/ldo.toml, each limit the
+       worst saturation voltage plus 0.1 V. headroom_top is missed on the
+       schematic at zero load and 125 C, and its pending row gives the figure.
+     - tests/test_headroom_bench.py
+   * - Template test
+     - w and l swapped in the templates still passed.
+     - The templates' boxes and pins are compared with figures computed from
+       the kit's rule values.
+     - tests/test_templates.py test_boxes_and_pins_follow_the_rules,
+       test_swapped_w_and_l_is_caught
+   * - Sizing script
+     - Only some instances were printed, so XMoff at w=9u passed.
+     - scripts/sizing.py prints every instance, the fixed ones with the reason
+       for their size, and ``--check`` fails on an instance that is missing,
+       extra or different.
+     - tests/test_sizing.py test_fixed_switch_is_checked,
+       test_extra_instance_is_found
+   * - Device limits in the schematic
+     - Fingers of 27.5, 14.5 and 13 um and a 15 pF cap_cmim were over the
+       kit's 10 um and 8 pF.
+     - The fingers are split with ng and C_C into two units.
+     - tests/test_schematic_sizes.py test_every_device_is_within_the_kit,
+       test_device_past_a_limit_fails
+   * - Figures in the documents
+     - Figures came from decks outside the repository, C_C was given as
+       5.4 pF beside a 15 pF schematic, the README named one sign-off run of
+       two, and ``make signoff`` laid every cell out again.
+     - studies/cap_dummy_row and studies/miller repeat the quoted runs, the
+       variant figures that were not kept are taken out, and the layouts and
+       netlists are file targets.
+     - tests/test_studies.py; ``python3 studies/miller/run.py`` and
+       ``studies/cap_dummy_row/run.sh``
+   * - Guard-ring fault
+     - No planted fault showed that the guard-ring check catches a missing
+       ring.
+     - tests/faults/guard_ring_deleted.patch deletes the bulk ring line of the
+       MOS array generator, and the [[fault]] entry of
+       signoff/primitives.toml runs ``make check``, which fails with
+       "substrate rings: 0 found, 1 required by the ring table".
+     - faults item guard_ring_deleted of ``signoff run
+       signoff/primitives.toml``

@@ -12,9 +12,6 @@ POINTS = {
     "tail_halved": [("noise", "vout_nv_100k", "max", 100, "ss", 125, 3.6, "wcs", "10u"),
                     ("loop", "pm_deg", "min", 45, "ff", 125, 2.7, "bcs", "10u"),
                     ("quiescent", "iq_ua", "max", 30, "ff", 125, 3.6, "bcs", None)],
-    "cascode_gate_vin": [("noise", "vout_nv_100k", "max", 100, "ss", 125, 2.7, "wcs", "10u"),
-                         ("loop", "pm_deg", "min", 45, "ff", 125, 2.7, "bcs", "10u"),
-                         ("dc", "vout_v", "min", 1.164, "ss", 125, 2.7, "wcs", "2m")],
 }
 
 
@@ -44,11 +41,6 @@ def failures(folder, patch, points):
 @pytest.mark.xfail(strict=True, reason="legrid:miss:tail_halved, every binding row is met on the schematic")
 def test_tail_halved_fails_a_binding_row(tmp_path):
     assert failures(tmp_path, STUDIES / "tail_halved.patch", POINTS["tail_halved"])
-
-
-@pytest.mark.xfail(strict=True, reason="legrid:miss:cascode_gate_vin, only the psrr stretch row misses")
-def test_cascode_gate_on_vin_fails_a_binding_row(tmp_path):
-    assert failures(tmp_path, STUDIES / "cascode_gate_vin.patch", POINTS["cascode_gate_vin"])
 
 
 def test_quartered_cap_is_found(tmp_path):

@@ -59,7 +59,7 @@ other technology. Sizes are given in nm.
 | cap_array_large | cap_cmim | 10u by 10u | as above, four units a row |
 | res_string_small | rhigh | 1u by 10u | four segments in series with five taps, a shorted dummy at each end |
 | res_string_large | rhigh | 10u by 50u | eight segments in series with nine taps, a shorted dummy at each end |
-| guard_ring_small | ntap1, ptap1 | 12u square | an empty well ring in NWell inside a substrate ring |
+| guard_ring_small | sg13_hv_pmos | 1u / 1u / 1 | one PMOS inside its well ring, inside a substrate ring |
 | guard_ring_large | sg13_hv_pmos | 5.84u / 10u / 2 | a PMOS 1:4 mirror inside its well ring, inside a substrate ring |
 
 | Cell | Ports |
@@ -69,16 +69,58 @@ other technology. Sizes are given in nm.
 | cap_array_small, cap_array_large | A B BOT |
 | res_string_small | T0 to T4, B |
 | res_string_large | T0 to T8, B |
-| guard_ring_small | W B |
+| guard_ring_small | D G S W B |
 | guard_ring_large | IN OUT S W B |
 
 MOS dummies have drain, gate and source on S. Every MOS array sits in a closed tie ring of its bulk type, with tie
-strips between the rows joined to the ring on Metal1. The capacitor units share one Metal5 bottom plate (BOT), the top
+strips between the rows joined to the ring on Metal1. In the guard-ring cells the PMOS units sit in their well ring
+(W), which is enclosed by a ptap substrate ring (B). The capacitor units share one Metal5 bottom plate (BOT), the top
 plates of each row are joined on TopMetal1 and each group is carried on its own TopMetal2 line. Dummy capacitors have
 their top plate tied to BOT, and dummy resistors are shorted to the nearest end of the string. The dummy row between
-the middle groups of a capacitor array gives every group row the same neighbours. Without it,
-`signoff sim signoff/primitives.toml caps --corner tt` gave a systematic ratio error of 0.52 to 0.72 percent on the
-extracted array, and with it -0.08 to 0.10 percent.
+the middle groups of a capacitor array gives every group row the same neighbours. The study in studies/cap_dummy_row
+takes it out in a copy of the project (rows A B B A) and runs `make` and
+`signoff sim signoff/primitives.toml caps --corner tt` there and in an unpatched copy, on the extracted
+cap_array_large. `studies/cap_dummy_row/run.sh` repeats it and gave these ratio errors over the 120 mismatch
+samples and temperatures of the bench:
+
+| Rows | Ratio error |
+|---|---|
+| A B x B A | -0.084 to 0.102 percent |
+| A B B A | 0.518 to 0.722 percent, outside the specification's limit of 0.5 percent |
+
+## New cells from a spec
+
+A pair or mirror that is not among the primitives is described in a JSON file and built by the same code. The
+example tests/cases/mirror_example.json is a 1:2 NMOS mirror in two rows.
+
+| Key | Meaning |
+|---|---|
+| name | cell and subcircuit name |
+| device | nmosHV or pmosHV |
+| w, l, ng | total width and length of a unit in whole nm on the kit's 5 nm grid, and its number of fingers |
+| rows | a list of strings, one a row, with one letter a unit and x for a dummy |
+| units | each letter mapped to its drain and gate nets, as [drain, gate] |
+| ports | the subcircuit's ports in order, which must include S and every net that a unit uses |
+| bulk | the port on the tie ring around the rows (optional, default B) |
+| outer | the port on an outer substrate ring (optional, used with a PMOS array whose bulk is its well ring) |
+
+Every unit has its source on S. The finger width (w / ng) must be a multiple of 10 nm and wide enough to carry the
+source and drain tracks of its row on Metal2 at a 500 nm pitch. A spec that breaks any of these rules, or has a
+missing or unknown key, is refused with the key's name and nothing is written. An odd ng with a length that ends in
+5 nm is accepted. Its units are then placed at a pitch 5 nm shorter than their width, so that each sits on the 10 nm
+placement grid.
+
+The own checks need a ring table that names the cell and the number of substrate and well rings it must have, in
+the form of tests/cases/mirror_example.rings.toml. The layout, the netlist and the checks are made in one step:
+
+```
+make cell SPEC=tests/cases/mirror_example.json RINGS=tests/cases/mirror_example.rings.toml
+```
+
+This writes build/gds/NAME.gds, build/netlist/NAME.spice and build/checks/NAME.txt, where NAME is the spec's name. The
+same steps can be run one at a time with `layout/build.py -rd spec=FILE`, `scripts/netlist.py --spec FILE` and
+`legrid/checks/run.py -rd rings=FILE`. The kit's DRC and LVS through signoff are run only on the cells listed in
+signoff/primitives.toml, so a new cell must be added there before it is signed off.
 
 ## LDO
 
@@ -86,15 +128,29 @@ The regulator's schematic is cells/ldo.spice, sized by scripts/sizing.py from th
 (written by scripts/gmid.py, or by `scripts/sizing.py --tables`). scripts/budget.py gives the output noise that the
 phase-noise budget allows. signoff/ldo.toml holds the benches dc, quiescent, noise, filter, loop and psrr, and
 headroom for the pass-gate range. There is no LDO layout yet, so its rows are measured on the schematic, and the
-results are in doc/ldo_schematic.rst.
+results are in the LDO schematic document in doc/.
+
+## Studies
+
+A study repeats a run that a document quotes but that no bench or test makes. Its output goes to build/studies.
+
+| Study | Command | Contents |
+|---|---|---|
+| studies/cap_dummy_row | `studies/cap_dummy_row/run.sh` | the caps bench with and without the dummy row of the capacitor array, each in its own copy of the project |
+| studies/miller | `python3 studies/miller/run.py [CASE ...]` | load step, bias-loop kick, power-up, enable and FAST_SET runs on a frozen copy of the Miller-compensated schematic (cells/ldo.spice at commit 4a299c0), one ngspice thread each, with the kit's .spiceinit |
 
 ## Tests
 
-`make test` runs pytest (tests/) and then `signoff run signoff/primitives.toml`. The tests cover grid pitches and
-snapping, the template bounding boxes against the PCells drawn directly, the netlist of a 1:4 mirror against a
-reference, refused inputs, the own checks, and each bench against a hand calculation on a netlist with a planted
-error.
+`make test` runs the own layout checks, pytest (tests/) and then `make signoff`, which starts both sign-off runs.
+The layouts and netlists are file targets that depend on the library, layout/build.py and scripts/netlist.py, so
+`make signoff` after `make` builds nothing again, while a changed source rebuilds them. The tests cover grid pitches
+and snapping, the template bounding boxes against the PCells drawn directly, the netlist of a 1:4 mirror against a
+reference, refused inputs, the own checks, each bench against a hand calculation on a netlist with a planted error,
+and the parsing of the Miller study (tests/test_studies.py).
 
-signoff's lvs refuses a schematic that holds no device, so guard_ring_small is not compared by it. That item stays
-open in signoff/pending, and legrid/checks/ring_ports.py (tests/test_ring_ports.py) stands in: each port of the empty
-ring cell must be labelled on a closed Metal1 ring of its own, with no short between them.
+`make check` also runs legrid/checks/ring_ports.py on the guard-ring cells. The well port (W) must be labelled on a
+closed Metal1 ring over a closed ntap ring (Activ without pSD, inside NWell), and the substrate port (B) on a closed
+ptap ring (Activ with pSD, outside NWell) that encloses the well ring, with no short between the two.
+tests/test_ring_ports.py runs the check on altered copies of guard_ring_small (a cut ring, a short, a missing label,
+the two labels exchanged, pSD or NWell removed, the rings pulled apart, an empty cell, a garbled file) and on a cell
+with no rings, and each of these must fail.
