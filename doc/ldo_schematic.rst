@@ -42,10 +42,11 @@ are pulled to VIN, and NB and VOUT to VSS.
    * - Total
      - 14.0 uA (13.8 uA measured)
 
-The quiescent bench gives 13.8 uA at tt, 27 C, 3.3 V and 23.2 uA at ff, 125 C, 3.6 V with bcs passives. Against
-17 uA typical and 29 uA at that corner, the transient boost may draw about 3.2 uA at rest, if its current scales by the
-same 1.68 from typical to the worst corner. The tail gave up three of the thirteen units of the review's study for this, and
-the noise at ss stays at 56.3 nV/rtHz. The transient boost and the output pull-down are not in this schematic.
+The quiescent bench gives 13.8 uA at tt, 27 C, 3.3 V and 23.2 uA at ff, 125 C, 3.6 V with bcs passives. Against 17
+uA typical and 29 uA at that corner, the transient boost may draw about 3.2 uA at rest, if its current scales by the
+same 1.68 from typical to the worst corner. The tail gave up three of the thirteen units of the review's study for
+this, and the noise at ss stays at 56.3 nV/rtHz. The transient boost and the output pull-down are not in this
+schematic.
 
 Runs
 ----
@@ -339,8 +340,8 @@ Filter corner (R4)
 At ff, 125 C the filter bench gives 809 Hz. From the schematic values and the kit's model card (rhigh at 1020 Ohm
 per square with its temperature coefficients and a width 0.08 um narrower than drawn, cap_cmim at 0.9 times 1.5
 fF/um2) R_F is 8.63 MOhm and C_F 22.5 pF, so 1/(2 pi R_F C_F) is 821 Hz. tests/test_filter_corner.py makes this
-comparison within 3 percent. At tt, 27 C the same bench gives 435 Hz (the run on commit 13d22a9), and the second case of the test holds it at or below 480
-Hz.
+comparison within 3 percent. At tt, 27 C the same bench gives 435 Hz (the run on commit 13d22a9), and the second
+case of the test holds it at or below 480 Hz.
 
 Bias loop
 ~~~~~~~~~
