@@ -225,15 +225,16 @@ repository, so their figures are not given.
        gives 6.2 to 11.3 dB at 100 kHz over all corners, so the case holds.
        Variants with C_C taken to the cascode source on the output side, and
        with regulated cascodes, were run from decks that are not kept, so
-       their figures are not given.
-     - C_C to a cascode node with a compensated cascode regulator, after its
-       own design review.
-     - still open, psrr printed unmet by every LDO run
+       their figures are not given. With C_C taken to D2 and C_M with R_M
+       to the pass gate (commit 6f85d4d), signoff run signoff/ldo.toml
+       gives at least 37.1 dB at every corner, temperature, supply and load
+       of the row.
+     - C_C to the source of the output-side cascode, damped by C_M and R_M,
+       after the design review of the revised compensation (Table 5).
+     - closed, psrr met on the schematic
 
-Moving C_C to a cascode node changes the plan's compensation, so it must get a
-design review by one reviewer who had no part in it before it is built. That
-review has not been held, and the schematic keeps the Miller compensation of
-the plan.
+Moving C_C to a cascode node changed the plan's compensation, so the
+revision was given its own design review before it was built (Table 5).
 
 Review of the LDO schematic
 ---------------------------
@@ -476,3 +477,72 @@ legrid:miss row of the pending list.
        "substrate rings: 0 found, 1 required by the ring table".
      - faults item guard_ring_deleted of ``signoff run
        signoff/primitives.toml``
+
+Design review of the revised compensation
+-----------------------------------------
+
+The plan was revised to take C_C to the source of the output-side cascode,
+with C_M and R_M from VOUT to the pass gate, a decoupled cascode gate, a bias
+start-up and a transient boost still to be designed. The revision was
+reviewed by one reviewer with no part in it, recorded in the Legrid design
+review, section Review of the revised compensation (second round). Its
+findings are S1 to S5 there and below. The schematic figures come from
+``signoff run signoff/ldo.toml`` on the schematic of commit 6f85d4d, and the
+studies named in the LDO schematic document.
+
+.. list-table:: Table 5. Findings of the design review of the revised compensation
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the schematic
+     - Test or run that covers it, and status
+   * - S1
+     - C_C of 15 pF into the cascode node gave four times the margin that
+       10 uA needs, so C_C at a quarter still met the phase_margin row and
+       the comp_cap_quarter fault would pass.
+     - high
+     - C_C is 5.05 pF in four units of 29 um, sized for the 10 uA margin:
+       at least 66.0 degrees from 10 uA to 2 mA, 45.7 degrees at zero load.
+       Units of 28 um gave 63.1 and 43.2 degrees (studies/ldo_compensation).
+       With one unit of four the margin falls to 24.1 degrees.
+     - The comp_cap_quarter fault, caught by the phase_margin row on the
+       schematic. Closed.
+   * - S2
+     - With the fast-set switch open a pulsed run found no settling time, and
+       a void run is no catch.
+     - high
+     - benches/settle.sp prints the time of the last excursion beyond
+       1 percent, or the run's length when VOUT never settles.
+     - tests/test_settle_bench.py test_never_settling_prints_the_run_length;
+       the fast_set_open fault, caught by the settling row on the schematic.
+       Closed.
+   * - S3
+     - CI time undercounted the transients, timed at one corner only.
+     - medium
+     - scripts/ci_time.py times every run of every bench at every corner,
+       and the CI time document keeps the table and the sum.
+     - The CI time document. Open until the step and duty benches, the boost
+       and the extracted netlist are timed.
+   * - S4
+     - The quiescent budget broke its own gate with the boost, and the
+       start-up drew 0.27 to 0.52 uA while EN was low.
+     - medium
+     - The tail has ten master units, not thirteen, so the schematic draws
+       13.8 uA at tt and 23.2 uA at ff, 125 C, 3.6 V with bcs resistors, and
+       the boost can have about 3.2 uA at rest. The start-up device XMsu is
+       in series with XMse, which EN switches.
+     - The quiescent row on the schematic; tests/test_startup.py
+       test_startup_draws_nothing_with_enable_low (at most 1 nA at ff,
+       125 C, 3.6 V, bcs) and test_operating_point_leaves_the_zero_current_state.
+       Closed.
+   * - S5
+     - The release drain was misjudged by a factor of 1000: 13 uA into 100 pF
+       is 0.13 V/us, so duty_high is set by the peak during the 1 us release
+       edge.
+     - medium
+     - The duty windows start at the falling edge of each burst. The boost
+       and any output pull-down are sized against that peak.
+     - The duty bench and the step bench's release half. Open, with the boost.
