@@ -1,0 +1,52 @@
+load step of ldo, 0 to 2 mA and back with 100 ns edges
+
+* from the operating point with EN high, FAST_SET low and no load
+.param iload_high=2m edge=100n t_rise=2u plateau=50u late=10u
+.param t_fall={t_rise + edge + plateau}
+.param stop={t_fall + edge + plateau}
+.csparam t_rise={t_rise} t_fall={t_fall} stop={stop} late={late}
+
+Vin vin 0 {vdd}
+Vref vref 0 1.2
+Ven en 0 {vdd}
+Vfast fast 0 0
+Iload vout 0 pwl(0 0 {t_rise} 0 {t_rise + edge} {iload_high} {t_fall} {iload_high} {t_fall + edge} 0)
+Xdut vin 0 vout vout vref en fast ldo
+
+.control
+set num_threads=1
+
+* tighter than the defaults, which move the droop by a few mV with the step size
+option reltol=1e-4 trtol=1
+tran 50n $&stop
+
+* excursion either way from the value at the start of each edge, up to the next edge or the end
+meas tran rise_from_v find v(vout) at=$&t_rise
+meas tran rise_min_v min v(vout) from=$&t_rise to=$&t_fall
+meas tran rise_max_v max v(vout) from=$&t_rise to=$&t_fall
+meas tran fall_from_v find v(vout) at=$&t_fall
+meas tran fall_min_v min v(vout) from=$&t_fall to=$&stop
+meas tran fall_max_v max v(vout) from=$&t_fall to=$&stop
+let droop = rise_from_v - rise_min_v
+let rise_mv = 1000 * (droop + rise_max_v - rise_from_v + abs(droop - rise_max_v + rise_from_v)) / 2
+let release = fall_max_v - fall_from_v
+let fall_mv = 1000 * (release + fall_from_v - fall_min_v + abs(release - fall_from_v + fall_min_v)) / 2
+let deviation_mv = (rise_mv + fall_mv + abs(rise_mv - fall_mv)) / 2
+
+* ringing that outlasts the step, over the last part of each plateau
+let high_from = t_fall - late
+let low_from = stop - late
+meas tran high_pp_v pp v(vout) from=$&high_from to=$&t_fall
+meas tran low_pp_v pp v(vout) from=$&low_from to=$&stop
+let ripple_high_mv = 1000 * high_pp_v
+let ripple_low_mv = 1000 * low_pp_v
+let ripple_mv = (ripple_high_mv + ripple_low_mv + abs(ripple_high_mv - ripple_low_mv)) / 2
+
+print rise_mv
+print fall_mv
+print deviation_mv
+print ripple_high_mv
+print ripple_low_mv
+print ripple_mv
+.endc
+.end
