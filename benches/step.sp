@@ -10,7 +10,10 @@ Vin vin 0 {vdd}
 Vref vref 0 1.2
 Ven en 0 {vdd}
 Vfast fast 0 0
-Iload vout 0 pwl(0 0 {t_rise} 0 {t_rise + edge} {iload_high} {t_fall} {iload_high} {t_fall + edge} 0)
+* a corner 1 percent into each edge keeps the first step after it short, because ngspice takes that step by
+* backward Euler, which overstates the charge drawn early in the ramp
+Iload vout 0 pwl(0 0 {t_rise} 0 {t_rise + edge / 100} {iload_high / 100} {t_rise + edge} {iload_high}
++ {t_fall} {iload_high} {t_fall + edge / 100} {0.99 * iload_high} {t_fall + edge} 0)
 Xdut vin 0 vout vout vref en fast ldo
 
 .control

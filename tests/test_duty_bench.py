@@ -1,0 +1,83 @@
+import math
+import re
+
+import pytest
+
+from benchrun import run_bench
+from conftest import CASES
+from test_filter_corner import LDO
+from test_step_bench import limit
+
+NAMES = ("vout_min_v", "vout_max_v")
+
+
+def duty(tmp_path, standin, substitutions=(), **parameters):
+    if standin == "ldo":
+        figures = run_bench(tmp_path, "duty", "ldo", substitutions, netlist_path=LDO)
+    else:
+        text = (CASES / f"duty_{standin}.spice").read_text()
+        for name, value in parameters.items():
+            text, count = re.subn(rf" {name}=\S+", f" {name}={value:g}", text)
+            assert count == 1, name
+        figures = run_bench(tmp_path, "duty", "ldo", substitutions, text)
+    for name in NAMES:
+        value = figures.get(name)
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise AssertionError(f"the duty bench printed no single finite {name}: {value!r}")
+    return figures
+
+
+def test_quiet_output_reads_vref(tmp_path):
+    figures = duty(tmp_path, "shapes")
+    assert figures["vout_min_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["vout_max_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_dip_during_the_burst_is_not_read(tmp_path):
+    # the dip starts with each rising edge and ends before each falling edge
+    figures = duty(tmp_path, "shapes", dip=0.1)
+    assert figures["vout_min_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_peak_inside_the_falling_edge_is_read(tmp_path):
+    assert duty(tmp_path, "shapes", up2=0.03)["vout_max_v"] == pytest.approx(1.23, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, last", [(0.03, 0.02), (0.02, 0.03)])
+def test_greatest_peak_of_the_three_periods(tmp_path, first, last):
+    assert duty(tmp_path, "shapes", up1=first, up3=last)["vout_max_v"] == pytest.approx(1.23, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, last", [(0.03, 0.02), (0.02, 0.03)])
+def test_lowest_sag_of_the_three_periods(tmp_path, first, last):
+    assert duty(tmp_path, "shapes", down1=first, down3=last)["vout_min_v"] == pytest.approx(1.17, abs=1e-6)
+
+
+@pytest.mark.parametrize("depth, fails", [(0.037, True), (0.035, False)])
+def test_sag_just_either_side_of_the_limit(tmp_path, depth, fails):
+    low = duty(tmp_path, "shapes", down2=depth)["vout_min_v"]
+    assert low == pytest.approx(1.2 - depth, abs=1e-6)
+    assert (low < limit("ldo.limits.toml", "duty_low", "min")) == fails
+
+
+@pytest.mark.parametrize("height, fails", [(0.037, True), (0.035, False)])
+def test_peak_just_either_side_of_the_limit(tmp_path, height, fails):
+    high = duty(tmp_path, "shapes", up2=height)["vout_max_v"]
+    assert high == pytest.approx(1.2 + height, abs=1e-6)
+    assert (high > limit("ldo.limits.toml", "duty_high", "max")) == fails
+
+
+@pytest.mark.parametrize("printed", ["", "echo vout_min_v = 1.1V\n", "echo vout_min_v = nan\n",
+                                     "echo vout_min_v = 1.19\necho vout_min_v = 1.18\n"])
+def test_missing_or_garbled_figure_fails(tmp_path, printed):
+    with pytest.raises((AssertionError, ValueError)):
+        duty(tmp_path, "shapes", [("print vout_min_v\n", printed)])
+
+
+def test_maximum_step_leaves_the_schematic_figures_alone(tmp_path):
+    (tmp_path / "coarse").mkdir()
+    (tmp_path / "fine").mkdir()
+    coarse = duty(tmp_path / "coarse", "ldo")
+    fine = duty(tmp_path / "fine", "ldo", [("max_step=20u", "max_step=1u")])
+    assert coarse["vout_min_v"] == pytest.approx(fine["vout_min_v"], abs=0.5e-3)
+    assert coarse["vout_max_v"] == pytest.approx(fine["vout_max_v"], abs=0.5e-3)

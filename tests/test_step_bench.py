@@ -1,0 +1,104 @@
+import math
+import re
+import tomllib
+
+import numpy
+import pytest
+
+from benchrun import run_bench
+from conftest import CASES, ROOT
+from test_filter_corner import LDO, schematic
+
+NAMES = ("rise_mv", "fall_mv", "deviation_mv", "ripple_high_mv", "ripple_low_mv", "ripple_mv")
+RAMP = 2e-3 / 100e-9
+STANDIN_C = 100e-12
+
+
+def limit(config, row, key):
+    rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]
+    found = [spec[key] for spec in rows if spec["name"] == row]
+    assert len(found) == 1, row
+    return found[0]
+
+
+def step(tmp_path, standin, substitutions=(), **parameters):
+    if standin == "ldo":
+        figures = run_bench(tmp_path, "step", "ldo", substitutions, netlist_path=LDO)
+    else:
+        text = (CASES / f"step_{standin}.spice").read_text()
+        for name, value in parameters.items():
+            text, count = re.subn(rf" {name}=\S+", f" {name}={value:g}", text)
+            assert count == 1, name
+        figures = run_bench(tmp_path, "step", "ldo", substitutions, text)
+    for name in NAMES:
+        value = figures.get(name)
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise AssertionError(f"the step bench printed no single finite {name}: {value!r}")
+    return figures
+
+
+def droop_mv(dead):
+    return RAMP * dead ** 2 / (2 * STANDIN_C) * 1e3
+
+
+def dead_for(mv):
+    return math.sqrt(2 * STANDIN_C * mv * 1e-3 / RAMP)
+
+
+@pytest.mark.parametrize("dead_rise, dead_fall", [(30e-9, 20e-9), (20e-9, 30e-9)])
+def test_deviation_is_the_greater_edge(tmp_path, dead_rise, dead_fall):
+    figures = step(tmp_path, "dead_time", dead_rise=dead_rise, dead_fall=dead_fall)
+    assert figures["rise_mv"] == pytest.approx(droop_mv(dead_rise), rel=0.002)
+    assert figures["fall_mv"] == pytest.approx(droop_mv(dead_fall), rel=0.002)
+    assert figures["deviation_mv"] == pytest.approx(droop_mv(30e-9), rel=0.002)
+    assert figures["ripple_mv"] < 0.1
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("mv, fails", [(101, True), (99, False)])
+def test_deviation_just_either_side_of_the_limit(tmp_path, edge, mv, fails):
+    dead = {"dead_rise": 10e-9, "dead_fall": 10e-9}
+    dead[f"dead_{edge}"] = dead_for(mv)
+    deviation = step(tmp_path, "dead_time", **dead)["deviation_mv"]
+    assert deviation == pytest.approx(mv, rel=0.002)
+    assert (deviation > limit("ldo.limits.toml", "load_step", "max")) == fails
+
+
+@pytest.mark.parametrize("ring_high, ring_low", [(2.6e-3, 1.5e-3), (1.5e-3, 2.6e-3), (2.6e-3, 0), (0, 2.6e-3)])
+def test_ringing_in_either_plateau_fails_the_ripple_row(tmp_path, ring_high, ring_low):
+    # the stand-in has no capacitor, so ngspice steps at the 50 ns maximum, and the 1 MHz peaks are sampled up to
+    # 1.2 percent low (1 - cos(pi / 20))
+    figures = step(tmp_path, "ringing", ring_high=ring_high, ring_low=ring_low)
+    assert figures["ripple_high_mv"] == pytest.approx(2e3 * ring_high, rel=0.013)
+    assert figures["ripple_low_mv"] == pytest.approx(2e3 * ring_low, rel=0.013)
+    assert figures["ripple_mv"] == pytest.approx(5.2, rel=0.013)
+    assert figures["ripple_mv"] > limit("ldo.toml", "step_ripple", "max")
+
+
+def test_ringing_just_inside_passes_the_ripple_row(tmp_path):
+    figures = step(tmp_path, "ringing", ring_high=2.4e-3)
+    assert figures["ripple_mv"] == pytest.approx(4.8, rel=0.013)
+    assert figures["ripple_mv"] < limit("ldo.toml", "step_ripple", "max")
+
+
+@pytest.mark.parametrize("printed", ["", "echo deviation_mv = 90mV\n", "echo deviation_mv = nan\n",
+                                     "echo deviation_mv = 90\necho deviation_mv = 91\n"])
+def test_missing_or_garbled_figure_fails(tmp_path, printed):
+    with pytest.raises((AssertionError, ValueError)):
+        step(tmp_path, "dead_time", [("print deviation_mv\n", printed)])
+
+
+def test_droop_on_the_schematic_matches_the_charge_on_c_out(tmp_path):
+    # the dead time is read as the time from the start of the edge until the current from VIN has risen by half the
+    # step. A pass current that jumps to the load after a dead time gives exactly the hand droop, and the
+    # schematic's, which rises over some 60 ns, lands within 20 percent of it.
+    figures = step(tmp_path, "ldo", [("print rise_mv\n", "wrdata wave.txt v(vout) i(vin)\nprint rise_mv\n")])
+    wave = numpy.loadtxt(tmp_path / "wave.txt")
+    time, supply = wave[:, 0] - 2e-6, -wave[:, 3]
+    supply = supply - numpy.interp(0, time, supply)
+    first = numpy.flatnonzero((time > 0) & (supply >= 1e-3))[0]
+    dead = numpy.interp(1e-3, supply[first - 1:first + 1], time[first - 1:first + 1])
+    c_out = sum(1.5e-3 * width * length for width, length in schematic("XCo"))
+    hand_mv = RAMP * dead ** 2 / (2 * c_out) * 1e3
+    assert 30e-9 < dead < 100e-9
+    assert figures["rise_mv"] == pytest.approx(hand_mv, rel=0.2)
