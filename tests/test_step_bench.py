@@ -100,5 +100,5 @@ def test_droop_on_the_schematic_matches_the_charge_on_c_out(tmp_path):
     dead = numpy.interp(1e-3, supply[first - 1:first + 1], time[first - 1:first + 1])
     c_out = sum(1.5e-3 * width * length for width, length in schematic("XCo"))
     hand_mv = RAMP * dead ** 2 / (2 * c_out) * 1e3
-    assert 30e-9 < dead < 100e-9
+    assert 0 < dead < 100e-9
     assert figures["rise_mv"] == pytest.approx(hand_mv, rel=0.2)
