@@ -40,8 +40,10 @@ Design review of the plan
        signoff sim signoff/ldo.toml headroom --schematic --at
        iload=0,10u,2m --at temp=-40,125 on commit 4a299c0 gives at least
        0.31 V above the pass gate and 0.43 V below it, VOUT 1.1999 to
-       1.2008 V.
-     - schematic done, open until extraction
+       1.2008 V. On the schematic with C_C into the cascode the
+       headroom_top row (room above the pass gate for the PMOS load) is
+       missed at zero load and 125 C, 0.314 V against 0.37 V.
+     - open (pending rows headroom_top and headroom_top/schematic)
    * - R2
      - Quiescent current passes the specification's 30 uA limit at the worst
        corner. At ff with rhigh at bcs, 125 C and 3.6 V a constant-gm bias
@@ -206,14 +208,16 @@ repository, so their figures are not given.
      - The step bench prints the peak-to-peak VOUT late in the 2 mA and zero
        load plateaus, held to 5 mV in the project's own tests, with a ringing
        case that must fail.
-     - not built yet (pending row load_step)
+     - bench and row in place, step_ripple met on the schematic with C_C
+       into the cascode (at most 0.11 uV); the boost loop of the case is
+       not built yet (pending row load_step)
    * - C2
      - The boost cannot deliver the charge that the pass gate needs on the 0
        to 2 mA step in 100 ns while C_C loads the pass gate.
      - Without a boost the same step droops VOUT to 0.665 V at tt and
        overshoots to 1.61 V on release (0.614 to 0.681 V and 1.59 to 1.65 V
-       over the three corners). C_C is 15 pF on the pass gate in the
-       present schematic, so the charge of the case is larger still.
+       over the three corners). C_C was 15 pF on the pass gate in that
+       schematic, so the charge of the case was larger still.
      - The boost is sized by the charge that the pass gate needs, and
        load_step is shown on the schematic before layout.
      - not built yet (pending row load_step)
@@ -260,7 +264,7 @@ different ones.
      - Severity
      - Fix or reason for none
      - Status
-   * - S1
+   * - Q1
      - The bias loop oscillates at ss, -40 C, 2.7 V after a 1 mV step on
        VREF, with a period of 0.173 us and 40 mV peak to peak on PB 14 to
        19 us after the step (case bias_kick_no_cb, without C_B).
@@ -269,20 +273,20 @@ different ones.
        opens the loop in a copy of the schematic and requires 45 degrees at
        four corners, and fails without C_B.
      - fixed
-   * - S2
+   * - Q2
      - The boost and the output pull-down are missing, so a 0 to 2 mA step
        droops VOUT to 0.665 V (case load_step_tt).
      - high
      - They come with the transient part, with the step and duty benches.
      - open (pending rows load_step, duty_low, duty_high)
-   * - S3
+   * - Q3
      - VOUT floats to 3.30 V at tt, 3.3 V while EN is low (case
        enable_low_no_pull_down, without the pull-down).
      - medium
      - An NMOS pull-down on VOUT driven by the inverted EN, which holds
        VOUT at 69 nV (case enable_low).
      - fixed
-   * - S4
+   * - Q4
      - With EN tied to VIN during a 10 us VIN ramp, VOUT overshoots to
        2.70 V at tt, 27 C with a 10 uA load, with FAST_SET asserted or not
        (cases power_up and power_up_fast_set).
@@ -291,35 +295,36 @@ different ones.
        VOUT then peaks at 1.2016 V (case enable_step). The LDO schematic
        document states the order.
      - documented
-   * - S5
+   * - Q5
      - If VREF leads VIN, C_F charges through the PMOS half of the fast-set
        gate.
      - low
      - VREF must not lead VIN. The LDO schematic document states it.
      - documented
-   * - S6
+   * - Q6
      - While FAST_SET is asserted, VOUT sits 1.05 percent high at ff,
        125 C, 3.6 V, 10 uA (case fast_set_dc).
      - low
-     - Only during the pre-charge. The settle bench covers it after FAST_SET
-       is released.
-     - open (pending row settling)
-   * - S7
+     - Only during the pre-charge. The settle bench measures settling after
+       FAST_SET is released, and the schematic meets the settling row.
+     - open until extraction (pending row settling)
+   * - Q7
      - C_OUT was 16 units of 65 um by 65 um, 101.4 pF at 1.5 fF/um2, over
        the plan's 100 pF.
      - low
      - The sizing script now rounds the unit side down, to 64.5 um.
      - fixed
-   * - S8
+   * - Q8
      - The psrr bench held EN at a clean level while VIN carried the ripple.
      - low
      - EN follows VIN in the bench.
      - fixed
-   * - S9
+   * - Q9
      - No settle, step or duty bench exists, and the existing benches cannot
        see an oscillation.
      - medium
-     - They come with the transient part.
+     - The settle, step and duty benches exist, and the step bench prints
+       the late peak-to-peak VOUT of each plateau for the step_ripple row.
      - open (pending rows settling, load_step, duty_low, duty_high)
 
 Review of the primitives and the LDO schematic
@@ -456,7 +461,7 @@ legrid:miss row of the pending list.
    * - Device limits in the schematic
      - Fingers of 27.5, 14.5 and 13 um and a 15 pF cap_cmim were over the
        kit's 10 um and 8 pF.
-     - The fingers are split with ng and C_C into two units.
+     - The fingers are split with ng, and C_C into units of at most 8 pF.
      - tests/test_schematic_sizes.py test_every_device_is_within_the_kit,
        test_device_past_a_limit_fails
    * - Figures in the documents
@@ -471,8 +476,8 @@ legrid:miss row of the pending list.
    * - Guard-ring fault
      - No planted fault showed that the guard-ring check catches a missing
        ring.
-     - tests/faults/guard_ring_deleted.patch deletes the bulk ring line of the
-       MOS array generator, and the [[fault]] entry of
+     - tests/faults/guard_ring_deleted.patch skips the bulk ring of
+       mirror_large in the MOS array generator, and the [[fault]] entry of
        signoff/primitives.toml runs ``make check``, which fails with
        "substrate rings: 0 found, 1 required by the ring table".
      - faults item guard_ring_deleted of ``signoff run
@@ -524,8 +529,9 @@ studies named in the LDO schematic document.
      - medium
      - scripts/ci_time.py times every run of every bench at every corner,
        and the CI time document keeps the table and the sum.
-     - The CI time document. Open until the step and duty benches, the boost
-       and the extracted netlist are timed.
+     - The CI time document, with the settle, step and duty benches timed on
+       the schematic. Open until the boost and the extracted netlist are
+       timed.
    * - S4
      - The quiescent budget broke its own gate with the boost, and the
        start-up drew 0.27 to 0.52 uA while EN was low.

@@ -103,7 +103,7 @@ commit from 6f85d4d on, so the studies run on 6f85d4d apply unchanged.
      - 0.434 V
      - ss, -40 C, 2 mA
    * - headroom_pair
-     - at least 0.33 V
+     - at least 0.39 V
      - 0.695 V
      - ff, -40 C, 2 mA
    * - phase_margin_no_load (stretch)
@@ -124,7 +124,8 @@ commit from 6f85d4d on, so the studies run on 6f85d4d apply unchanged.
      - ff, -40 C, 2.7 V
 
 The headroom_top row is missed at zero load and 125 C as before this change, because the pass device then needs a
-VSG of only 0.31 V. The load_step and duty rows have no bench yet.
+VSG of only 0.31 V. The load_step and duty rows are measured by the step and duty benches, and the schematic
+without a transient boost misses load_step and duty_high (signoff/pending gives the figures).
 
 Phase margin and C_C
 ~~~~~~~~~~~~~~~~~~~~
@@ -328,11 +329,14 @@ Faults
      - quiescent, 41.2 uA at ff, 125 C, 3.6 V
    * - cascode_gate_vin (both cascode gates on VIN)
      - headroom_bottom, 4.5 mV at ss, -40 C, 2 mA
+   * - fast_set_open (the fast-set transmission gate left out)
+     - settling, 100 us (the pulsed run's length) at every point
    * - amplifier tail halved (studies/ldo_faults/tail_halved.patch)
      - nothing; listed as legrid:miss:tail_halved
 
-The halved tail meets every row on the schematic (studies/ldo_faults). The load_step row, where a slower amplifier
-would count, has no bench yet.
+The halved tail meets every row on the schematic (studies/ldo_faults), settling included (at most 27.9 us). The
+load_step row, where a slower amplifier would count, is already missed by the schematic without a boost, so it
+cannot catch the fault yet.
 
 Filter corner (R4)
 ~~~~~~~~~~~~~~~~~~
@@ -349,7 +353,8 @@ Bias loop
 The bias loop is internal, so no bench of the block can open it. tests/test_bias_loop.py opens it at the gate of
 the bias amplifier's input device in a copy of the schematic and requires a phase margin of 45 degrees at ss, -40 C,
 2.7 V, at tt, and at ff, -40 C and 125 C, 3.6 V. Without C_B the same test finds less than 45 degrees at ss, -40 C,
-where ``python3 studies/miller/run.py bias_kick_no_cb`` shows a sustained oscillation on PB with a period of
+where ``python3 studies/miller/run.py bias_kick_no_cb``, on the frozen copy of the schematic at commit 4a299c0
+(before the start-up devices XMsu and XMse), shows a sustained oscillation on PB with a period of
 0.173 us after a 1 mV step on VREF.
 
 Power-up and FAST_SET
