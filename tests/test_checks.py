@@ -22,6 +22,8 @@ KIT_CASES = [("lu_past", "latchup", "LU.b", True), ("lu_inside", "latchup", "LU.
              ("m2_past", "metaln", "M2.e", True), ("m2_inside", "metaln", "M2.e", False),
              ("m2_width_390", "metaln", "M2.e", False),
              ("m2_notch_past", "metaln", "M2.e", True), ("m2_notch_inside", "metaln", "M2.e", False),
+             ("m2_wide_past", "metaln", "M2.f", True), ("m2_wide_inside", "metaln", "M2.f", False),
+             ("m3_past", "metaln", "M3.e", True), ("m3_inside", "metaln", "M3.e", False),
              ("m3_wide_past", "metaln", "M3.f", True), ("m3_wide_inside", "metaln", "M3.f", False),
              ("m4_past", "metaln", "M4.e", True), ("m4_inside", "metaln", "M4.e", False),
              ("m4_wide_past", "metaln", "M4.f", True), ("m4_wide_inside", "metaln", "M4.f", False),
@@ -115,6 +117,8 @@ def test_latchup_without_tie(reports):
     ("m1_past", "M1.e", 0.215, "FAIL"), ("m1_inside", "M1.e", 0.225, "PASS"),
     ("m2_notch_past", "M2.e", 0.235, "FAIL"), ("m2_notch_inside", "M2.e", 0.245, "PASS"),
     ("m1_wide_past", "M1.f", 0.59, "FAIL"), ("m1_wide_inside", "M1.f", 0.61, "PASS"),
+    ("m2_wide_past", "M2.f", 0.59, "FAIL"), ("m2_wide_inside", "M2.f", 0.61, "PASS"),
+    ("m3_past", "M3.e", 0.235, "FAIL"), ("m3_inside", "M3.e", 0.245, "PASS"),
     ("m3_wide_past", "M3.f", 0.59, "FAIL"), ("m3_wide_inside", "M3.f", 0.61, "PASS"),
     ("m4_past", "M4.e", 0.235, "FAIL"), ("m4_inside", "M4.e", 0.245, "PASS"),
     ("m4_wide_past", "M4.f", 0.59, "FAIL"), ("m4_wide_inside", "M4.f", 0.61, "PASS"),
@@ -311,7 +315,7 @@ def test_against_kit_deck(reports, kit_reports, case):
     assert kit_reports[case] == flagged
 
 
-@pytest.mark.xfail(strict=True, reason="legrid:miss:guard-ring: the kit's DRC deck has no guard-ring rule")
+@pytest.mark.xfail(strict=True, reason="legrid:miss:guard_ring_kit_deck: the kit's DRC deck has no guard-ring rule")
 def test_guard_ring_against_kit_deck():
     decks = "\n".join(path.read_text() for path in DRC.rglob("*.drc"))
     assert re.search(r"guard.?ring", decks, re.I), "the kit's DRC deck has no guard-ring rule to compare with"

@@ -10,6 +10,8 @@ STANDIN = (CASES / "ldo_headroom.spice").read_text()
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())["spec"]}
 LIMITS = {"top_v": ROWS["headroom_top"]["min"], "bottom_v": ROWS["headroom_bottom"]["min"],
           "pair_v": ROWS["headroom_pair"]["min"]}
+FLOORS = {**LIMITS, "vout_low_v": ROWS["headroom_vout_low"]["min"]}
+CEILINGS = {"vout_high_v": ROWS["headroom_vout_high"]["max"]}
 CORNERS = {"tt": (3.3, "typ"), "ss": (2.7, "wcs"), "ff": (3.6, "bcs")}
 
 # devices whose drain and source span each figure; the enable switches are left out because they are off
@@ -39,7 +41,8 @@ def test_vout_falling_with_vin(tmp_path):
 
 
 def placed(figure, value):
-    # moves one figure of the stand-in to the given value, the others keep theirs
+    # moves one figure of the stand-in to the given value, the others keep theirs apart from the two VOUT
+    # figures, which move together and stay 9 mV apart
     if figure == "top_v":
         share = value / 2.7
         return STANDIN.replace("VIN GATE 1k", f"VIN GATE {share * 10}k").replace(
@@ -48,16 +51,24 @@ def placed(figure, value):
         share = 0.9 - value / 2.7
         return STANDIN.replace("VIN D2 5k", f"VIN D2 {(1 - share) * 10}k").replace(
             "D2 VSS 5k", f"D2 VSS {share * 10}k")
-    return STANDIN.replace("SHIFT VSS -1.5", f"SHIFT VSS {-0.9 - value}")
+    if figure == "pair_v":
+        return STANDIN.replace("SHIFT VSS -1.5", f"SHIFT VSS {-0.9 - value}")
+    supply = {"vout_low_v": 2.7, "vout_high_v": 3.6}[figure]
+    return STANDIN.replace("LEVEL VSS -0.033", f"LEVEL VSS {value - 1.2 - 0.01 * supply}")
 
 
-@pytest.mark.parametrize("figure", sorted(LIMITS))
+@pytest.mark.parametrize("figure", sorted(FLOORS) + sorted(CEILINGS))
 @pytest.mark.parametrize("offset", [-0.002, 0.002])
 def test_figure_either_side_of_its_limit(tmp_path, figure, offset):
-    value = LIMITS[figure] + offset
+    if figure in FLOORS:
+        limit, inside = FLOORS[figure], offset > 0
+    else:
+        limit, inside = CEILINGS[figure], offset < 0
+    value = limit + offset
     figures = headroom(tmp_path, placed(figure, value))
     assert figures[figure] == pytest.approx(value, abs=1e-6)
-    assert (figures[figure] >= LIMITS[figure]) == (offset > 0)
+    met = figures[figure] >= limit if figure in FLOORS else figures[figure] <= limit
+    assert met == inside
 
 
 @pytest.mark.parametrize("netlist", [

@@ -1,22 +1,30 @@
 import math
+import tomllib
 
 import pytest
 
 from benchrun import run_bench
-from conftest import CASES
+from conftest import CASES, ROOT
 from test_filter_corner import LDO, schematic
 
 NAMES = ("t_settle_us", "t_held_low_us", "speedup", "vout_peak_v")
 EDGE = 0.1e-6
 PULSED_US = 100
 HELD_LOW_US = 3000
+ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ldo.toml").read_text())["spec"]}
+PEAK_LIMIT_V = ROWS["vout_peak"]["max"]
 
 
-def settle(tmp_path, standin, substitutions=(), **options):
+def settle(tmp_path, standin, substitutions=(), edits=(), **options):
     if standin == "ldo":
         figures = run_bench(tmp_path, "settle", "ldo", substitutions, netlist_path=LDO, **options)
     else:
-        figures = run_bench(tmp_path, "settle", "ldo", substitutions, (CASES / f"settle_{standin}.spice").read_text())
+        text = (CASES / f"settle_{standin}.spice").read_text()
+        for old, new in edits:
+            if old not in text:
+                raise AssertionError(f"{old!r} is not in the {standin} stand-in")
+            text = text.replace(old, new)
+        figures = run_bench(tmp_path, "settle", "ldo", substitutions, text)
     for name in NAMES:
         value = figures.get(name)
         if not isinstance(value, float) or not math.isfinite(value):
@@ -71,6 +79,15 @@ def test_kick_just_inside_the_band_is_ignored(tmp_path):
 ])
 def test_peak_is_the_greater_of_both_runs(tmp_path, standin, peak_v):
     assert settle(tmp_path, standin)["vout_peak_v"] == pytest.approx(peak_v, abs=0.5e-3)
+
+
+# only the pulsed run is kicked, at the end of the falling edge of FAST_SET
+@pytest.mark.parametrize("offset", [-0.002, 0.002])
+def test_peak_either_side_of_its_limit(tmp_path, offset):
+    peak_v = PEAK_LIMIT_V + offset
+    figures = settle(tmp_path, "peak", edits=[(".param kick_v=0.1", f".param kick_v={peak_v - 1.2}")])
+    assert figures["vout_peak_v"] == pytest.approx(peak_v, abs=1e-4)
+    assert (figures["vout_peak_v"] <= PEAK_LIMIT_V) == (offset < 0)
 
 
 @pytest.mark.parametrize("printed", ["", "echo t_settle_us = 23us\n", "echo t_settle_us = nan\n",
