@@ -378,7 +378,7 @@ legrid:miss row of the pending list.
        the kit's deck, so the check now measures as the deck does (Euclidian,
        with a least projection).
      - tests/test_checks.py test_guard_ring, test_wide_space,
-       test_wide_space_width_threshold, test_against_kit_deck (17 cases
+       test_wide_space_width_threshold, test_against_kit_deck (28 cases
        compared with the kit's deck)
    * - Gate length off the 5 nm grid
      - The PCell rounded the length down, so layout and netlist differed by up
