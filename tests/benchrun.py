@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -37,3 +38,25 @@ def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="
     if done.returncode != 0 or not figures:
         raise AssertionError(f"ngspice printed no figure ({done.returncode}):\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
     return {name: values[0] if len(values) == 1 else values for name, values in figures.items()}
+
+
+def bench_figures(folder, bench, standin, names, substitutions=(), edits=(), parameters=None, **options):
+    """Run a bench on the schematic (standin "ldo") or on tests/cases/BENCH_STANDIN.spice, whose parameters and
+    text can be changed first; every name must come back as one finite figure."""
+    if standin == "ldo":
+        figures = run_bench(folder, bench, "ldo", substitutions, netlist_path=ROOT / "cells" / "ldo.spice", **options)
+    else:
+        text = (ROOT / "tests" / "cases" / f"{bench}_{standin}.spice").read_text()
+        for old, new in edits:
+            if old not in text:
+                raise AssertionError(f"{old!r} is not in the {standin} stand-in")
+            text = text.replace(old, new)
+        for name, value in (parameters or {}).items():
+            text, count = re.subn(rf" {name}=\S+", f" {name}={value:g}", text)
+            assert count == 1, name
+        figures = run_bench(folder, bench, "ldo", substitutions, text, **options)
+    for name in names:
+        value = figures.get(name)
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise AssertionError(f"the {bench} bench printed no single finite {name}: {value!r}")
+    return figures

@@ -1,30 +1,13 @@
-import math
-import re
-
 import pytest
 
-from benchrun import run_bench
-from conftest import CASES
-from test_filter_corner import LDO
+from benchrun import bench_figures
 from test_step_bench import limit
 
 NAMES = ("vout_min_v", "vout_max_v")
 
 
 def duty(tmp_path, standin, substitutions=(), **parameters):
-    if standin == "ldo":
-        figures = run_bench(tmp_path, "duty", "ldo", substitutions, netlist_path=LDO)
-    else:
-        text = (CASES / f"duty_{standin}.spice").read_text()
-        for name, value in parameters.items():
-            text, count = re.subn(rf" {name}=\S+", f" {name}={value:g}", text)
-            assert count == 1, name
-        figures = run_bench(tmp_path, "duty", "ldo", substitutions, text)
-    for name in NAMES:
-        value = figures.get(name)
-        if not isinstance(value, float) or not math.isfinite(value):
-            raise AssertionError(f"the duty bench printed no single finite {name}: {value!r}")
-    return figures
+    return bench_figures(tmp_path, "duty", standin, NAMES, substitutions, parameters=parameters)
 
 
 def test_quiet_output_reads_vref(tmp_path):

@@ -3,9 +3,9 @@ import tomllib
 
 import pytest
 
-from benchrun import run_bench
-from conftest import CASES, ROOT
-from test_filter_corner import LDO, schematic
+from benchrun import bench_figures
+from conftest import ROOT
+from test_filter_corner import schematic
 
 NAMES = ("t_settle_us", "t_held_low_us", "speedup", "vout_peak_v")
 EDGE = 0.1e-6
@@ -16,20 +16,7 @@ PEAK_LIMIT_V = ROWS["vout_peak"]["max"]
 
 
 def settle(tmp_path, standin, substitutions=(), edits=(), **options):
-    if standin == "ldo":
-        figures = run_bench(tmp_path, "settle", "ldo", substitutions, netlist_path=LDO, **options)
-    else:
-        text = (CASES / f"settle_{standin}.spice").read_text()
-        for old, new in edits:
-            if old not in text:
-                raise AssertionError(f"{old!r} is not in the {standin} stand-in")
-            text = text.replace(old, new)
-        figures = run_bench(tmp_path, "settle", "ldo", substitutions, text)
-    for name in NAMES:
-        value = figures.get(name)
-        if not isinstance(value, float) or not math.isfinite(value):
-            raise AssertionError(f"the settle bench printed no single finite {name}: {value!r}")
-    return figures
+    return bench_figures(tmp_path, "settle", standin, NAMES, substitutions, edits, **options)
 
 
 def ramp_settling_us(tau, error_v=1.2, band_v=0.012):

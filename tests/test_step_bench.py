@@ -1,13 +1,12 @@
 import math
-import re
 import tomllib
 
 import numpy
 import pytest
 
-from benchrun import run_bench
-from conftest import CASES, ROOT
-from test_filter_corner import LDO, schematic
+from benchrun import bench_figures
+from conftest import ROOT
+from test_filter_corner import schematic
 
 NAMES = ("rise_mv", "fall_mv", "deviation_mv", "ripple_high_mv", "ripple_low_mv", "ripple_mv")
 RAMP = 2e-3 / 100e-9
@@ -22,19 +21,7 @@ def limit(config, row, key):
 
 
 def step(tmp_path, standin, substitutions=(), **parameters):
-    if standin == "ldo":
-        figures = run_bench(tmp_path, "step", "ldo", substitutions, netlist_path=LDO)
-    else:
-        text = (CASES / f"step_{standin}.spice").read_text()
-        for name, value in parameters.items():
-            text, count = re.subn(rf" {name}=\S+", f" {name}={value:g}", text)
-            assert count == 1, name
-        figures = run_bench(tmp_path, "step", "ldo", substitutions, text)
-    for name in NAMES:
-        value = figures.get(name)
-        if not isinstance(value, float) or not math.isfinite(value):
-            raise AssertionError(f"the step bench printed no single finite {name}: {value!r}")
-    return figures
+    return bench_figures(tmp_path, "step", standin, NAMES, substitutions, parameters=parameters)
 
 
 def droop_mv(dead):
