@@ -1,4 +1,5 @@
-* low-noise 1.2 V regulator: filtered reference, fast-set pre-charge, NMOS-input amplifier, C_C into the output cascode
+* low-noise 1.2 V regulator: filtered reference, fast-set pre-charge, NMOS-input amplifier, C_C into the output cascode,
+* C_R into the load cascode
 
 .subckt ldo VIN VSS VOUT FB VREF EN FAST_SET
 
@@ -60,10 +61,18 @@ XMa7 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
 XMa8 D2 VF TAIL VSS sg13_hv_nmos w=2.84u l=5u ng=2
 XMc1 O1 VC D1 VSS sg13_hv_nmos w=55.02u l=2u ng=6
 XMc2 GATE VC D2 VSS sg13_hv_nmos w=55.02u l=2u ng=6
-XMl1 O1 O1 VIN VIN sg13_hv_pmos w=28.9u l=5u ng=5
-XMl2 GATE O1 VIN VIN sg13_hv_pmos w=28.9u l=5u ng=5
+XMl1 P1 O1 VIN VIN sg13_hv_pmos w=28.9u l=5u ng=5
+XMpc1 O1 VCP P1 P1 sg13_hv_pmos w=10u l=0.5u ng=2
+XMl2 P2 O1 VIN VIN sg13_hv_pmos w=28.9u l=5u ng=5
+XMpc2 GATE VCP P2 P2 sg13_hv_pmos w=10u l=0.5u ng=2
 
-* tail: ten master units, fifteen more while FAST_SET is asserted
+* load cascode gate, one master unit through a PMOS diode. C_P is kept small, so that VCP follows NB at power-up;
+* a load cascode held off while the tail starts turns into an overshoot of VOUT.
+XMpd VCP VCP VIN VIN sg13_hv_pmos w=2u l=2u ng=1
+XMps VCP NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XCp VCP VIN cap_cmim w=10u l=10u
+
+* tail: twelve master units, fifteen more while FAST_SET is asserted
 XMt1 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt2 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt3 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
@@ -74,6 +83,8 @@ XMt7 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt8 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt9 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMt10 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt11 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMt12 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMtf TAIL FAST_SET TF VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMf1 TF NB VSS VSS sg13_hv_nmos w=39u l=10u ng=4
 
@@ -82,11 +93,25 @@ XCc1 VOUT D2 cap_cmim w=29u l=29u
 XCc2 VOUT D2 cap_cmim w=29u l=29u
 XCc3 VOUT D2 cap_cmim w=29u l=29u
 XCc4 VOUT D2 cap_cmim w=29u l=29u
-XCm VOUT CM cap_cmim w=18u l=18u
+XCm VOUT CM cap_cmim w=12u l=12u
 XRm CM GATE VSS rhigh w=0.5u l=31u b=0
 
+* C_R from VOUT into the load cascode source pulls the gate up on a release
+XCr1 VOUT P2 cap_cmim w=29u l=29u
+XCr2 VOUT P2 cap_cmim w=29u l=29u
+XCr3 VOUT P2 cap_cmim w=29u l=29u
+XCr4 VOUT P2 cap_cmim w=29u l=29u
+
+* P2 follows VIN, so C_R carries VIN ripple into the pass gate. C_X feeds an equal ripple current into D2, which
+* moves the gate the other way, and R_X keeps C_X from loading D2 within the 100 ns of a load step.
+XCx1 VIN CX cap_cmim w=29u l=29u
+XCx2 VIN CX cap_cmim w=29u l=29u
+XCx3 VIN CX cap_cmim w=29u l=29u
+XCx4 VIN CX cap_cmim w=29u l=29u
+XRx CX D2 VSS rhigh w=0.5u l=8u b=0
+
 * pass device, held off while EN is low, when VOUT is also pulled to VSS
-XMpass VOUT GATE VIN VIN sg13_hv_pmos w=200u l=0.45u ng=20
+XMpass VOUT GATE VIN VIN sg13_hv_pmos w=150u l=0.45u ng=15
 XMoff GATE EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMvo VOUT ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 

@@ -11,7 +11,9 @@ import gmid  # noqa: E402
 BOLTZMANN = 1.380649e-23
 VREF = 1.2
 MASTER = 0.8e-6
-TAIL_UNITS, LOAD_UNITS, FAST_UNITS = 10, 4, 15
+TAIL_UNITS, LOAD_UNITS, FAST_UNITS = 12, 4, 15
+# the pair's loads and cascodes keep the sizes set for ten tail units; the load step added the last two
+SIZED_UNITS = 10
 RHIGH_SHEET = 1360.0
 RHIGH_NARROWING = 0.08e-6
 MIM_DENSITY = 1.5e-3
@@ -26,6 +28,7 @@ BIAS_TAIL = 0.4e-6
 NOISE_BUDGET = 50e-9
 PASS_CURRENT, PASS_VSG_MAX = 2e-3, 1.25
 PASS_LIGHT, PASS_VSG_MIN = 13e-6, 0.37
+PASS_WIDTH = 150e-6
 PAIR = {"w": 2.84e-6, "l": 5e-6, "units": 4}
 
 NMOS_SWITCH = {"w": "1u", "l": "0.45u", "ng": 1}
@@ -202,7 +205,7 @@ def main():
 
     # error amplifier
     tail = TAIL_UNITS * MASTER
-    side = tail / 2
+    side = SIZED_UNITS * MASTER / 2
     pair_width = PAIR["w"] * PAIR["units"]
     pair_gm_id = gm_id_at("nmos", side / pair_width, 5)
     gm1 = pair_gm_id * side
@@ -210,7 +213,8 @@ def main():
     load_width = up(load_width, 0.1e-6)
     gm_load = 8.0 * side
     density = 2 * 4 * kt * (2 / 3) / gm1 * (1 + gm_load / gm1)
-    report.note(f"pair: {PAIR['units']} units of {um(PAIR['w'])}/{um(PAIR['l'])} a side at {side * 1e6:g} uA, "
+    report.note(f"pair: {PAIR['units']} units of {um(PAIR['w'])}/{um(PAIR['l'])} a side, sized at {side * 1e6:g} uA "
+                f"and run at {tail / 2 * 1e6:g} uA, "
                 f"gm/ID {pair_gm_id:.1f}, gm1 {gm1 * 1e6:.1f} uS")
     report.note(f"input white noise of pair and load {math.sqrt(density) * 1e9:.1f} nV/rtHz "
                 f"against a budget of {NOISE_BUDGET * 1e9:g}")
@@ -228,12 +232,12 @@ def main():
     # pass device, from the 0.4u table scaled by length to the drawn 0.45u
     stretch = 0.45 / 0.4
     wide = PASS_CURRENT / at_vgs("pmos", PASS_VSG_MAX, 0.4, "ss", -40)[0] * stretch
-    pass_width = up(wide, 20e-6)
-    light = vgs_at("pmos", PASS_LIGHT * stretch / pass_width, 0.4, "ff", 125)
-    report.size("XMpass", f"{PASS_CURRENT * 1e3:g} mA within VSG {PASS_VSG_MAX} V at ss, -40 C needs {um(wide)}, "
-                f"where the amplifier still holds the gate; at ff, 125 C {PASS_LIGHT * 1e6:g} uA needs "
-                f"VSG {light:.2f} V",
-                w=um(pass_width), l="0.45u", ng=int(pass_width / 10e-6))
+    heavy = vgs_at("pmos", PASS_CURRENT * stretch / PASS_WIDTH, 0.4, "ss", -40)
+    light = vgs_at("pmos", PASS_LIGHT * stretch / PASS_WIDTH, 0.4, "ff", 125)
+    report.size("XMpass", f"{um(PASS_WIDTH)} rather than the {um(wide)} that holds {PASS_CURRENT * 1e3:g} mA within "
+                f"VSG {PASS_VSG_MAX} V at ss, -40 C: less gate charge in a load step. It needs VSG {heavy:.2f} V there, "
+                f"and {light:.2f} V for {PASS_LIGHT * 1e6:g} uA at ff, 125 C (studies/ldo_boost)",
+                w=um(PASS_WIDTH), l="0.45u", ng=round(PASS_WIDTH / 10e-6))
 
     # bias loop compensation
     bias_cap = 5e-12
@@ -249,17 +253,40 @@ def main():
     report.size("XMfs1", f"R_on {target / 1e3:.1f} kOhm at VGS {VIN_MIN - VREF:.1f} V, ss, -40 C: "
                 f"{PRECHARGE * 1e6:g} us pre-charge of C_F is five time constants", w=um(switch), l="0.45u", ng=1)
     report.size("XMfs2", "PMOS half of the fast-set gate, as wide as the NMOS half", w=um(switch), l="0.4u", ng=1)
-    report.note("the transient boost and the output pull-down are sized with the transient benches, not here")
+    report.note("the load-step boost is sized with the step and duty benches (studies/ldo_boost); there is no output "
+                "pull-down")
+    for name in ("XMpc1", "XMpc2"):
+        report.size(name, f"load cascode at {tail / 2 * 1e6:g} uA, short and wide so that P2 stays low in impedance "
+                    "under C_R's current; bulk on its source, so VIN ripple does not reach P2 through the body",
+                    w="10u", l="0.5u", ng=2)
+    report.size("XMpd", "load cascode gate diode: at one master unit it sits 0.14 to 0.26 V further from VIN than the "
+                "cascode's own VSG, which keeps the PMOS loads in saturation at rest", w="2u", l="2u", ng=1)
+    report.size("XMps", "NMOS master unit, the load cascode gate diode's current", w=um(bias["nmos"]), l="10u", ng=1)
+    report.size("XCp", "C_P 0.15 pF on VCP: the loop bench's operating point at tt and ss, -40 C converged to a dead "
+                "amplifier without it, and 1.35 pF let VOUT overshoot to 1.54 V at power-up (studies/ldo_boost)",
+                w="10u", l="10u")
+    cr_units, cr_side = 4, 29e-6
+    cr = cr_units * MIM_DENSITY * (cr_side * 1e6) ** 2 * 1e-12
+    for index in range(1, cr_units + 1):
+        report.size(f"XCr{index}", f"C_R {cr * 1e12:.2f} pF into P2 pulls the pass gate up on a release, as C_C pulls "
+                    "it down on a droop", w=um(cr_side), l=um(cr_side))
+    for index in range(1, cr_units + 1):
+        report.size(f"XCx{index}", f"C_X {cr * 1e12:.2f} pF, equal to C_R, cancels the VIN ripple that C_R feeds to the "
+                    "gate", w=um(cr_side), l=um(cr_side))
+    cancel = 25e3
+    report.size("XRx", f"R_X {cancel / 1e3:g} kOhm: C_X stays in phase at 100 kHz and off D2 during a 100 ns step",
+                w="0.5u", l=um(up(cancel * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET, 1e-6)), b=0)
 
     # compensation, filter and output capacitor
     cc_units, cc_side = 4, 29e-6
     cc = cc_units * MIM_DENSITY * (cc_side * 1e6) ** 2 * 1e-12
     for index in range(1, cc_units + 1):
-        report.size(f"XCc{index}", f"C_C {cc * 1e12:.2f} pF into D2 in {cc_units} units: the least margin at 10 uA is "
-                    "65.9 degrees and at zero load 45.7 (studies/ldo_compensation)", w=um(cc_side), l=um(cc_side))
-    damping_side = 18e-6
-    report.size("XCm", f"C_M {MIM_DENSITY * (damping_side * 1e6) ** 2:.2f} pF damps the local loop at 2 mA; 1 pF would leave "
-                "5.7 dB less PSRR at 100 kHz (studies/ldo_compensation)", w=um(damping_side), l=um(damping_side))
+        report.size(f"XCc{index}", f"C_C {cc * 1e12:.2f} pF into D2 in {cc_units} units, sized for the margin at 10 uA "
+                    "before C_R was added (studies/ldo_compensation)", w=um(cc_side), l=um(cc_side))
+    damping_side = 12e-6
+    report.size("XCm", f"C_M {MIM_DENSITY * (damping_side * 1e6) ** 2:.2f} pF damps the local loop at 2 mA as well as "
+                "0.49 pF did, and loads the pass gate less on a 1 us release (studies/ldo_boost)", w=um(damping_side),
+                l=um(damping_side))
     damping = 100e3
     report.size("XRm", f"R_M {damping / 1e3:g} kOhm keeps C_M off the pass gate early in a step", w="0.5u",
                 l=um(up(damping * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET, 1e-6)), b=0)
