@@ -14,6 +14,7 @@ studies=(
     "vcp_cap:settle"
     "pass_200u:step"
     "tail_ten:step duty"
+    "cc_quarter:loop"
 )
 
 for study in "${studies[@]}"; do
