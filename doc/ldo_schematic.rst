@@ -318,18 +318,19 @@ nothing in the boost can pull the gate both ways.
 
 P2 follows VIN, so C_R alone carries VIN ripple into the gate and PSRR at 100 kHz falls to 19.8 dB. C_X (5.05 pF
 from VIN) feeds the same ripple current into D2, where it moves the gate the other way. R_X (25 kOhm) keeps C_X
-from loading D2 within a 100 ns step; without it the droop at ss, 125 C grew from 94 to 140 mV in a scratch run.
+from loading D2 within a 100 ns step, where C_X straight into D2 cost much of the droop in scratch runs that are not
+kept.
 VCP carries only 0.15 pF (C_P). With 1.35 pF it follows NB too slowly at power-up, the load cascode stays off while
 the tail starts, and VOUT overshoots to 1.539 V. Without any capacitor the loop bench's operating point at tt and
 ss, -40 C, which ngspice reaches only through its transient fallback, settled with the amplifier dead and no 0 dB
 crossing, so C_P is there for the bench as much as for the circuit. The pass device went from 200u to 150u for
 less gate charge, which costs headroom_bottom (0.362 V at ss, 125 C against 0.26 V). The tail went from ten to
-twelve units, and C_M from 0.49 to 0.22 pF, which damps the local loop as well in an .ac of the output impedance
-at 2 mA and loads the gate less on the 1 us release.
+twelve units, and C_M from 0.49 to 0.22 pF, which loads the gate less on the 1 us release. A scratch .ac of the
+output impedance at 2 mA, not kept, showed the same peaking with either C_M; step_ripple is the kept evidence.
 
-The boost draws one master unit at rest (0.8 uA at tt), and the two tail units 1.6 uA more. Sized by charge, the
-150u pass device needs about 0.15 pC to swing its gate 0.7 V, and C_M and the drains add about half as much. C_R
-and C_C together give 5 pF times the droop, so 0.25 pC at 50 mV, within the 30 to 40 ns that the row allows.
+The boost draws one master unit at rest (0.8 uA at tt), and the two tail units 1.6 uA more. As an estimate, not a
+kept run, the 150u gate needs a few tenths of a pC to swing 0.7 V, and C_R with C_C delivers 5 pF times the droop,
+0.25 pC at 50 mV, within the 30 to 40 ns that the row allows.
 
 Each attempt below is a patch in studies/ldo_boost applied to a copy of commit afe2025, and
 ``studies/ldo_boost/run.sh`` repeats every line of the table (``signoff sim signoff/ldo.toml BENCHES --schematic
