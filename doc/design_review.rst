@@ -208,9 +208,9 @@ repository, so their figures are not given.
      - The step bench prints the peak-to-peak VOUT late in the 2 mA and zero
        load plateaus, held to 5 mV in the project's own tests, with a ringing
        case that must fail.
-     - bench and row in place, step_ripple met on the schematic with C_C
-       into the cascode (at most 0.11 uV); the boost loop of the case is
-       not built yet (pending row load_step)
+     - bench and row in place. With the boost (C_R into the load cascode,
+       commit b205733) step_ripple is at most 0.53 uV on the schematic, and
+       no ringing follows either edge. Open until extraction.
    * - C2
      - The boost cannot deliver the charge that the pass gate needs on the 0
        to 2 mA step in 100 ns while C_C loads the pass gate.
@@ -220,7 +220,9 @@ repository, so their figures are not given.
        schematic, so the charge of the case was larger still.
      - The boost is sized by the charge that the pass gate needs, and
        load_step is shown on the schematic before layout.
-     - not built yet (pending row load_step)
+     - The boost moves the gate without loading it: the schematic of commit
+       b205733 droops and rises at most 83.6 mV (ss, 125 C, 2.7 V) on the
+       step bench, and duty_high is at most 1.2267 V. Open until extraction.
    * - C3
      - Miller compensation to the pass gate limits the rejection of VIN at
        100 kHz to about 7 dB, against the specification's stretch psrr limit
@@ -514,7 +516,10 @@ studies named in the LDO schematic document.
        Units of 28 um gave 63.1 and 43.2 degrees (studies/ldo_compensation).
        With one unit of four the margin falls to 24.1 degrees.
      - The comp_cap_quarter fault, caught by the phase_margin row on the
-       schematic. Closed.
+       schematic. With the boost, C_R also feeds VOUT into a cascode source,
+       and C_C alone at a quarter keeps 58.5 degrees, so the fault quarters
+       C_C and C_R together (28.6 degrees) and C_C alone is the listed miss
+       legrid:miss:cc_quarter_alone.
    * - S2
      - With the fast-set switch open a pulsed run found no settling time, and
        a void run is no catch.
@@ -529,9 +534,8 @@ studies named in the LDO schematic document.
      - medium
      - scripts/ci_time.py times every run of every bench at every corner,
        and the CI time document keeps the table and the sum.
-     - The CI time document, with the settle, step and duty benches timed on
-       the schematic. Open until the boost and the extracted netlist are
-       timed.
+     - The CI time document, with every run timed on the schematic with the
+       boost. Open until the extracted netlist is timed.
    * - S4
      - The quiescent budget broke its own gate with the boost, and the
        start-up drew 0.27 to 0.52 uA while EN was low.
@@ -551,4 +555,6 @@ studies named in the LDO schematic document.
      - medium
      - The duty windows start at the falling edge of each burst. The boost
        and any output pull-down are sized against that peak.
-     - The duty bench and the step bench's release half. Open, with the boost.
+     - The duty bench and the step bench's release half. On the schematic
+       with the boost the peak during the release edge is at most 1.2267 V,
+       so no output pull-down was added. Open until extraction.

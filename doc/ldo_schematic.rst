@@ -433,12 +433,14 @@ Faults
      - headroom_bottom, 3.3 mV at ss, -40 C, 2 mA
    * - fast_set_open (the fast-set transmission gate left out)
      - settling, 100 us (the pulsed run's length) at every point
-   * - amplifier tail halved (studies/ldo_faults/tail_halved.patch, six of twelve units)
-     - nothing; listed as legrid:miss:tail_halved
+   * - tail_halved (six of the twelve tail units)
+     - load_step, 110.9 mV at ss, 125 C, 2.7 V, 6 of 18 points over 100 mV
 
-The halved tail met every row on the schematic with ten tail units (studies/ldo_faults). With the boost and twelve
-units, those rows were not run again on the halved tail, and tests/test_fault_survivors.py still finds no failing
-point of its own set, so the fault stays a listed miss. Whether load_step now catches it was not run.
+The halved tail was a survivor of the random fault draw at review. Before the boost it met every row on the
+schematic, and it is now caught by the step bench (``signoff sim signoff/ldo.toml step --schematic`` on a copy with
+tests/faults/tail_halved.patch applied). Quartering C_C alone is not caught: C_R still feeds VOUT into the load
+cascode and the phase margin stays at 58.5 degrees or more (studies/ldo_boost/cc_quarter.patch), so that case is the
+listed miss legrid:miss:cc_quarter_alone and the comp_cap_quarter fault quarters C_C and C_R together.
 
 Filter corner (R4)
 ~~~~~~~~~~~~~~~~~~

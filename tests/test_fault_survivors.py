@@ -5,13 +5,17 @@ import pytest
 from benchrun import run_bench
 from conftest import ROOT
 
-STUDIES = ROOT / "studies" / "ldo_faults"
+FAULTS = ROOT / "tests" / "faults"
 
 # each binding row at the point where the fault run came closest to its limit
 POINTS = {
     "tail_halved": [("noise", "vout_nv_100k", "max", 100, "ss", 125, 3.6, "wcs", "10u"),
                     ("loop", "pm_deg", "min", 45, "ff", 125, 2.7, "bcs", "10u"),
-                    ("quiescent", "iq_ua", "max", 30, "ff", 125, 3.6, "bcs", None)],
+                    ("quiescent", "iq_ua", "max", 30, "ff", 125, 3.6, "bcs", None),
+                    ("step", "deviation_mv", "max", 100, "ss", 125, 2.7, "wcs", None)],
+    "cc_quarter": [("loop", "pm_deg", "min", 45, corner, temp, vdd, passives, "10u")
+                   for corner, passives in (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs")) for temp in (-40, 125)
+                   for vdd in (2.7,)],
 }
 
 
@@ -38,16 +42,21 @@ def failures(folder, patch, points):
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="legrid:miss:tail_halved, every binding row is met on the schematic")
-def test_tail_halved_fails_a_binding_row(tmp_path):
-    assert failures(tmp_path, STUDIES / "tail_halved.patch", POINTS["tail_halved"])
+def test_tail_halved_fails_the_load_step(tmp_path):
+    found = failures(tmp_path, FAULTS / "tail_halved.patch", POINTS["tail_halved"])
+    assert [line.split(" =")[0] for line in found] == ["step.deviation_mv"]
+
+
+@pytest.mark.xfail(strict=True, reason="legrid:miss:cc_quarter_alone, C_R keeps the margin above 45 degrees")
+def test_quartered_c_c_alone_fails_the_phase_margin(tmp_path):
+    assert failures(tmp_path, ROOT / "studies" / "ldo_boost" / "cc_quarter.patch", POINTS["cc_quarter"])
 
 
 def test_quartered_cap_is_found(tmp_path):
-    found = failures(tmp_path, ROOT / "tests" / "faults" / "comp_cap_quarter.patch", POINTS["tail_halved"])
+    found = failures(tmp_path, FAULTS / "comp_cap_quarter.patch", POINTS["tail_halved"][:3])
     assert [line.split(" =")[0] for line in found] == ["loop.pm_deg"]
 
 
 def test_missing_patch_fails(tmp_path):
     with pytest.raises(AssertionError):
-        failures(tmp_path, STUDIES / "nokit_fault.patch", POINTS["tail_halved"])
+        failures(tmp_path, FAULTS / "nokit_fault.patch", POINTS["tail_halved"])

@@ -128,8 +128,8 @@ The regulator's schematic is cells/ldo.spice, sized by scripts/sizing.py from th
 (written by scripts/gmid.py, or by `scripts/sizing.py --tables`). scripts/budget.py gives the output noise that the
 phase-noise budget allows. signoff/ldo.toml holds the benches dc, quiescent, noise, filter, loop, psrr, settle, step
 and duty, and headroom for the pass-gate range, with the project's own rows headroom_*, vout_peak and step_ripple
-beside the specification's. It also plants the schematic faults comp_cap_quarter, mirror_doubled, cascode_gate_vin
-and fast_set_open. There is no LDO layout yet, so its rows are measured on the schematic, and the results are in the
+beside the specification's. It also plants the schematic faults comp_cap_quarter, mirror_doubled, cascode_gate_vin,
+fast_set_open and tail_halved. There is no LDO layout yet, so its rows are measured on the schematic, and the results are in the
 LDO schematic document in doc/. The CI time document keeps the time of every bench run.
 
 ## Studies
@@ -142,7 +142,7 @@ A study repeats a run that a document quotes but that no bench or test makes. It
 | studies/miller | `python3 studies/miller/run.py [CASE ...]` | load step, bias-loop kick, power-up, enable and FAST_SET runs on a frozen copy of the Miller-compensated schematic (cells/ldo.spice at commit 4a299c0), one ngspice thread each, with the kit's .spiceinit |
 | studies/ldo_compensation | patches applied to a copy, then `signoff sim signoff/ldo.toml loop psrr --schematic --samples 0` | C_C units of 28 um and C_M of 1 pF against the committed sizes |
 | studies/ldo_step | `signoff sim studies/ldo_step/step.toml step --schematic` | the load step without a boost, with and without C_V |
-| studies/ldo_faults | a patch applied to a copy, then `signoff sim signoff/ldo.toml dc quiescent noise filter loop psrr --schematic --samples 0` | the amplifier tail halved, which no row catches |
+| studies/ldo_boost | `studies/ldo_boost/run.sh` | the boost attempts and its variants (no ripple cancellation, uncascoded diode side, C_P, pass device and tail sizes, C_C alone at a quarter), each on a patched copy |
 
 ## Tests
 
