@@ -558,3 +558,71 @@ studies named in the LDO schematic document.
      - The duty bench and the step bench's release half. On the schematic
        with the boost the peak during the release edge is at most 1.2267 V,
        so no output pull-down was added. Open until extraction.
+
+Review of the load-step boost
+-----------------------------
+
+The boost (C_R from VOUT into the source of a PMOS cascode under the load
+mirror, C_X with R_X from VIN into D2 to cancel the ripple that C_R carries,
+the pass device at 150u, a tail of twelve units) was reviewed on the schematic
+of commit b205733 by one reviewer with no part in it, with short ngspice runs
+of the reviewer's own that are not kept in the repository. The reviewer found
+that the revision builds the boost that the plan's stability section asks for
+inside the existing blocks, so the architecture is unchanged. No finding is
+high, and none is fixed yet.
+
+.. list-table:: Table 6. Findings of the review of the load-step boost
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Status
+   * - B1
+     - With EN tied to VIN while VIN rises in 100 us, VOUT follows VIN
+       before the amplifier takes hold and peaks at 1.320 V at ff, 125 C,
+       3.6 V (1.291 V before the boost).
+     - medium
+     - Hold the pass gate at VIN until the bias and VCP are up, and add the
+       case to the vout_peak row. The plan's enable sequence raises EN after
+       VIN is good, which the settle bench follows.
+     - open
+   * - B2
+     - At zero load, ff, 125 C, the load cascode XMpc2 has only 0.116 V
+       across it and the loop gain falls to 68.5 dB. The same stack sets the
+       headroom_top miss.
+     - medium
+     - Raise the pass device's VSG at zero load (a larger minimum load), or
+       restate the pass-gate range for a cascoded load.
+     - open (pending row headroom_top)
+   * - B3
+     - The EN-low .op does not converge at ff, -40 C, 3.6 V and reports a
+       false 5.28 uA, while a transient into EN low settles at 10.5 nA.
+       tests/test_startup.py checks EN low only at ff, 125 C.
+     - low
+     - Park the floating nodes while EN is low, or check EN low by a
+       transient.
+     - open
+   * - B4
+     - VCP floats while EN is low (2.16 V at ss, -40 C, 2.7 V). A re-enable
+       with C_F charged peaks at 1.258 V.
+     - low
+     - Park VCP with the other bias nodes.
+     - open
+   * - B5
+     - C_X with R_X costs 1.7 degrees of zero-load margin and 4.4 nV/rtHz of
+       noise, and without it PSRR falls to 19.8 dB.
+     - low
+     - Keep C_X, and match it to C_R in the layout.
+     - noted for the layout
+   * - B6
+     - The plan's budget and block tables still give a tail of thirteen units,
+       a boost of 1.1 uA mirrored with gain and an output pull-down. The
+       schematic has twelve tail units, a 0.8 uA VCP branch and no pull-down,
+       and draws 16.2 uA at tt and 27.1 uA at ff, 125 C, 3.6 V.
+     - low
+     - Bring the plan's tables up to date. The plan is not kept in this
+       repository.
+     - open
