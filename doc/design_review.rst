@@ -42,7 +42,8 @@ Design review of the plan
        0.31 V above the pass gate and 0.43 V below it, VOUT 1.1999 to
        1.2008 V. On the schematic with C_C into the cascode the
        headroom_top row (room above the pass gate for the PMOS load) is
-       missed at zero load and 125 C, 0.314 V against 0.37 V.
+       missed at zero load and 125 C, 0.314 V against 0.37 V, and with the
+       cascoded load of the boost 0.331 V against 0.59 V.
      - open (pending rows headroom_top and headroom_top/schematic)
    * - R2
      - Quiescent current passes the specification's 30 uA limit at the worst

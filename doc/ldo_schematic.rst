@@ -111,15 +111,15 @@ supply rejection and faults below that name commit 13d22a9 describe the schemati
      - 0.53 uV
      - ff, 125 C, 3.6 V
    * - headroom_top
-     - at least 0.37 V
+     - at least 0.59 V
      - 0.331 V, missed
      - ff, 125 C, zero load
    * - headroom_bottom
-     - at least 0.26 V
+     - at least 0.27 V
      - 0.362 V
      - ss, 125 C, 2 mA
    * - headroom_pair
-     - at least 0.39 V
+     - at least 0.40 V
      - 0.704 V
      - ff, -40 C, 2 mA
    * - phase_margin_no_load (stretch)
@@ -139,8 +139,11 @@ supply rejection and faults below that name commit 13d22a9 describe the schemati
      - 44.2
      - ff, 125 C, 3.6 V
 
-The headroom_top row is missed at zero load and 125 C, because the pass device then needs a VSG of only 0.33 V and
-VIN - GATE spans the PMOS load and its cascode. At tt it now holds with 0.376 V.
+The headroom_top row is missed at light load, because the pass device then needs a VSG of only 0.33 V (ff, 125 C,
+zero load) while VIN - GATE spans the PMOS load and its cascode, whose saturation voltages add to 0.481 V. The
+headroom limits are the saturation voltages along each chain plus 0.1 V, read by tests/test_headroom_bench.py on
+this schematic, so the limits of headroom_top, headroom_bottom and headroom_pair rose to 0.59, 0.27 and 0.40 V with
+the boost. 8 of the 18 points of headroom_top are missed (``signoff sim signoff/ldo.toml headroom --schematic``).
 
 Phase margin and C_C
 ~~~~~~~~~~~~~~~~~~~~
@@ -324,7 +327,7 @@ VCP carries only 0.15 pF (C_P). With 1.35 pF it follows NB too slowly at power-u
 the tail starts, and VOUT overshoots to 1.539 V. Without any capacitor the loop bench's operating point at tt and
 ss, -40 C, which ngspice reaches only through its transient fallback, settled with the amplifier dead and no 0 dB
 crossing, so C_P is there for the bench as much as for the circuit. The pass device went from 200u to 150u for
-less gate charge, which costs headroom_bottom (0.362 V at ss, 125 C against 0.26 V). The tail went from ten to
+less gate charge, which costs headroom_bottom (0.362 V at ss, 125 C against 0.27 V). The tail went from ten to
 twelve units, and C_M from 0.49 to 0.22 pF, which loads the gate less on the 1 us release. A scratch .ac of the
 output impedance at 2 mA, not kept, showed the same peaking with either C_M; step_ripple is the kept evidence.
 

@@ -14,8 +14,8 @@ FLOORS = {**LIMITS, "vout_low_v": ROWS["headroom_vout_low"]["min"]}
 CEILINGS = {"vout_high_v": ROWS["headroom_vout_high"]["max"]}
 CORNERS = {"tt": (3.3, "typ"), "ss": (2.7, "wcs"), "ff": (3.6, "bcs")}
 
-# devices whose drain and source span each figure; the enable switches are left out because they are off
-SPANS = {"top_v": ("GATE", "VIN"), "bottom_v": ("GATE", "D2"), "pair_v": ("D2", "TAIL")}
+# the chain of drain-source links that each figure spans; the enable switches are left out because they are off
+SPANS = {"top_v": [("GATE", "P2"), ("P2", "VIN")], "bottom_v": [("GATE", "D2")], "pair_v": [("D2", "TAIL")]}
 SWITCHES = ("EN", "ENB")
 
 
@@ -81,24 +81,25 @@ def test_missing_net_or_cell_voids_the_run(tmp_path, netlist):
 
 
 def spanning(netlist):
-    found = {figure: [] for figure in SPANS}
+    found = {(figure, link): [] for figure, links in SPANS.items() for link in range(len(links))}
     for line in netlist.splitlines():
         fields = line.split()
         if len(fields) < 6 or not fields[0].upper().startswith("XM") or fields[2] in SWITCHES:
             continue
-        for figure, (drain, source) in SPANS.items():
-            if (fields[1], fields[3]) == (drain, source):
-                found[figure].append((fields[0].lower(), fields[5]))
+        for figure, links in SPANS.items():
+            for link, (drain, source) in enumerate(links):
+                if (fields[1], fields[3]) == (drain, source):
+                    found[(figure, link)].append((fields[0].lower(), fields[5]))
     return found
 
 
 def test_limits_cover_the_saturation_voltages(tmp_path):
-    # each limit is the saturation voltage of its devices on the schematic plus 0.1 V
+    # each limit is the sum of the saturation voltages along its chain on the schematic plus 0.1 V
     netlist = (ROOT / "cells" / "ldo.spice").read_text()
     devices = spanning(netlist)
     assert all(devices.values()), devices
-    lines = [f"let {figure}_{name} = @n.xdut.{name}.n{model}[vdss]"
-             for figure, found in devices.items() for name, model in found]
+    lines = [f"let {figure}_{link}_{name} = @n.xdut.{name}.n{model}[vdss]"
+             for (figure, link), found in devices.items() for name, model in found]
     deck = tmp_path / "saturation.sp"
     deck.write_text("saturation voltages of ldo\n.param iload=10u\nVin vin 0 {vdd}\nVref vref 0 1.2\n"
                     "Ven en vin 0\nVfast fast 0 0\nIload vout 0 {iload}\nXdut vin 0 vout vout vref en fast ldo\n"
@@ -111,8 +112,12 @@ def test_limits_cover_the_saturation_voltages(tmp_path):
         figures = run_bench(folder, deck, "ldo", [("iload=10u", f"iload={iload}")], netlist, corner, temp, vdd,
                             passives)
         assert len(figures) == len(lines)
+        links = {}
         for name, value in figures.items():
             figure = name[:name.index("_v_") + 2]
-            worst[figure] = max(worst[figure], value)
+            link = int(name[len(figure) + 1:].split("_")[0])
+            links[(figure, link)] = max(links.get((figure, link), 0.0), value)
+        for figure in SPANS:
+            worst[figure] = max(worst[figure], sum(value for (key, _), value in links.items() if key == figure))
     for figure, limit in LIMITS.items():
         assert 0 < worst[figure] and worst[figure] + 0.1 <= limit + 1e-9, (figure, worst[figure], limit)
