@@ -1,38 +1,69 @@
 * low-noise 1.2 V regulator: filtered reference, fast-set pre-charge, NMOS-input amplifier, C_C into the output cascode,
 * C_R into the load cascode
+* the R_F segment and pass unit lines were typed out by a loop
 
 .subckt ldo VIN VSS VOUT FB VREF EN FAST_SET
 
 * enable and fast-set inverters
 XMie1 ENB EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
-XMie2 ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMie2 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMif1 FSB FAST_SET VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
-XMif2 FSB FAST_SET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMif2 FSB FAST_SET VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * reference filter, R_F shorted by a transmission gate while FAST_SET is asserted
-XRf1 VREF RF1 VSS rhigh w=0.5u l=894u b=0
-XRf2 RF1 RF2 VSS rhigh w=0.5u l=894u b=0
-XRf3 RF2 RF3 VSS rhigh w=0.5u l=894u b=0
-XRf4 RF3 RF4 VSS rhigh w=0.5u l=894u b=0
-XRf5 RF4 VF VSS rhigh w=0.5u l=894u b=0
+XRf1 VREF RF1 VSS rhigh w=0.5u l=149u b=0
+XRf2 RF1 RF2 VSS rhigh w=0.5u l=149u b=0
+XRf3 RF2 RF3 VSS rhigh w=0.5u l=149u b=0
+XRf4 RF3 RF4 VSS rhigh w=0.5u l=149u b=0
+XRf5 RF4 RF5 VSS rhigh w=0.5u l=149u b=0
+XRf6 RF5 RF6 VSS rhigh w=0.5u l=149u b=0
+XRf7 RF6 RF7 VSS rhigh w=0.5u l=149u b=0
+XRf8 RF7 RF8 VSS rhigh w=0.5u l=149u b=0
+XRf9 RF8 RF9 VSS rhigh w=0.5u l=149u b=0
+XRf10 RF9 RF10 VSS rhigh w=0.5u l=149u b=0
+XRf11 RF10 RF11 VSS rhigh w=0.5u l=149u b=0
+XRf12 RF11 RF12 VSS rhigh w=0.5u l=149u b=0
+XRf13 RF12 RF13 VSS rhigh w=0.5u l=149u b=0
+XRf14 RF13 RF14 VSS rhigh w=0.5u l=149u b=0
+XRf15 RF14 RF15 VSS rhigh w=0.5u l=149u b=0
+XRf16 RF15 RF16 VSS rhigh w=0.5u l=149u b=0
+XRf17 RF16 RF17 VSS rhigh w=0.5u l=149u b=0
+XRf18 RF17 RF18 VSS rhigh w=0.5u l=149u b=0
+XRf19 RF18 RF19 VSS rhigh w=0.5u l=149u b=0
+XRf20 RF19 RF20 VSS rhigh w=0.5u l=149u b=0
+XRf21 RF20 RF21 VSS rhigh w=0.5u l=149u b=0
+XRf22 RF21 RF22 VSS rhigh w=0.5u l=149u b=0
+XRf23 RF22 RF23 VSS rhigh w=0.5u l=149u b=0
+XRf24 RF23 RF24 VSS rhigh w=0.5u l=149u b=0
+XRf25 RF24 RF25 VSS rhigh w=0.5u l=149u b=0
+XRf26 RF25 RF26 VSS rhigh w=0.5u l=149u b=0
+XRf27 RF26 RF27 VSS rhigh w=0.5u l=149u b=0
+XRf28 RF27 RF28 VSS rhigh w=0.5u l=149u b=0
+XRf29 RF28 RF29 VSS rhigh w=0.5u l=149u b=0
+XRf30 RF29 VF VSS rhigh w=0.5u l=149u b=0
 XCf1 VF VSS cap_cmim w=64.5u l=64.5u
 XCf2 VF VSS cap_cmim w=64.5u l=64.5u
 XCf3 VF VSS cap_cmim w=64.5u l=64.5u
 XCf4 VF VSS cap_cmim w=64.5u l=64.5u
-XMfs1 VREF FAST_SET VF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMfs2 VREF FSB VF VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMfs1 VREF FAST_SET VF VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMfs2 VREF FSB VF VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * master current: VREF across R_B, forced by a small amplifier
-XRb1 X RB1 VSS rhigh w=0.5u l=232u b=0
-XRb2 RB1 VSS VSS rhigh w=0.5u l=232u b=0
+XRb1 X RB1 VSS rhigh w=0.5u l=116u b=0
+XRb2 RB1 RB2 VSS rhigh w=0.5u l=116u b=0
+XRb3 RB2 RB3 VSS rhigh w=0.5u l=116u b=0
+XRb4 RB3 VSS VSS rhigh w=0.5u l=116u b=0
 XMp1 X PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
-XMb1 NB1 X BT VSS sg13_hv_nmos w=0.5u l=2u ng=1
-XMb2 PB VREF BT VSS sg13_hv_nmos w=0.5u l=2u ng=1
+XMb1 NB1 X BT VSS sg13_hv_nmos w=1u l=2u ng=1
+XMb2 PB VREF BT VSS sg13_hv_nmos w=1u l=2u ng=1
 XMb3 NB1 NB1 VIN VIN sg13_hv_pmos w=2.6u l=5u ng=1
 XMb4 PB NB1 VIN VIN sg13_hv_pmos w=2.6u l=5u ng=1
-XRbt BT BTE VSS rhigh w=0.5u l=384u b=0
+XRbt1 BT RBT1 VSS rhigh w=0.5u l=96u b=0
+XRbt2 RBT1 RBT2 VSS rhigh w=0.5u l=96u b=0
+XRbt3 RBT2 RBT3 VSS rhigh w=0.5u l=96u b=0
+XRbt4 RBT3 BTE VSS rhigh w=0.5u l=96u b=0
 XMbe BTE EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMbo PB EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMbo PB EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * start-up: pulls PB down while X sits below VREF, off once the loop holds X at VREF and while EN is low
 XMsu SU VREF X VSS sg13_hv_nmos w=1u l=2u ng=1
@@ -94,7 +125,8 @@ XCc2 VOUT D2 cap_cmim w=29u l=29u
 XCc3 VOUT D2 cap_cmim w=29u l=29u
 XCc4 VOUT D2 cap_cmim w=29u l=29u
 XCm VOUT CM cap_cmim w=12u l=12u
-XRm CM GATE VSS rhigh w=0.5u l=31u b=0
+XRm1 CM RM1 VSS rhigh w=0.5u l=15.5u b=0
+XRm2 RM1 GATE VSS rhigh w=0.5u l=15.5u b=0
 
 * C_R from VOUT into the load cascode source pulls the gate up on a release
 XCr1 VOUT P2 cap_cmim w=29u l=29u
@@ -108,11 +140,16 @@ XCx1 VIN CX cap_cmim w=29u l=29u
 XCx2 VIN CX cap_cmim w=29u l=29u
 XCx3 VIN CX cap_cmim w=29u l=29u
 XCx4 VIN CX cap_cmim w=29u l=29u
-XRx CX D2 VSS rhigh w=0.5u l=8u b=0
+XRx1 CX RX1 VSS rhigh w=0.5u l=4u b=0
+XRx2 RX1 D2 VSS rhigh w=0.5u l=4u b=0
 
 * pass device, held off while EN is low, when VOUT is also pulled to VSS
-XMpass VOUT GATE VIN VIN sg13_hv_pmos w=150u l=0.45u ng=15
-XMoff GATE EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMpass1 VOUT GATE VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3
+XMpass2 VOUT GATE VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3
+XMpass3 VOUT GATE VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3
+XMpass4 VOUT GATE VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3
+XMpass5 VOUT GATE VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3
+XMoff GATE EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 XMvo VOUT ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * minimum load, four master units

@@ -21,31 +21,34 @@ FILTER_CORNER = 440.0
 FILTER_CAP = 25e-12
 OUTPUT_CAP = 100e-12
 MIM_UNIT_MAX = 6.25e-12
-SEGMENT_MAX = 900e-6
 VIN_MIN = 2.7
 PRECHARGE = 1e-6
 BIAS_TAIL = 0.4e-6
 NOISE_BUDGET = 50e-9
 PASS_CURRENT, PASS_VSG_MAX = 2e-3, 1.25
 PASS_LIGHT, PASS_VSG_MIN = 13e-6, 0.37
-PASS_WIDTH = 150e-6
+PASS_WIDTH, PASS_UNITS = 150e-6, 5
+# mos_layout draws no finger narrower than this with a drain track
+FINGER_MIN = 1e-6
+# rhigh segments in series, as the top cell's res_string arrays draw them
+SEGMENTS = {"XRf": 30, "XRb": 4, "XRbt": 4, "XRm": 2, "XRx": 2}
 PAIR = {"w": 2.84e-6, "l": 5e-6, "units": 4}
 
-NMOS_SWITCH = {"w": "1u", "l": "0.45u", "ng": 1}
-PMOS_SWITCH = {"w": "1u", "l": "0.4u", "ng": 1}
+# switches and inverters at the narrowest drawn finger, the PMOS ones at the NMOS length to share one array
+SWITCH = {"w": "1u", "l": "0.45u", "ng": 1}
 FIXED = [
-    ("XMie1", "EN inverter, PMOS twice the NMOS width: drives only gates", {"w": "1u", "l": "0.45u", "ng": 1}),
-    ("XMie2", "EN inverter, NMOS at half the PMOS width", {"w": "0.5u", "l": "0.45u", "ng": 1}),
-    ("XMif1", "FAST_SET inverter, as the EN inverter", {"w": "1u", "l": "0.45u", "ng": 1}),
-    ("XMif2", "FAST_SET inverter, as the EN inverter", {"w": "0.5u", "l": "0.45u", "ng": 1}),
-    ("XMbe", "bias amplifier tail switch in series with R_BT", NMOS_SWITCH),
-    ("XMbo", "pulls PB to VIN while EN is low; carries no current when on", PMOS_SWITCH),
-    ("XMno", "pulls NB to VSS while EN is low; carries no current when on", NMOS_SWITCH),
+    ("XMie1", "EN inverter PMOS, drives only gates", SWITCH),
+    ("XMie2", "EN inverter NMOS, as wide as the PMOS at the narrowest drawn finger", SWITCH),
+    ("XMif1", "FAST_SET inverter, as the EN inverter", SWITCH),
+    ("XMif2", "FAST_SET inverter, as the EN inverter", SWITCH),
+    ("XMbe", "bias amplifier tail switch in series with R_BT", SWITCH),
+    ("XMbo", "pulls PB to VIN while EN is low; carries no current when on", SWITCH),
+    ("XMno", "pulls NB to VSS while EN is low; carries no current when on", SWITCH),
     ("XMtf", "fast-set tail switch in series with the fifteen fast-set units", {"w": "4u", "l": "0.45u", "ng": 1}),
     ("XMsu", "start-up, off once X reaches VREF; long, so it leaks little at ff, 125 C", {"w": "1u", "l": "2u", "ng": 1}),
-    ("XMse", "opens the start-up path while EN is low", NMOS_SWITCH),
-    ("XMoff", "pulls the pass gate to VIN while EN is low; carries no current when on", PMOS_SWITCH),
-    ("XMvo", "discharges VOUT while EN is low", NMOS_SWITCH),
+    ("XMse", "opens the start-up path while EN is low", SWITCH),
+    ("XMoff", "pulls the pass gate to VIN while EN is low; carries no current when on", SWITCH),
+    ("XMvo", "discharges VOUT while EN is low", SWITCH),
 ]
 
 
@@ -100,6 +103,14 @@ def vgs_at(device, current_per_width, length_um, corner="tt", temp=27):
 
 def up(value, step):
     return step * math.ceil(value / step - 1e-9)
+
+
+def segments(report, prefix, reason, length, step=1e-6):
+    """Equal rhigh segments in series, each rounded up to the step."""
+    count = SEGMENTS[prefix]
+    for index in range(1, count + 1):
+        report.size(f"{prefix}{index}", f"{reason}, segment {index} of {count}", w="0.5u", l=um(up(length / count, step)),
+                    b=0)
 
 
 def fingers(width, widest=10e-6, step=10e-9):
@@ -168,9 +179,8 @@ def main():
     kt = BOLTZMANN * 300.0
 
     # master current and bias loop
-    segment = up(VREF / MASTER * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET / 2, 1e-6)
-    for name in ("XRb1", "XRb2"):
-        report.size(name, f"R_B = VREF / {MASTER * 1e6:g} uA in two rhigh segments", w="0.5u", l=um(segment), b=0)
+    segments(report, "XRb", f"R_B = VREF / {MASTER * 1e6:g} uA",
+             VREF / MASTER * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET)
     bias = {}
     for device, gm_id, length in (("nmos", 7.0, 10), ("pmos", 7.0, 5)):
         width, row = width_for(device, MASTER, gm_id, length)
@@ -181,16 +191,15 @@ def main():
         report.size(name, f"PMOS master mirror, gm/ID 7 at {MASTER * 1e6:g} uA", w=um(bias["pmos"]), l="5u", ng=1)
     bias_pair, _ = width_for("nmos", BIAS_TAIL / 2, 12.0, 2)
     for name in ("XMb1", "XMb2"):
-        report.size(name, f"bias amplifier pair, gm/ID 12 at {BIAS_TAIL / 2 * 1e6:g} uA", w=um(up(bias_pair, 0.1e-6)),
-                    l="2u", ng=1)
+        report.size(name, f"bias amplifier pair at {BIAS_TAIL / 2 * 1e6:g} uA: gm/ID 12 needs {um(bias_pair)}, drawn at "
+                    "the narrowest finger", w=um(max(up(bias_pair, 0.1e-6), FINGER_MIN)), l="2u", ng=1)
     bias_load, _ = width_for("pmos", BIAS_TAIL / 2, 10.0, 5)
     for name in ("XMb3", "XMb4"):
         report.size(name, f"bias amplifier load, gm/ID 10 at {BIAS_TAIL / 2 * 1e6:g} uA", w=um(up(bias_load, 0.1e-6)),
                     l="5u", ng=1)
     pair_vgs = gmid.at_gm_id(gmid.load("nmos", "tt", 27), 2, 12.0)["vgs"]
-    tail_length = up((VREF - pair_vgs) / BIAS_TAIL * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET, 1e-6)
-    report.size("XRbt", f"bias amplifier tail {BIAS_TAIL * 1e6:g} uA from VREF less one VGS ({pair_vgs:.2f} V)",
-                w="0.5u", l=um(tail_length), b=0)
+    segments(report, "XRbt", f"bias amplifier tail {BIAS_TAIL * 1e6:g} uA from VREF less one VGS ({pair_vgs:.2f} V)",
+             (VREF - pair_vgs) / BIAS_TAIL * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET)
     diode, diode_row = width_for("nmos", MASTER, 7.0, 10)
     for name in ("XMv1", "XMv2"):
         report.size(name, f"cascode gate: two diodes at gm/ID 7 and {MASTER * 1e6:g} uA give about "
@@ -234,10 +243,12 @@ def main():
     wide = PASS_CURRENT / at_vgs("pmos", PASS_VSG_MAX, 0.4, "ss", -40)[0] * stretch
     heavy = vgs_at("pmos", PASS_CURRENT * stretch / PASS_WIDTH, 0.4, "ss", -40)
     light = vgs_at("pmos", PASS_LIGHT * stretch / PASS_WIDTH, 0.4, "ff", 125)
-    report.size("XMpass", f"{um(PASS_WIDTH)} rather than the {um(wide)} that holds {PASS_CURRENT * 1e3:g} mA within "
-                f"VSG {PASS_VSG_MAX} V at ss, -40 C: less gate charge in a load step. It needs VSG {heavy:.2f} V there, "
-                f"and {light:.2f} V for {PASS_LIGHT * 1e6:g} uA at ff, 125 C (studies/ldo_boost)",
-                w=um(PASS_WIDTH), l="0.45u", ng=round(PASS_WIDTH / 10e-6))
+    unit = PASS_WIDTH / PASS_UNITS
+    for index in range(1, PASS_UNITS + 1):
+        report.size(f"XMpass{index}", f"unit {index} of {PASS_UNITS}, {um(PASS_WIDTH)} in all rather than the {um(wide)} "
+                    f"that holds {PASS_CURRENT * 1e3:g} mA within VSG {PASS_VSG_MAX} V at ss, -40 C: less gate charge "
+                    f"in a load step. It needs VSG {heavy:.2f} V there, and {light:.2f} V for {PASS_LIGHT * 1e6:g} uA "
+                    "at ff, 125 C (studies/ldo_boost)", w=um(unit), l="0.45u", ng=round(unit / 10e-6))
 
     # bias loop compensation
     bias_cap = 5e-12
@@ -250,9 +261,11 @@ def main():
     target = PRECHARGE / 5 / FILTER_CAP
     density, saturation = at_vgs("nmos", VIN_MIN - VREF, 0.45, "ss", -40)
     switch = up(saturation / (2 * density * target), 0.5e-6)
-    report.size("XMfs1", f"R_on {target / 1e3:.1f} kOhm at VGS {VIN_MIN - VREF:.1f} V, ss, -40 C: "
-                f"{PRECHARGE * 1e6:g} us pre-charge of C_F is five time constants", w=um(switch), l="0.45u", ng=1)
-    report.size("XMfs2", "PMOS half of the fast-set gate, as wide as the NMOS half", w=um(switch), l="0.4u", ng=1)
+    report.size("XMfs1", f"R_on {target / 1e3:.1f} kOhm at VGS {VIN_MIN - VREF:.1f} V, ss, -40 C, from {um(switch)}: "
+                f"{PRECHARGE * 1e6:g} us pre-charge of C_F is five time constants. Drawn at the narrowest finger",
+                w=um(max(switch, FINGER_MIN)), l="0.45u", ng=1)
+    report.size("XMfs2", "PMOS half of the fast-set gate, as wide and as long as the NMOS half",
+                w=um(max(switch, FINGER_MIN)), l="0.45u", ng=1)
     report.note("the load-step boost is sized with the step and duty benches (studies/ldo_boost); there is no output "
                 "pull-down")
     for name in ("XMpc1", "XMpc2"):
@@ -274,8 +287,8 @@ def main():
         report.size(f"XCx{index}", f"C_X {cr * 1e12:.2f} pF, equal to C_R, cancels the VIN ripple that C_R feeds to the "
                     "gate", w=um(cr_side), l=um(cr_side))
     cancel = 25e3
-    report.size("XRx", f"R_X {cancel / 1e3:g} kOhm: C_X stays in phase at 100 kHz and off D2 during a 100 ns step",
-                w="0.5u", l=um(up(cancel * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET, 1e-6)), b=0)
+    segments(report, "XRx", f"R_X {cancel / 1e3:g} kOhm: C_X stays in phase at 100 kHz and off D2 during a 100 ns "
+             "step", cancel * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET)
 
     # compensation, filter and output capacitor
     cc_units, cc_side = 4, 29e-6
@@ -288,18 +301,15 @@ def main():
                 "0.49 pF did, and loads the pass gate less on a 1 us release (studies/ldo_boost)", w=um(damping_side),
                 l=um(damping_side))
     damping = 100e3
-    report.size("XRm", f"R_M {damping / 1e3:g} kOhm keeps C_M off the pass gate early in a step", w="0.5u",
-                l=um(up(damping * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET, 1e-6)), b=0)
+    segments(report, "XRm", f"R_M {damping / 1e3:g} kOhm keeps C_M off the pass gate early in a step",
+             damping * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET, 0.5e-6)
     cascode_cap = 4e-12
     cascode_side = 0.5e-6 * math.floor(math.sqrt(cascode_cap / MIM_DENSITY) * 2e6 + 1e-9)
     report.size("XCv", f"C_V {MIM_DENSITY * (cascode_side * 1e6) ** 2 * 1e-12 * 1e12:.2f} pF holds VC while D2 follows "
                 "VOUT in a step", w=um(cascode_side), l=um(cascode_side))
     filter_res = 1 / (2 * math.pi * FILTER_CORNER * FILTER_CAP)
-    filter_length = filter_res * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET
-    segments = math.ceil(filter_length / SEGMENT_MAX)
-    for index in range(1, segments + 1):
-        report.size(f"XRf{index}", f"R_F {filter_res / 1e6:.2f} MOhm for {FILTER_CORNER:g} Hz with "
-                    f"C_F {FILTER_CAP * 1e12:g} pF", w="0.5u", l=um(up(filter_length / segments, 1e-6)), b=0)
+    segments(report, "XRf", f"R_F {filter_res / 1e6:.2f} MOhm for {FILTER_CORNER:g} Hz with C_F {FILTER_CAP * 1e12:g} pF",
+             filter_res * (0.5e-6 - RHIGH_NARROWING) / RHIGH_SHEET)
     for prefix, total in (("XCf", FILTER_CAP), ("XCo", OUTPUT_CAP)):
         count = math.ceil(total / MIM_UNIT_MAX - 1e-9)
         side = 0.5e-6 * math.floor(math.sqrt(total / count / MIM_DENSITY) * 2e6 + 1e-9)

@@ -28,10 +28,10 @@ def test_schematic_holds_the_printed_sizes():
 
 
 def test_changed_width_is_found(tmp_path):
-    line = instance("XMpass")
-    done = sizing("--check", str(changed_netlist(tmp_path, line, line.replace(" w=150u ", " w=160u "))))
+    line = instance("XMpass3")
+    done = sizing("--check", str(changed_netlist(tmp_path, line, line.replace(" w=30u ", " w=40u "))))
     assert done.returncode != 0
-    assert "XMpass: w=160u in the netlist, 150u printed" in done.stderr
+    assert "XMpass3: w=40u in the netlist, 30u printed" in done.stderr
 
 
 def test_missing_instance_is_found(tmp_path):
