@@ -14,7 +14,7 @@ Circuit
 A master current of VREF over an rhigh resistor (R_B, 1.5 MOhm) is forced by a small NMOS-input amplifier whose tail
 is an rhigh resistor gated by EN. C_B (5 pF from the PMOS bias gate PB to VIN) makes PB the dominant pole of the bias
 loop. A PMOS mirror copies the master current into the NMOS bias line NB and into the cascode gate VC, and NMOS units
-of the same size set the amplifier tail, the minimum load and the fast-set tail. R_F (five rhigh segments) and C_F
+of the same size set the amplifier tail, the minimum load and the fast-set tail. R_F (thirty rhigh segments) and C_F
 (four cap_cmim units) filter VREF into VF, and a transmission gate shorts R_F while FAST_SET is asserted.
 
 The error amplifier is the diff_pair_large device set with NMOS cascodes and a PMOS mirror load at VIN. FB drives
@@ -24,6 +24,47 @@ loop's crossover. C_M (0.49 pF) in series with R_M (100 kOhm of rhigh) runs from
 loop of C_C, D2 and the pass device at high load. C_V (3.98 pF) holds VC to VSS. Both PMOS loads have a PMOS
 cascode, and C_R (5.05 pF) runs from VOUT to P2, the source of the output-side load cascode, which is the load-step
 boost described below. When EN is low the pass gate and PB are pulled to VIN, and NB and VOUT to VSS.
+
+The schematic lists the devices that the layout draws, so that LVS compares two independent descriptions. Every
+resistor is a string of equal rhigh segments (w=0.5u) in series, as res_string draws it, with the internal nodes
+named after the resistor. The pass device is five units of 30u (ng=3) in parallel. mos_layout cannot draw a finger
+narrower than 1 um with a drain track, so the inverters, the fast-set gate and the bias amplifier pair are 1 um wide
+although their figures ask for 0.5 um. The PMOS switches are drawn at l=0.45u, so that they share an array with the
+inverters' PMOS devices.
+
+.. list-table:: Resistor strings
+   :header-rows: 1
+
+   * - Resistor
+     - Instances
+     - Segments
+     - Length of each
+     - Between
+   * - R_F
+     - XRf1 to XRf30
+     - 30
+     - 149 um
+     - VREF and VF
+   * - R_B
+     - XRb1 to XRb4
+     - 4
+     - 116 um
+     - X and VSS
+   * - R_BT
+     - XRbt1 to XRbt4
+     - 4
+     - 96 um
+     - BT and BTE
+   * - R_M
+     - XRm1, XRm2
+     - 2
+     - 15.5 um
+     - CM and GATE
+   * - R_X
+     - XRx1, XRx2
+     - 2
+     - 4 um
+     - CX and D2
 
 .. list-table:: Branch currents at tt, 27 C, as scripts/sizing.py sets them
    :header-rows: 1
@@ -45,17 +86,17 @@ boost described below. When EN is low the pass gate and PB are pulled to VIN, an
    * - Total
      - 16.4 uA (16.2 uA measured)
 
-The quiescent bench gives 16.2 uA at tt, 27 C, 3.3 V and 27.1 uA at ff, 125 C, 3.6 V with bcs passives, against
+The quiescent bench gives 16.2 uA at tt, 27 C, 3.3 V and 27.2 uA at ff, 125 C, 3.6 V with bcs passives, against
 17 uA typical and 29 uA at that corner. The schematic has no output pull-down.
 
 Runs
 ----
 
-The figures come from ``signoff run signoff/ldo.toml`` on commit afe2025, which measures every corner, temperature,
+The figures come from ``signoff run signoff/ldo.toml`` on commit f35d0ab, which measures every corner, temperature,
 supply and load that the limits give, and for vout_mismatch 40 samples at tt. The sections on the phase margin,
 supply rejection and faults below that name commit 13d22a9 describe the schematic before the load-step boost.
 
-.. list-table:: Rows on the schematic, commit afe2025
+.. list-table:: Rows on the schematic, commit f35d0ab
    :header-rows: 1
 
    * - Row
@@ -68,23 +109,23 @@ supply rejection and faults below that name commit 13d22a9 describe the schemati
      - ss, 125 C, 2 mA and ff, 125 C, 3.6 V, zero load
    * - vout_mismatch
      - 1.164 to 1.236 V
-     - 1.1957 to 1.2035 V
-     - tt, 125 C, 2.7 V, 2 mA, sample 2
+     - 1.1972 to 1.2037 V
+     - tt, 125 C, 3.6 V, 10 uA, sample 27
    * - quiescent
      - at most 30 uA
-     - 27.1 uA
+     - 27.2 uA
      - ff, 125 C, 3.6 V
    * - noise
      - at most 100 nV/rtHz
-     - 56.7 nV/rtHz
+     - 56.6 nV/rtHz
      - ss, 125 C, 3.6 V, 10 uA
    * - settling
      - at most 50 us
-     - 33.2 us
+     - 32.9 us
      - ss, -40 C, 2.7 V
    * - vout_peak
      - at most 1.32 V
-     - 1.288 V
+     - 1.287 V
      - ff, 125 C, 2.7 V
    * - filter_corner
      - at most 1000 Hz
@@ -96,7 +137,7 @@ supply rejection and faults below that name commit 13d22a9 describe the schemati
      - ff, 125 C, 3.6 V, 10 uA
    * - load_step
      - at most 100 mV
-     - 83.6 mV
+     - 83.3 mV
      - ss, 125 C, 2.7 V
    * - duty_low
      - at least 1.164 V
@@ -108,7 +149,7 @@ supply rejection and faults below that name commit 13d22a9 describe the schemati
      - ss, 125 C, 2.7 V
    * - step_ripple
      - at most 5 mV
-     - 0.53 uV
+     - 0.52 uV
      - ff, 125 C, 3.6 V
    * - headroom_top
      - at least 0.59 V
@@ -128,15 +169,15 @@ supply rejection and faults below that name commit 13d22a9 describe the schemati
      - ff, 125 C, 2.7 V
    * - psrr (stretch)
      - at least 30 dB
-     - 36.4 dB
+     - 36.3 dB
      - ss, -40 C, 2.7 V, 10 uA
    * - noise_budget (stretch)
      - at most 88 nV/rtHz
-     - 56.7 nV/rtHz
+     - 56.6 nV/rtHz
      - ss, 125 C, 3.6 V, 10 uA
    * - speedup (stretch)
      - at least 6
-     - 44.2
+     - 44.3
      - ff, 125 C, 3.6 V
 
 The headroom_top row is missed at light load, because the pass device then needs a VSG of only 0.33 V (ff, 125 C,
@@ -364,26 +405,26 @@ Each attempt below is a patch in studies/ldo_boost applied to a copy of commit a
      - tail_ten.patch
      - load_step 89.9 mV, duty_high 1.2284 V
 
-.. list-table:: Load step and wake-up load with the boost, commit afe2025 (worst over both supplies)
+.. list-table:: Load step and wake-up load with the boost, commit f35d0ab (worst over both supplies)
    :header-rows: 1
 
    * - Corner, temperature
      - load_step (mV)
      - duty_high (V)
    * - tt, 125 C
-     - 79.1
-     - 1.2242
+     - 79.2
+     - 1.2243
    * - ss, 125 C
-     - 83.6
+     - 83.3
      - 1.2267
    * - ff, 125 C
      - 78.5
      - 1.2224
    * - ff, -40 C
-     - 50.4
+     - 50.2
      - 1.2152
 
-duty_low is at least 1.1996 V, and the late peak-to-peak VOUT in either plateau of the step bench at most 0.53 uV.
+duty_low is at least 1.1996 V, and the late peak-to-peak VOUT in either plateau of the step bench at most 0.52 uV.
 The release, not the droop, sets duty_high: the peak comes at the end of the 1 us edge, where the pass current
 falls below about 0.4 mA and the gate must rise fastest. The minimum load and the 10 uA floor then bring VOUT back
 within microseconds, so no output pull-down was added.
@@ -391,7 +432,7 @@ within microseconds, so no output pull-down was added.
 Quartering C_C alone, with C_R left in place (studies/ldo_boost/cc_quarter.patch, run by run.sh), leaves the phase
 margin at 58.5 degrees or more at every point of the binding row, and only the zero-load stretch row falls to
 44.8 degrees. tests/faults/comp_cap_quarter.patch therefore quarters C_C and C_R together, and is caught at
-28.6 degrees (ff, 125 C, 2.7 V, 10 uA). A fault that shrinks C_C alone is not caught by any binding row.
+28.7 degrees (ff, 125 C, 2.7 V, 10 uA). A fault that shrinks C_C alone is not caught by any binding row.
 
 Bias start-up
 ~~~~~~~~~~~~~
@@ -423,21 +464,25 @@ Without XMsu and XMse, X is later than 20 us at ss, -40 C, 2.7 V, and with XMse 
 Faults
 ------
 
-.. list-table:: Faults on the schematic, commit afe2025
+.. list-table:: Faults on the schematic, commit f35d0ab
    :header-rows: 1
 
    * - Fault
      - Caught by
    * - comp_cap_quarter (one unit of four of C_C and of C_R)
-     - phase_margin, 28.6 deg at ff, 125 C, 2.7 V, 10 uA
+     - phase_margin, 28.7 deg at ff, 125 C, 2.7 V, 10 uA, and no crossing at ss, -40 C, 3.6 V, 200 uA
    * - mirror_doubled (XMp2 and XMp3 twice as wide)
-     - quiescent, 47.5 uA at ff, 125 C, 3.6 V
+     - quiescent, 47.6 uA at ff, 125 C, 3.6 V
    * - cascode_gate_vin (both output cascode gates on VIN)
      - headroom_bottom, 3.3 mV at ss, -40 C, 2 mA
    * - fast_set_open (the fast-set transmission gate left out)
      - settling, 100 us (the pulsed run's length) at every point
    * - tail_halved (six of the twelve tail units)
-     - load_step, 110.9 mV at ss, 125 C, 2.7 V, 6 of 18 points over 100 mV
+     - load_step, 110.8 mV at ss, 125 C, 2.7 V, 6 of 18 points over 100 mV
+
+With comp_cap_quarter applied, the loop bench at ss, -40 C, 3.6 V, 200 uA found no operating point (gmin and source
+stepping failed, and the loop gain was -84 dB at 10 Hz), so it reports -180 degrees, its figure for a loop without a
+0 dB crossing. The other 16 points outside the row are genuine margins, the lowest being 28.7 degrees.
 
 The halved tail was a survivor of the random fault draw at review. Before the boost it met every row on the
 schematic, and it is now caught by the step bench (``signoff sim signoff/ldo.toml step --schematic`` on a copy with
