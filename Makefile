@@ -25,7 +25,7 @@ $(PYLIB)/.installed:
 	/usr/bin/python3 -m pip install --quiet --disable-pip-version-check --target $(PYLIB) laygo2==0.6.9 matplotlib
 	touch $@
 
-layout: $(GDS)
+layout: $(GDS) build/gds/ldo.gds
 
 netlist: $(NETLISTS)
 
@@ -33,13 +33,17 @@ netlist: $(NETLISTS)
 $(GDS) &: $(PYLIB)/.installed layout/build.py $(LIBRARY) Makefile
 	$(KLAYOUT) -rd cell_list=$(subst $(space),$(comma),$(CELLS)) -rd out=build/gds -r layout/build.py
 
+# the regulator's top cell, from the blocks that the generators draw
+build/gds/ldo.gds: $(PYLIB)/.installed layout/build.py $(LIBRARY) Makefile
+	$(KLAYOUT) -rd top_list=ldo -rd out=build/gds -r layout/build.py
+
 $(NETLISTS) &: scripts/netlist.py $(LIBRARY) Makefile
 	$(PYTHON) scripts/netlist.py --out build/netlist $(CELLS)
 
 # own layout checks on every generated cell
 check: layout
 	@mkdir -p build/checks
-	@status=0; for cell in $(CELLS); do \
+	@status=0; for cell in $(CELLS) ldo; do \
 	    $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd out=build/checks/$$cell.txt \
 	        -rd rings=tests/cases/guard_rings.toml -r legrid/checks/run.py || status=1; \
 	done; \

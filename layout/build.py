@@ -12,7 +12,7 @@ def arrays(primitives):
     if described:
         from legrid.primitives.mos_array import load_spec
         return [load_spec(described)]
-    return [primitives.cell(name) for name in cell_list.split(",") if name]
+    return [primitives.cell(name) for name in globals().get("cell_list", "").split(",") if name]
 
 
 def main():
@@ -34,6 +34,9 @@ def main():
             design = array.layout()
             layout, top = export.to_layout(design, name)
             made.append((name, layout))
+        if "ldo" in globals().get("top_list", "").split(","):
+            from legrid import ldo_layout
+            made.append(("ldo", ldo_layout.layout()))
         os.makedirs(out, exist_ok=True)
         for name, layout in made:
             partial = os.path.join(out, name + ".partial.gds")

@@ -30,7 +30,8 @@ def session():
 
 
 def microns(value_nm):
-    return f"{value_nm * UNIT:.4g}u"
+    # exact to the nm: the PCells read '100.42u' as written, and four digits would cut a long tie by 20 nm
+    return f"{value_nm * UNIT:.3f}".rstrip("0").rstrip(".") + "u"
 
 
 def pcell_params(kind, params):

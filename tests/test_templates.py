@@ -81,17 +81,17 @@ def test_bbox_equals_the_pcell_drawn_directly(cases):
 
 def test_boxes_and_pins_follow_the_rules(cases):
     checked = [case for case in cases["template"] if case["kind"] in SIZED]
-    assert len(checked) == 7
+    assert len(checked) == 8
     for case in checked:
         assert mismatches(case) == [], case
 
 
 def test_swapped_w_and_l_is_caught(cases):
     swapped = [case for case in cases["swapped"] if case["kind"] in SIZED]
-    assert len(swapped) == 7
+    assert len(swapped) == 8
     for case in swapped:
         assert mismatches(case), case
-    assert sum("refused" in case for case in swapped) == 2
+    assert sum("refused" in case for case in swapped) == 3
 
 
 def test_pins_follow_the_pcell(cases):

@@ -14,7 +14,8 @@ SIDE = 1000
 BAR = 300
 VIA_REACH = 145
 REQUIRED = ("name", "device", "w", "l", "ng", "rows", "units", "ports")
-OPTIONAL = ("bulk", "outer")
+OPTIONAL = ("bulk", "outer", "wiring")
+WIRINGS = ("tracks", "straps")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
@@ -37,7 +38,7 @@ def tracks(finger):
 class MosArray:
     """Rows of equal unit transistors; each letter of a row is a unit, x a dummy tied to the source."""
 
-    def __init__(self, name, device, w, l, ng, rows, units, ports, bulk="B", outer=None):
+    def __init__(self, name, device, w, l, ng, rows, units, ports, bulk="B", outer=None, wiring="tracks"):
         if not isinstance(name, str) or not NAME.fullmatch(name):
             raise LegridError(f"name {name!r} is not a cell name")
         if device not in MODELS:
@@ -46,6 +47,9 @@ class MosArray:
         self.w, self.l = whole(name, "w", w), whole(name, "l", l)
         self.ng = whole(name, "ng", ng, "fingers")
         self.ports = _names(name, "ports", ports)
+        if wiring not in WIRINGS:
+            raise LegridError(f"{name}: wiring {wiring!r} is not one of {', '.join(WIRINGS)}")
+        self.wiring = wiring
 
         # ties
         for key, net in (("bulk", bulk), ("outer", outer)):
@@ -128,6 +132,8 @@ class MosArray:
         except LegridError as error:
             raise LegridError(f"{self.name}: {error}") from None
         finger = self.w // self.ng
+        if self.wiring == "straps":
+            return
         room = tracks(finger)
         for row in self.rows:
             needed = 1 + len(self.drains(row))
@@ -155,9 +161,9 @@ class MosArray:
         return letters.count(numerator) / letters.count(denominator)
 
     def layout(self):
-        from legrid.primitives import mos_layout
+        from legrid.primitives import mos_layout, strap_layout
         self.check()
-        return mos_layout.build(self)
+        return (strap_layout if self.wiring == "straps" else mos_layout).build(self)
 
 
 def load_spec(path):

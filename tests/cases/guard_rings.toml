@@ -39,3 +39,7 @@ well = 1
 [guard_ring_large]
 substrate = 1
 well = 1
+
+[ldo]
+substrate = 17
+well = 9
