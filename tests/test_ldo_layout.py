@@ -47,3 +47,17 @@ def test_unknown_wiring_is_refused():
     with pytest.raises(LegridError, match="wiring 'wide' is not one of tracks, straps"):
         MosArray("wide", "pmosHV", w=30000, l=450, ng=3, rows=("xPx",), units={"P": ("D", "G")},
                  ports=("D", "G", "S", "B"), wiring="wide")
+
+
+def test_fault_patches_follow_the_generator_and_apply(tmp_path):
+    import subprocess
+    import sys
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/fault_patches.py"), "--out", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    written = sorted(tmp_path.glob("*.patch"))
+    assert len(written) == 6
+    for patch in written:
+        assert patch.read_text() == (ROOT / "tests/faults" / patch.name).read_text(), patch.name
+        check = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
+        assert check.returncode == 0, f"{patch.name}: {check.stderr}"

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Write the ldo fault patches under tests/faults from the edits below, against the files as they are now."""
+import argparse
+import difflib
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+
+
+def make(name, edits, header):
+    texts = {}
+    for path, old, new in edits:
+        text = texts.get(path, (ROOT / path).read_text())
+        if text.count(old) != 1:
+            sys.exit(f"fault_patches: {name}: {path} holds {text.count(old)} copies of {old!r}, not one")
+        texts[path] = text.replace(old, new)
+    out = header.rstrip("\n") + "\nWritten by scripts/fault_patches.py.\n"
+    for path in sorted(texts):
+        before = (ROOT / path).read_text().splitlines(keepends=True)
+        after = texts[path].splitlines(keepends=True)
+        out += "".join(difflib.unified_diff(before, after, f"a/{path}", f"b/{path}"))
+    (OUT / f"{name}.patch").write_text(out)
+    print(f"fault_patches: wrote {OUT / name}.patch")
+
+
+parser = argparse.ArgumentParser(description="write the ldo fault patches")
+parser.add_argument("--out", type=Path, default=FAULTS)
+OUT = parser.parse_args().out
+L, S = "legrid/ldo_layout.py", "cells/ldo.spice"
+make("comp_cap_quarter", [
+ (L, '''_caps("ldo_cr", 29000, 2, 2, "VOUT", "P2")''', '''_caps("ldo_cr", 29000, 1, 1, "VOUT", "P2")'''),
+ (L, '''_caps("ldo_cc", 29000, 2, 2, "VOUT", "D2")''', '''_caps("ldo_cc", 29000, 1, 1, "VOUT", "D2")'''),
+ (S, '''XCc2 VOUT D2 cap_cmim w=29u l=29u
+XCc3 VOUT D2 cap_cmim w=29u l=29u
+XCc4 VOUT D2 cap_cmim w=29u l=29u
+''', ''),
+ (S, '''XCr2 VOUT P2 cap_cmim w=29u l=29u
+XCr3 VOUT P2 cap_cmim w=29u l=29u
+XCr4 VOUT P2 cap_cmim w=29u l=29u
+''', '')],
+"""Deliberate test bug: C_C and C_R each keep one of their four units, a quarter of the compensation capacitance,
+in the layout generator and in the schematic alike. The phase_margin row must fail.""")
+make("mirror_doubled", [
+ (L, '''("ldo_pbias", P, 4300, 5000, 1, ("xABCx",)''', '''("ldo_pbias", P, 4300, 5000, 1, ("xABCBCx",)'''),
+ (S, '''XMp2 NB PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
+''', '''XMp2 NB PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
+XMp2b NB PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
+'''),
+ (S, '''XMp3 VC PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
+''', '''XMp3 VC PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
+XMp3b VC PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
+''')],
+"""Deliberate test bug: the master mirror's outputs to NB and VC get a second unit each, in the layout generator
+and in the schematic alike, so the NMOS bias line, the cascode gate and every branch that the bias line feeds
+carry twice their current. The quiescent row must fail.""")
+make("fast_set_open", [
+ (L, '''        _single("ldo_pfs", P, 1000, 450, 1, "VREF", "FSB", "VF", "VIN"),
+''', ''),
+ (L, '''        _single("ldo_nfs", N, 1000, 450, 1, "VREF", "FAST_SET", "VF", "VSS"),
+''', '')],
+"""Deliberate test bug: the layout generator leaves out both halves of the fast-set transmission gate, so R_F is
+never shorted. The schematic keeps them. The settling row must fail.""")
+make("tail_halved", [
+ (L, '''("xTTMTITMTTx", "xTTMPTVTMTTx")''', '''("xxTMxITMTxx", "xxTMPTVxMTxx")'''),
+] + [(S, f"XMt{i} TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1\n", "") for i in range(7, 13)],
+"""Deliberate test bug: the error amplifier keeps six of its twelve tail units; the other six are drawn as dummies.
+The load_step row must fail.""")
+make("cascode_gate_vin", [
+ (L, '''"ldo_ncasc2", N, 55020, 2000, 6, "GATE", "VC", "D2", "VSS"''', '''"ldo_ncasc2", N, 55020, 2000, 6, "GATE", "VIN", "D2", "VSS"'''),
+ (L, '''"ldo_ncasc1", N, 55020, 2000, 6, "O1", "VC", "D1", "VSS"''', '''"ldo_ncasc1", N, 55020, 2000, 6, "O1", "VIN", "D1", "VSS"'''),
+ (S, "XMc1 O1 VC D1 VSS", "XMc1 O1 VIN D1 VSS"),
+ (S, "XMc2 GATE VC D2 VSS", "XMc2 GATE VIN D2 VSS")],
+"""Deliberate test bug: the gates of both output cascodes are tied to VIN instead of VC, in the layout generator and
+in the schematic alike. The headroom_bottom row must fail.""")
+make("guard_ring_deleted_ldo", [
+ ("legrid/primitives/mos_layout.py", '''    rings.tie_ring(design, library, tie, 0, taps[0], outer, top, array.bulk)
+''', '''    ring = laygo2.object.database.Design(name="ring", libname="legrid")
+    rings.tie_ring(ring, library, tie, 0, taps[0], outer, top, array.bulk)
+    for _, obj in ring.items():
+        if array.name != "ldo_startup" or isinstance(obj, laygo2.object.physical.Pin):
+            design.append(obj)
+''')],
+"""Deliberate test bug for signoff's fault run: never apply it to the product.
+The generator leaves out the substrate ring of the regulator's start-up transistor (ldo_startup) and keeps only
+its label. Extraction can't see the missing ring, because every NMOS body is the one substrate.""")
