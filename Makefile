@@ -34,7 +34,7 @@ $(GDS) &: $(PYLIB)/.installed layout/build.py $(LIBRARY) Makefile
 	$(KLAYOUT) -rd cell_list=$(subst $(space),$(comma),$(CELLS)) -rd out=build/gds -r layout/build.py
 
 # the regulator's top cell, from the blocks that the generators draw
-build/gds/ldo.gds: $(PYLIB)/.installed layout/build.py $(LIBRARY) Makefile
+build/gds/ldo.gds: $(PYLIB)/.installed layout/build.py layout/ldo.py $(LIBRARY) Makefile
 	$(KLAYOUT) -rd top_list=ldo -rd out=build/gds -r layout/build.py
 
 $(NETLISTS) &: scripts/netlist.py $(LIBRARY) Makefile

@@ -35,8 +35,8 @@ def main():
             layout, top = export.to_layout(design, name)
             made.append((name, layout))
         if "ldo" in globals().get("top_list", "").split(","):
-            from legrid import ldo_layout
-            made.append(("ldo", ldo_layout.layout()))
+            from layout import ldo
+            made.append(("ldo", ldo.layout()))
         os.makedirs(out, exist_ok=True)
         for name, layout in made:
             partial = os.path.join(out, name + ".partial.gds")

@@ -28,7 +28,7 @@ def make(name, edits, header):
 parser = argparse.ArgumentParser(description="write the ldo fault patches")
 parser.add_argument("--out", type=Path, default=FAULTS)
 OUT = parser.parse_args().out
-L, S = "legrid/ldo_layout.py", "cells/ldo.spice"
+L, S = "layout/ldo.py", "cells/ldo.spice"
 make("comp_cap_quarter", [
  (L, '''_caps("ldo_cr", 29000, 2, 2, "VOUT", "P2")''', '''_caps("ldo_cr", 29000, 1, 1, "VOUT", "P2")'''),
  (L, '''_caps("ldo_cc", 29000, 2, 2, "VOUT", "D2")''', '''_caps("ldo_cc", 29000, 1, 1, "VOUT", "D2")'''),
@@ -56,12 +56,11 @@ XMp3b VC PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
 and in the schematic alike, so the NMOS bias line, the cascode gate and every branch that the bias line feeds
 carry twice their current. The quiescent row must fail.""")
 make("fast_set_open", [
- (L, '''        _single("ldo_pfs", P, 1000, 450, 1, "VREF", "FSB", "VF", "VIN"),
-''', ''),
- (L, '''        _single("ldo_nfs", N, 1000, 450, 1, "VREF", "FAST_SET", "VF", "VSS"),
-''', '')],
-"""Deliberate test bug: the layout generator leaves out both halves of the fast-set transmission gate, so R_F is
-never shorted. The schematic keeps them. The settling row must fail.""")
+ (L, '''_single("ldo_pfs", P, 1000, 450, 1, "VREF", "FSB", "VF", "VIN")''', '''_single("ldo_pfs", P, 1000, 450, 1, "VREF", "FSB", "VFS", "VIN")'''),
+ (L, '''_single("ldo_nfs", N, 1000, 450, 1, "VREF", "FAST_SET", "VF", "VSS")''', '''_single("ldo_nfs", N, 1000, 450, 1, "VREF", "FAST_SET", "VFS", "VSS")''')],
+"""Deliberate test bug: the layout generator joins the far side of the fast-set transmission gate to a net of its
+own instead of VF, so the gate no longer reaches C_F and R_F is never shorted. The schematic keeps it on VF.
+The settling row must fail.""")
 make("tail_halved", [
  (L, '''("xTTMTITMTTx", "xTTMPTVTMTTx")''', '''("xxTMxITMTxx", "xxTMPTVxMTxx")'''),
 ] + [(S, f"XMt{i} TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1\n", "") for i in range(7, 13)],
@@ -79,9 +78,9 @@ make("guard_ring_deleted_ldo", [
 ''', '''    ring = laygo2.object.database.Design(name="ring", libname="legrid")
     rings.tie_ring(ring, library, tie, 0, taps[0], outer, top, array.bulk)
     for _, obj in ring.items():
-        if array.name != "ldo_startup" or isinstance(obj, laygo2.object.physical.Pin):
+        if array.name != "ldo_pair" or isinstance(obj, laygo2.object.physical.Pin):
             design.append(obj)
 ''')],
 """Deliberate test bug for signoff's fault run: never apply it to the product.
-The generator leaves out the substrate ring of the regulator's start-up transistor (ldo_startup) and keeps only
-its label. Extraction can't see the missing ring, because every NMOS body is the one substrate.""")
+The generator leaves out the substrate ring around the error amplifier's input pair (ldo_pair) and keeps only its
+label. Extraction can't see the missing ring, because every NMOS body is the one substrate.""")

@@ -6,7 +6,7 @@ sys.path.insert(0, os.getcwd())
 
 import pya  # noqa: E402
 
-from legrid import ldo_layout  # noqa: E402
+from layout import ldo as ldo_layout  # noqa: E402
 from legrid.primitives.mos_array import MosArray  # noqa: E402
 from legrid.tech import LegridError  # noqa: E402
 
