@@ -5,8 +5,8 @@ The regulator is drawn as a SPICE netlist, cells/ldo.spice, from kit devices onl
 scripts/sizing.py with its size and the reason for it, from the gm/ID tables in scripts/lut where a figure sets the
 size, and ``scripts/sizing.py --check cells/ldo.spice`` fails on any instance that differs or is not printed
 (tests/test_sizing.py). tests/test_schematic_sizes.py runs Legrid's size check on every device, with the kit's
-10 um finger and 8 pF cap_cmim limits. There is no layout yet, so every row below is measured on the schematic and
-each binding row keeps its pending row until the layout exists.
+10 um finger and 8 pF cap_cmim limits. Every row below is measured on the schematic. The rows that signoff judges
+are measured on the extracted netlist of the layout, whose figures are in the LDO layout document.
 
 Circuit
 -------
@@ -93,7 +93,9 @@ Runs
 ----
 
 The figures come from ``signoff run signoff/ldo.toml`` on commit f35d0ab, which measures every corner, temperature,
-supply and load that the limits give, and for vout_mismatch 40 samples at tt. The sections on the phase margin,
+supply and load that the limits give, and for vout_mismatch 40 samples at tt. signoff/ldo.toml named no layout then,
+so the rows were judged on the schematic. Since the layout is named, ``signoff sim signoff/ldo.toml BENCH
+--schematic`` repeats a bench on the schematic. The sections on the phase margin,
 supply rejection and faults below that name commit 13d22a9 describe the schematic before the load-step boost.
 
 .. list-table:: Rows on the schematic, commit f35d0ab
@@ -463,6 +465,9 @@ Without XMsu and XMse, X is later than 20 us at ss, -40 C, 2.7 V, and with XMse 
 
 Faults
 ------
+
+The faults have since moved onto the layout (LDO layout document, Faults). The table keeps their results on the
+schematic.
 
 .. list-table:: Faults on the schematic, commit f35d0ab
    :header-rows: 1

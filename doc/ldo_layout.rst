@@ -1,0 +1,314 @@
+LDO layout
+==========
+
+The regulator's top cell, ldo, is drawn by layout/ldo.py from the primitive generators and written to
+build/gds/ldo.gds by ``make layout``. It is compared by LVS with cells/ldo.spice, which stays hand-written, so that
+the layout code and the schematic are two independent descriptions. The schematic lists the same devices that the
+layout draws (resistors in their segments, the pass device in its five units), so the comparison is one to one
+before signoff merges parallel devices and series resistors.
+
+.. figure:: ldo_layout.png
+
+   The ldo cell as built, rendered by layout/render.py from build/gds/ldo.gds with the kit's layer colours. The
+   output capacitor is the large array in the upper row, the Metal4 channel runs across the middle and the
+   transistor arrays form the lower row.
+
+Floorplan
+---------
+
+Every block is a cell of its own, drawn by a Legrid generator, and the top cell places them in two rows on either
+side of one routing channel. The lower row holds the MOS arrays, each in its tie ring, with their tops aligned at the
+channel. The upper row holds the capacitor arrays and the resistor strings, with their bottoms aligned at the
+channel. The output stage sits under the terminal of the output capacitor, so that the pass device, C_OUT and the
+VOUT and VSS labels are within 90 um of each other.
+
+.. list-table:: Blocks from the left of each row
+   :header-rows: 1
+
+   * - Row
+     - Blocks
+   * - Lower
+     - ldo_load, ldo_pcasc1, ldo_ncasc1, ldo_pair, ldo_ncasc2, ldo_pcasc2, ldo_pass, ldo_pswitch, ldo_pbias,
+       ldo_pamp, ldo_pdiode, ldo_pfs, ldo_mirror, ldo_vc, ldo_fast, ldo_tail_switch, ldo_bias_pair, ldo_startup,
+       ldo_nswitch, ldo_startup_enable, ldo_nfs
+   * - Upper
+     - ldo_cr, ldo_cx, ldo_rx, ldo_cc, ldo_cm, ldo_rm, ldo_cout, ldo_cb, ldo_cp, ldo_cv, ldo_cf, ldo_rf, ldo_rb,
+       ldo_rbt
+
+.. list-table:: Blocks and their generators
+   :header-rows: 1
+
+   * - Block
+     - Generator and arrangement
+   * - Input pair (XMa1 to XMa8)
+     - MosArray, the diff_pair_large device set, common centroid in two rows (xABBAx over xBAABx)
+   * - Master mirror outputs, tail, minimum load, VCP and VC1 units
+     - MosArray ldo_mirror, nineteen 2.6/10 um units interleaved in two rows with dummies at both ends
+   * - PMOS load, bias mirror, bias amplifier load
+     - MosArray, ratioed units side by side with dummies
+   * - Cascodes, start-up, fast-set, enable and pull-down switches
+     - MosArray, one unit or one unit a row between dummies
+   * - Pass device (XMpass1 to XMpass5)
+     - MosArray with strapped wiring, five 30/0.45 um units of three fingers in one NWell ring
+   * - R_F, R_B, R_bt, R_M, R_X
+     - ResString, equal rhigh segments with a shorted dummy at each end, in a substrate ring
+   * - C_OUT, C_F, C_C, C_R, C_X, C_B, C_V, C_M, C_P
+     - CapArray without dummies, cap_cmim units of at most 64.5 um on one Metal5 bottom plate
+
+The capacitor arrays carry no dummy units, because none of them is matched to another. Each has one TopMetal2 line
+over one column, which joins the rows of top plates and comes down to a Metal5 pad below the array. C_OUT's line
+is 4 um wide over its first column, with 2 by 2 TopVia2 and 4 by 4 TopVia1 cuts in its pad, because the first 100 ns
+of a load step are carried by C_OUT through that path.
+
+Routing
+-------
+
+The channel holds one horizontal Metal4 bus for each net that joins two or more blocks. Stubs run vertically from
+each block terminal to its bus, on Metal3 from the lower row and on Metal5 from the upper row, so no stub can cross
+a stub of the other row on the same layer. Every stub ends on its own bus in an array of as many cuts as the crossing
+holds. A block's tie ring is reached by a via stack on the ring's side that faces the channel. Signal buses are
+0.4 um wide at 0.8 um pitch. VIN, VSS and VOUT are 4 um wide with 1 um of space and lie next to the upper row.
+
+Block labels are not written, so the flattened layout names every net once. The seven ports are labelled on Metal4
+pin shapes in the top cell.
+
+.. list-table:: Port labels
+   :header-rows: 1
+
+   * - Port
+     - Place
+   * - VOUT
+     - on C_OUT's top-plate stub
+   * - VSS
+     - on C_OUT's bottom-plate stub
+   * - VIN
+     - on the pass device's source stub
+   * - FB, VREF, EN, FAST_SET
+     - at the left end of their buses
+
+Supply wiring
+-------------
+
+The kit gives maximum current densities at 105 C only (SG13G2 Process Specification, section 2.15). At 125 C the
+layout takes half of them, which is Black's law with an activation energy of 0.9 eV and a current exponent of 2.
+The figures used are therefore 1 mA/um of Metal2 to Metal5 wider than 0.3 um, 0.18 mA for Metal1 of 0.16 to 0.36 um,
+0.2 mA for a Via1 to Via4 cut and 0.7 mA for a TopVia1 cut.
+
+.. list-table:: The 2 mA path at 125 C
+   :header-rows: 1
+
+   * - Piece
+     - Drawn
+     - Carries up to
+   * - VIN and VOUT buses, Metal4
+     - 4 um
+     - 4 mA
+   * - Pass source and drain columns, Metal3
+     - 4 um
+     - 4 mA
+   * - Pass source and drain straps, Metal2
+     - 4.6 um
+     - 4.6 mA
+   * - Column to bus, Via3
+     - 64 cuts
+     - 12.8 mA
+   * - Strap to column, Via2
+     - 72 cuts
+     - 14.4 mA
+   * - Strip to strap, Via1
+     - 9 cuts on each strip
+     - 1.8 mA a strip
+   * - Pass strips, Metal1 (0.16 um, from the PCell)
+     - 10 um long
+     - 0.18 mA
+
+Each middle strip of a pass unit collects two fingers, 0.27 mA at 2 mA, and its vias cover the half of the strip on
+its own strap, so the current along the strip is at most half of that, 0.13 mA. VSS carries only the quiescent
+current inside the block, because the load returns through the VSS port, and its bus is drawn 4 um wide all the same.
+The wide buses are 1 um from their neighbours, well above the 0.24 um of the kit's wide-metal rule (Mn.e), which the
+own wide-metal check measures.
+
+Area
+----
+
+layout/render.py prints every block's size and the MIM area that it holds. The figures below are from
+``make layout`` on commit 9fb2348 and ``klayout -zz -rd gds=build/gds/ldo.gds -rd cell=ldo -rd png=doc/ldo_layout.png
+-rd width=1600 -rd height=420 -r layout/render.py`` (with KLAYOUT_PATH and KLAYOUT_PYTHONPATH as the Makefile sets
+them).
+
+.. list-table:: Where the area goes
+   :header-rows: 1
+
+   * - Part
+     - um2
+     - Share
+   * - Output capacitor, 16 units of 6.25 pF (ldo_cout)
+     - 73,175
+     - 28 %
+   * - Other capacitor arrays
+     - 37,528
+     - 15 %
+   * - Resistor strings
+     - 14,453
+     - 6 %
+   * - MOS arrays
+     - 11,239
+     - 4 %
+   * - Routing channel, 30 buses and its margins (1145 by 40.2 um)
+     - 46,029
+     - 18 %
+   * - Unused space in the rows
+     - 74,855
+     - 29 %
+   * - Bounding box, 1145.0 by 224.7 um
+     - 257,279
+     -
+
+The stretch row for area asks for 80,000 um2, which no floorplan of these capacitors can meet: the MIM of the
+capacitors alone is 99,557 um2, of which C_OUT is 66,564 um2. Most of the unused space lies above the lower row,
+whose blocks are 6 to 28 um high, and above the short capacitors of the upper row, whose height is set by R_F
+(156 um). The plan places devices, R_F and wiring under the MIM where the rules allow. This layout does not, so the
+block is about 2.6 times the MIM area. Placing the lower row under the capacitors would remove most of its band
+and the channel's margins, and would still leave the block above 0.08 mm2 unless C_OUT is made smaller.
+
+Checks
+------
+
+.. list-table:: Checks of the ldo cell
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Kit DRC deck (signoff drc), density and antenna rules aside
+     - 0 errors
+   * - LVS against cells/ldo.spice (signoff lvs)
+     - 140 devices and 7 ports match
+   * - Guard rings (own check, ring table entry ldo)
+     - 17 substrate rings and 9 well rings, every NMOS and PMOS gate inside one
+   * - LU.b (own check)
+     - worst distance 6.3 um against 20 um
+   * - Wide-metal spacing (own check)
+     - no space under the rule on Metal1 to Metal5 or TopMetal2
+
+Density rules are run by signoff only on cells marked density = true, which a block that is placed in a chip is
+not, and antenna rules are not run. The ring table gives ldo 17 substrate rings (12 NMOS arrays and 5 resistor
+strings) and 9 well rings (the PMOS arrays).
+
+Rows after extraction
+---------------------
+
+Every row of the specification is measured on the netlist that Magic extracts with wire resistance and capacitance
+(parasitics = "rc"). The figures below are from ``signoff run signoff/ldo.toml`` on commit cb56344, whose layout is
+drawn exactly as on 9fb2348.
+
+.. list-table:: Rows on the extracted netlist and on the schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted, worst
+     - Schematic, worst
+   * - vout
+     - 1.164 to 1.236 V
+     - 1.1998 to 1.2056 V
+     - 1.1996 to 1.2050 V
+   * - vout_mismatch (40 samples)
+     - 1.164 to 1.236 V
+     - 1.1956 to 1.2046 V
+     - 1.1972 to 1.2037 V
+   * - quiescent
+     - at most 30 uA
+     - 27.15 uA
+     - 27.18 uA
+   * - noise at 100 kHz
+     - at most 100 nV/rtHz
+     - 56.7 nV/rtHz
+     - 56.6 nV/rtHz
+   * - settling
+     - at most 50 us
+     - 34.2 us
+     - 32.9 us
+   * - filter_corner
+     - at most 1000 Hz
+     - 797 Hz
+     - 809 Hz
+   * - phase_margin
+     - at least 45 deg
+     - 72.3 deg
+     - 72.8 deg
+   * - load_step
+     - at most 100 mV
+     - 88.3 mV
+     - 83.3 mV
+   * - duty_low
+     - at least 1.164 V
+     - 1.1998 V
+     - 1.1996 V
+   * - duty_high
+     - at most 1.236 V
+     - 1.2282 V
+     - 1.2267 V
+   * - vout_peak (own row)
+     - at most 1.32 V
+     - 1.290 V
+     - 1.287 V
+   * - step_ripple (own row)
+     - at most 5 mV
+     - 1.0 uV
+     - 0.52 uV
+   * - headroom_top (own row)
+     - at least 0.59 V
+     - 0.331 V, missed
+     - 0.331 V, missed
+   * - headroom_bottom (own row)
+     - at least 0.27 V
+     - 0.356 V
+     - 0.362 V
+   * - headroom_pair (own row)
+     - at least 0.40 V
+     - 0.705 V
+     - 0.704 V
+
+The schematic figures are those of doc/ldo_schematic.rst. The stretch rows on the extracted netlist were: zero-load
+phase margin 58.0 deg, psrr 39.3 dB, speedup 44.9, noise budget 56.7 nV/rtHz, all met, and area 257,279 um2, missed.
+
+The first extracted run drew C_OUT's top plate through one TopVia1, one TopVia2 and a 0.6 um Metal5 stub across the
+channel to a VOUT bus at the far side, and the bus ran 260 um to a VOUT label at the left end. That path is about
+20 Ohm at the wcs corner, and load_step read 112.1 mV (ss, 125 C, 2.7 V) against 83.3 mV on the schematic. With the
+wide line and cut arrays above, the power buses next to the upper row and the labels on C_OUT's stubs it reads
+88.3 mV.
+
+Faults
+------
+
+Each fault is a patch under tests/faults, written by scripts/fault_patches.py, that signoff applies to a copy of the
+project before it rebuilds the layout.
+
+.. list-table:: Faults on the layout
+   :header-rows: 1
+
+   * - Fault
+     - Planted in
+     - Caught by
+   * - comp_cap_quarter
+     - C_C and C_R at one unit of four, in the generator and the schematic
+     - phase_margin, 25.8 deg
+   * - mirror_doubled
+     - a second unit on the NB and VC outputs of the master mirror, in both
+     - quiescent, 47.6 uA
+   * - fast_set_open
+     - the far side of the fast-set gate on a net of its own instead of VF, in the generator only
+     - settling, 100 us (never settles within the run)
+   * - tail_halved
+     - six of the twelve tail units drawn as dummies, in both
+     - load_step, 117.2 mV
+   * - cascode_gate_vin
+     - both output cascode gates on VIN, in both
+     - headroom_bottom, 3.4 mV
+   * - guard_ring_deleted
+     - the input pair's substrate ring left out by the generator
+     - the own guard-ring check, 16 substrate rings of 17
+
+The fault figures above are from the run on commit cb56344, where fast_set_open removed both halves of the gate and
+guard_ring_deleted removed the start-up transistor's ring. The present patches follow the plan's wording (the gate's
+connection to C_F, the ring around the error amplifier).

@@ -27,9 +27,9 @@ when laygo2 does not import. There is no fallback to plain klayout.db.
 
 | Path | Contents |
 |---|---|
-| build/gds/CELL.gds | layout of each primitive |
+| build/gds/CELL.gds | layout of each primitive and of the regulator (ldo) |
 | build/netlist/CELL.spice | generated netlist of each primitive, compared with the layout by LVS |
-| build/signoff/primitives/report.json | sign-off verdict and figures |
+| build/signoff/NAME/report.json | sign-off verdict and figures of signoff/NAME.toml |
 
 ## Library
 
@@ -126,11 +126,17 @@ signoff/primitives.toml, so a new cell must be added there before it is signed o
 
 The regulator's schematic is cells/ldo.spice, sized by scripts/sizing.py from the gm/ID tables in scripts/lut
 (written by scripts/gmid.py, or by `scripts/sizing.py --tables`). scripts/budget.py gives the output noise that the
-phase-noise budget allows. signoff/ldo.toml holds the benches dc, quiescent, noise, filter, loop, psrr, settle, step
-and duty, and headroom for the pass-gate range, with the project's own rows headroom_*, vout_peak and step_ripple
-beside the specification's. It also plants the schematic faults comp_cap_quarter, mirror_doubled, cascode_gate_vin,
-fast_set_open and tail_halved. There is no LDO layout yet, so its rows are measured on the schematic, and the results are in the
-LDO schematic document in doc/. The CI time document keeps the time of every bench run.
+phase-noise budget allows. Its layout, the top cell ldo, is drawn by layout/ldo.py from the primitive generators and
+built with the primitives by `make layout`. layout/render.py prints the size of every block and renders the picture
+in doc/ldo_layout.png.
+
+signoff/ldo.toml names that layout with parasitics = "rc", so every row is measured on Magic's extracted netlist. It
+holds the benches dc, quiescent, noise, filter, loop, psrr, settle, step and duty, and headroom for the pass-gate
+range, with the project's own rows headroom_*, vout_peak and step_ripple beside the specification's. It plants the
+layout faults comp_cap_quarter, mirror_doubled, cascode_gate_vin, fast_set_open, tail_halved and guard_ring_deleted,
+whose patches scripts/fault_patches.py writes. The LDO layout document in doc/ gives the floorplan, the area and the
+rows after extraction, the LDO schematic document the circuit and its rows on the schematic, and the CI time
+document the time of every bench run.
 
 ## Studies
 
@@ -142,6 +148,7 @@ A study repeats a run that a document quotes but that no bench or test makes. It
 | studies/miller | `python3 studies/miller/run.py [CASE ...]` | load step, bias-loop kick, power-up, enable and FAST_SET runs on a frozen copy of the Miller-compensated schematic (cells/ldo.spice at commit 4a299c0), one ngspice thread each, with the kit's .spiceinit |
 | studies/ldo_compensation | patches applied to a copy, then `signoff sim signoff/ldo.toml loop psrr --schematic --samples 0` | C_C units of 28 um and C_M of 1 pF against the committed sizes |
 | studies/ldo_step | `signoff sim studies/ldo_step/step.toml step --schematic` | the load step without a boost, with and without C_V |
+| studies/ldo_layout | `studies/ldo_layout/run.sh` | the step bench on the extracted netlist with C_OUT's top plate reached as first drawn (one thin line and single cuts, labels at the bus ends), in a patched copy |
 | studies/ldo_boost | `studies/ldo_boost/run.sh` | the boost attempts and its variants (no ripple cancellation, uncascoded diode side, C_P, pass device and tail sizes, C_C alone at a quarter), each on a patched copy |
 
 ## Tests
