@@ -119,27 +119,28 @@ XMt12 TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMtf TAIL FAST_SET TF VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMf1 TF NB VSS VSS sg13_hv_nmos w=39u l=10u ng=4
 
-* C_C from VOUT into the output cascode source, C_M and R_M from VOUT to the pass gate
-XCc1 VOUT D2 cap_cmim w=29u l=29u
-XCc2 VOUT D2 cap_cmim w=29u l=29u
-XCc3 VOUT D2 cap_cmim w=29u l=29u
-XCc4 VOUT D2 cap_cmim w=29u l=29u
-XCm VOUT CM cap_cmim w=12u l=12u
+* C_C from VOUT into the output cascode source, C_M and R_M from VOUT to the pass gate. A cap_cmim names its top
+* plate first, and the Metal5 bottom plates of C_C, C_M, C_R and C_X sit on VOUT and VIN, away from D2, CM, P2 and CX.
+XCc1 D2 VOUT cap_cmim w=29u l=29u
+XCc2 D2 VOUT cap_cmim w=29u l=29u
+XCc3 D2 VOUT cap_cmim w=29u l=29u
+XCc4 D2 VOUT cap_cmim w=29u l=29u
+XCm CM VOUT cap_cmim w=12u l=12u
 XRm1 CM RM1 VSS rhigh w=0.5u l=15.5u b=0
 XRm2 RM1 GATE VSS rhigh w=0.5u l=15.5u b=0
 
 * C_R from VOUT into the load cascode source pulls the gate up on a release
-XCr1 VOUT P2 cap_cmim w=29u l=29u
-XCr2 VOUT P2 cap_cmim w=29u l=29u
-XCr3 VOUT P2 cap_cmim w=29u l=29u
-XCr4 VOUT P2 cap_cmim w=29u l=29u
+XCr1 P2 VOUT cap_cmim w=29u l=29u
+XCr2 P2 VOUT cap_cmim w=29u l=29u
+XCr3 P2 VOUT cap_cmim w=29u l=29u
+XCr4 P2 VOUT cap_cmim w=29u l=29u
 
 * P2 follows VIN, so C_R carries VIN ripple into the pass gate. C_X feeds an equal ripple current into D2, which
 * moves the gate the other way, and R_X keeps C_X from loading D2 within the 100 ns of a load step.
-XCx1 VIN CX cap_cmim w=29u l=29u
-XCx2 VIN CX cap_cmim w=29u l=29u
-XCx3 VIN CX cap_cmim w=29u l=29u
-XCx4 VIN CX cap_cmim w=29u l=29u
+XCx1 CX VIN cap_cmim w=29u l=29u
+XCx2 CX VIN cap_cmim w=29u l=29u
+XCx3 CX VIN cap_cmim w=29u l=29u
+XCx4 CX VIN cap_cmim w=29u l=29u
 XRx1 CX RX1 VSS rhigh w=0.5u l=4u b=0
 XRx2 RX1 D2 VSS rhigh w=0.5u l=4u b=0
 

@@ -12,11 +12,12 @@ from legrid.tech import LegridError, Tech
 N, P = "nmosHV", "pmosHV"
 PORTS = ("VIN", "VSS", "VOUT", "FB", "VREF", "EN", "FAST_SET")
 POWER = ("VIN", "VSS", "VOUT")
+QUIET = "VF"
 # the load is drawn through the output capacitor's own terminals, so their labels sit on its stubs
 LABELLED_AT = {"VOUT": ("ldo_cout", "A"), "VSS": ("ldo_cout", "BOT"), "VIN": ("ldo_pass", "S")}
 
-# the kit gives current densities at 105 C; 125 C takes a quarter of them (Black, Ea 0.9 eV, n = 1), so 2 mA
-# needs 4 um of Metal2 to Metal5 and 20 cuts of Via1 to Via4
+# the kit gives current densities at 105 C; 125 C takes half of them (Black, Ea 0.9 eV, n = 2), so 2 mA needs
+# 2 um of Metal2 to Metal5 and 10 cuts of Via1 to Via4, and the supply wires are drawn twice that
 POWER_WIDTH = 4000
 WIRE_WIDTH = 400
 WIRE_SPACE = 400
@@ -26,7 +27,8 @@ PAD = 400
 BLOCK_SPACE = 3000
 CHANNEL_MARGIN = 2000
 LABEL = 2000
-RING_REACH = 1300
+RING_REACH = 1100
+RING_PAD = 800
 RING_WIDTH, RING_GAP, RING_LAP = 1000, 400, 200
 
 LEVELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
@@ -54,10 +56,13 @@ def _caps(name, unit, rows, columns, top, bottom, **layout):
 
 
 def transistors():
-    """MOS arrays from the left of the lower row, the output stage under the output capacitor's terminal."""
+    """MOS arrays from the left of the lower row; the fast-set gate and the pair sit under C_F and R_F, and the
+    output stage under C_C, C_R and the output capacitor's terminal."""
     same = lambda *nets: {net: net for net in nets}  # noqa: E731
     return [
-        _mos("ldo_load", P, 28900, 5000, 5, ("xLRx",), {"L": ("P1", "O1"), "R": ("P2", "O1")},
+        _single("ldo_nfs", N, 1000, 450, 1, "VF", "FAST_SET", "VREF", "VSS"),
+        _single("ldo_pfs", P, 1000, 450, 1, "VF", "FSB", "VREF", "VIN"),
+        _mos("ldo_load", P, 5780, 5000, 1, ("xLRRLLRRLLRx",), {"L": ("P1", "O1"), "R": ("P2", "O1")},
              {**same("P1", "P2", "O1"), "S": "VIN", "B": "VIN"}),
         _single("ldo_pcasc1", P, 10000, 500, 2, "O1", "VCP", "P1", "P1"),
         _single("ldo_ncasc1", N, 55020, 2000, 6, "O1", "VC", "D1", "VSS"),
@@ -75,7 +80,6 @@ def transistors():
         _mos("ldo_pamp", P, 2600, 5000, 1, ("xABx",), {"A": ("NB1", "NB1"), "B": ("PB", "NB1")},
              {**same("NB1", "PB"), "S": "VIN", "B": "VIN"}),
         _single("ldo_pdiode", P, 2000, 2000, 1, "VCP", "VCP", "VIN", "VIN"),
-        _single("ldo_pfs", P, 1000, 450, 1, "VREF", "FSB", "VF", "VIN"),
         _mos("ldo_mirror", N, 2600, 10000, 1, ("xTTMTITMTTx", "xTTMPTVTMTTx"),
              {"T": ("TAIL", "NB"), "M": ("VOUT", "NB"), "I": ("NB", "NB"), "P": ("VCP", "NB"), "V": ("VC1", "VC1")},
              {**same("TAIL", "VOUT", "NB", "VCP", "VC1"), "S": "VSS", "B": "VSS"}),
@@ -89,25 +93,25 @@ def transistors():
              {"E": ("BTE", "EN"), "N": ("NB", "ENB"), "O": ("VOUT", "ENB"), "I": ("ENB", "EN"), "F": ("FSB", "FAST_SET")},
              {**same("BTE", "EN", "NB", "ENB", "VOUT", "FSB", "FAST_SET"), "S": "VSS", "B": "VSS"}),
         _single("ldo_startup_enable", N, 1000, 450, 1, "PB", "EN", "SU", "VSS"),
-        _single("ldo_nfs", N, 1000, 450, 1, "VREF", "FAST_SET", "VF", "VSS"),
     ]
 
 
 def passives():
-    """Capacitors and resistor strings from the left of the upper row."""
+    """Capacitors and resistor strings from the left of the upper row. The bottom plate of each capacitor is on its
+    low-impedance side, and C_X is drawn beside C_R, whose ripple current it cancels."""
     return [
-        _caps("ldo_cr", 29000, 2, 2, "VOUT", "P2"),
-        _caps("ldo_cx", 29000, 2, 2, "VIN", "CX"),
+        _caps("ldo_cf", 64500, 2, 2, "VF", "VSS"),
+        _string("ldo_rf", 149000, 30, "VREF", "VF"),
+        _caps("ldo_cr", 29000, 2, 2, "P2", "VOUT"),
+        _caps("ldo_cx", 29000, 2, 2, "CX", "VIN"),
         _string("ldo_rx", 4000, 2, "CX", "D2"),
-        _caps("ldo_cc", 29000, 2, 2, "VOUT", "D2"),
-        _caps("ldo_cm", 12000, 1, 1, "VOUT", "CM"),
+        _caps("ldo_cc", 29000, 2, 2, "D2", "VOUT"),
+        _caps("ldo_cm", 12000, 1, 1, "CM", "VOUT"),
         _string("ldo_rm", 15500, 2, "CM", "GATE"),
         _caps("ldo_cout", 64500, 2, 8, "VOUT", "VSS", terminal=POWER_WIDTH, line=0),
         _caps("ldo_cb", 58000, 1, 1, "PB", "VIN"),
         _caps("ldo_cp", 10000, 1, 1, "VCP", "VIN"),
         _caps("ldo_cv", 51500, 1, 1, "VC", "VSS"),
-        _caps("ldo_cf", 64500, 2, 2, "VF", "VSS"),
-        _string("ldo_rf", 149000, 30, "VREF", "VF"),
         _string("ldo_rb", 116000, 4, "X", "VSS"),
         _string("ldo_rbt", 96000, 4, "BT", "BTE"),
     ]
@@ -160,7 +164,7 @@ class Block:
                         y = box.top + 2 * RING_LAP + RING_GAP + RING_WIDTH // 2
                     else:
                         y = box.bottom - 2 * RING_LAP - RING_GAP - RING_WIDTH // 2
-                    found.append((port, net, "Metal1", left + RING_REACH, y, STUB))
+                    found.append((port, net, "Metal1", left + RING_REACH, y, RING_PAD))
                 elif layer == "Metal1":
                     found.append((port, net, "Metal1", box.center().x, box.center().y, STUB))
                 else:
@@ -191,18 +195,20 @@ class Router:
                 self.rect(CUTS[lower], x, y, x + cut, y + cut)
         return columns * rows
 
-    def stack(self, x, y, lower, upper):
+    def stack(self, x, y, lower, upper, size=PAD):
         levels = LEVELS[LEVELS.index(lower):LEVELS.index(upper) + 1]
-        box = pya.Box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+        box = pya.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
         for metal in levels:
             self.rect(metal, box.left, box.bottom, box.right, box.top)
         for metal in levels[:-1]:
-            self.cuts(metal, pya.Box(x - 95, y - 95, x + 95, y + 95))
+            self.cuts(metal, box)
 
 
 def _tracks(nets):
     """Bus centres from the bottom of the channel; the wide power buses go last, next to the capacitors."""
-    order = sorted(net for net in nets if net not in POWER) + [net for net in POWER if net in nets]
+    # VF, behind 8.6 MOhm, gets the channel's edge and one quiet neighbour
+    signals = sorted(net for net in nets if net not in POWER and net != QUIET)
+    order = [QUIET] * (QUIET in nets) + signals + [net for net in POWER if net in nets]
     y, centres, widths = 0, {}, {}
     previous = None
     for net in order:
@@ -258,7 +264,7 @@ def build(layout, lower=None, upper=None):
         half = widths[net] // 2
         if layer == "Metal1":
             stub_layer = "Metal3" if block.lower else "Metal5"
-            router.stack(point.x, point.y, "Metal1", stub_layer)
+            router.stack(point.x, point.y, "Metal1", stub_layer, max(PAD, width))
             layer = stub_layer
         if block.lower and layer != "Metal3" or not block.lower and layer != "Metal5":
             raise LegridError(f"{block.name}: a {layer} stub can't reach the channel from its row")

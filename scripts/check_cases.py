@@ -115,6 +115,8 @@ def metal_cases():
 
     return {
         "m2_past": pair("Metal2", 400, 1100, 235),
+        "m2_both_wide_past": pair("Metal2", 400, 1100, 235, 400),
+        "m2_both_wide_inside": pair("Metal2", 400, 1100, 245, 400),
         "m2_inside": pair("Metal2", 400, 1100, 245),
         "m2_short_run": pair("Metal2", 400, 1000, 235),
         "m2_width_390": pair("Metal2", 390, 1100, 235),

@@ -30,15 +30,15 @@ parser.add_argument("--out", type=Path, default=FAULTS)
 OUT = parser.parse_args().out
 L, S = "layout/ldo.py", "cells/ldo.spice"
 make("comp_cap_quarter", [
- (L, '''_caps("ldo_cr", 29000, 2, 2, "VOUT", "P2")''', '''_caps("ldo_cr", 29000, 1, 1, "VOUT", "P2")'''),
- (L, '''_caps("ldo_cc", 29000, 2, 2, "VOUT", "D2")''', '''_caps("ldo_cc", 29000, 1, 1, "VOUT", "D2")'''),
- (S, '''XCc2 VOUT D2 cap_cmim w=29u l=29u
-XCc3 VOUT D2 cap_cmim w=29u l=29u
-XCc4 VOUT D2 cap_cmim w=29u l=29u
+ (L, '''_caps("ldo_cr", 29000, 2, 2, "P2", "VOUT")''', '''_caps("ldo_cr", 29000, 1, 1, "P2", "VOUT")'''),
+ (L, '''_caps("ldo_cc", 29000, 2, 2, "D2", "VOUT")''', '''_caps("ldo_cc", 29000, 1, 1, "D2", "VOUT")'''),
+ (S, '''XCc2 D2 VOUT cap_cmim w=29u l=29u
+XCc3 D2 VOUT cap_cmim w=29u l=29u
+XCc4 D2 VOUT cap_cmim w=29u l=29u
 ''', ''),
- (S, '''XCr2 VOUT P2 cap_cmim w=29u l=29u
-XCr3 VOUT P2 cap_cmim w=29u l=29u
-XCr4 VOUT P2 cap_cmim w=29u l=29u
+ (S, '''XCr2 P2 VOUT cap_cmim w=29u l=29u
+XCr3 P2 VOUT cap_cmim w=29u l=29u
+XCr4 P2 VOUT cap_cmim w=29u l=29u
 ''', '')],
 """Deliberate test bug: C_C and C_R each keep one of their four units, a quarter of the compensation capacitance,
 in the layout generator and in the schematic alike. The phase_margin row must fail.""")
@@ -56,8 +56,8 @@ XMp3b VC PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
 and in the schematic alike, so the NMOS bias line, the cascode gate and every branch that the bias line feeds
 carry twice their current. The quiescent row must fail.""")
 make("fast_set_open", [
- (L, '''_single("ldo_pfs", P, 1000, 450, 1, "VREF", "FSB", "VF", "VIN")''', '''_single("ldo_pfs", P, 1000, 450, 1, "VREF", "FSB", "VFS", "VIN")'''),
- (L, '''_single("ldo_nfs", N, 1000, 450, 1, "VREF", "FAST_SET", "VF", "VSS")''', '''_single("ldo_nfs", N, 1000, 450, 1, "VREF", "FAST_SET", "VFS", "VSS")''')],
+ (L, '''_single("ldo_pfs", P, 1000, 450, 1, "VF", "FSB", "VREF", "VIN")''', '''_single("ldo_pfs", P, 1000, 450, 1, "VFS", "FSB", "VREF", "VIN")'''),
+ (L, '''_single("ldo_nfs", N, 1000, 450, 1, "VF", "FAST_SET", "VREF", "VSS")''', '''_single("ldo_nfs", N, 1000, 450, 1, "VFS", "FAST_SET", "VREF", "VSS")''')],
 """Deliberate test bug: the layout generator joins the far side of the fast-set transmission gate to a net of its
 own instead of VF, so the gate no longer reaches C_F and R_F is never shorted. The schematic keeps it on VF.
 The settling row must fail.""")

@@ -21,6 +21,7 @@ KIT_CASES = [("lu_past", "latchup", "LU.b", True), ("lu_inside", "latchup", "LU.
              ("m1_wide_past", "metal1", "M1.f", True), ("m1_wide_inside", "metal1", "M1.f", False),
              ("m2_past", "metaln", "M2.e", True), ("m2_inside", "metaln", "M2.e", False),
              ("m2_width_390", "metaln", "M2.e", False),
+             ("m2_both_wide_past", "metaln", "M2.e", True), ("m2_both_wide_inside", "metaln", "M2.e", False),
              ("m2_notch_past", "metaln", "M2.e", True), ("m2_notch_inside", "metaln", "M2.e", False),
              ("m2_wide_past", "metaln", "M2.f", True), ("m2_wide_inside", "metaln", "M2.f", False),
              ("m3_past", "metaln", "M3.e", True), ("m3_inside", "metaln", "M3.e", False),
@@ -114,6 +115,7 @@ def test_latchup_without_tie(reports):
 
 @pytest.mark.parametrize("cell, rule, space, verdict", [
     ("m2_past", "M2.e", 0.235, "FAIL"), ("m2_inside", "M2.e", 0.245, "PASS"),
+    ("m2_both_wide_past", "M2.e", 0.235, "FAIL"), ("m2_both_wide_inside", "M2.e", 0.245, "PASS"),
     ("m1_past", "M1.e", 0.215, "FAIL"), ("m1_inside", "M1.e", 0.225, "PASS"),
     ("m2_notch_past", "M2.e", 0.235, "FAIL"), ("m2_notch_inside", "M2.e", 0.245, "PASS"),
     ("m1_wide_past", "M1.f", 0.59, "FAIL"), ("m1_wide_inside", "M1.f", 0.61, "PASS"),
@@ -307,7 +309,13 @@ def kit_flags(folder, cell, table, rule):
     return rule in categories
 
 
-@pytest.mark.parametrize("case", KIT_CASES, ids=[case[0] for case in KIT_CASES])
+KIT_MISSES = {"m2_both_wide_past": "legrid:miss:wide_space_kit_deck: the kit's deck finds no Mn.e pair between two "
+                                   "wide lines"}
+
+
+@pytest.mark.parametrize("case", [
+    pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=KIT_MISSES[case[0]])) if case[0] in KIT_MISSES
+    else case for case in KIT_CASES], ids=[case[0] for case in KIT_CASES])
 def test_against_kit_deck(reports, kit_reports, case):
     cell, table, rule, flagged = case
     name = "LU.b" if rule == "LU.b" else "wide-metal spacing"

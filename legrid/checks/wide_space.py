@@ -29,8 +29,11 @@ def spaces(metal, space, width, run):
     if wide.is_empty():
         return None
     # Euclidian with a least projection, as the kit's deck has it: the Projection metric drops the space across
-    # a notch between a wide arm and a narrow arm of one polygon
-    return metal.separation_check(wide, WINDOW * space, False, pya.Region.Euclidian, None, run + 1, None)
+    # a notch between a wide arm and a narrow arm of one polygon. The separation check finds no pair between two
+    # shapes that are both wide, so the wide part's own spaces are added.
+    beside = metal.separation_check(wide, WINDOW * space, False, pya.Region.Euclidian, None, run + 1, None)
+    between = wide.space_check(WINDOW * space, False, pya.Region.Euclidian, None, run + 1, None)
+    return beside + between
 
 
 def check(shapes):

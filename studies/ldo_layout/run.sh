@@ -11,6 +11,8 @@ make -C "$root" --no-print-directory setup > /dev/null
 studies=(
     "none:step"
     "narrow_cout:step"
+    "first_order:step"
+    "first_layout:step"
 )
 
 for study in "${studies[@]}"; do
