@@ -21,8 +21,9 @@ op
 let final_v = v(vout)
 let band_v = 0.01 * final_v
 
-* start with FAST_SET pulsed
-tran 50n $&stop_pulsed
+* start with FAST_SET pulsed, the step capped at 100 ns. A 200 ns cap reads the settling of a 1 us time constant
+* too early.
+tran 50n $&stop_pulsed 0 100n
 
 * settling is the last crossing back into the 1 percent band, interpolated between samples. A run that ends
 * outside the band, or never leaves it because the start was not cold, gives its own length instead, so the
