@@ -627,3 +627,114 @@ high, and none is fixed yet.
      - Bring the plan's tables up to date. The plan is not kept in this
        repository.
      - open
+
+Review of the LDO layout
+------------------------
+
+The top cell drawn from the primitive generators, the schematic changes that it needed (1 um switch fingers,
+resistor segments, the pass device in five units), the move of the faults onto the layout and the rows after
+extraction were reviewed on commit 4afb9c0 by one reviewer with no part in them. The reviewer read the plan, the
+limits, the diff from commit dd54eff and the extracted netlist, ran eight single-thread ngspice runs of the filter
+and psrr decks on the extracted netlist and on altered copies of it and of the schematic, and ran KLayout scripts of
+the reviewer's own on the built layout. None of those runs is kept in the repository. No finding is must-fix. The
+findings are numbered L1 to L15 here, to keep them apart from the plan review's R1 to R10. The status gives what
+was changed on commit f4a4878 and later.
+
+.. list-table:: Table 7. Findings of the review of the LDO layout
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Status
+   * - L1
+     - The bias amplifier (XMb2) and the start-up (XMsu) take VREF before the filter, so VREF noise reaches the
+       master current and the output around R_F and C_F. On the schematic at tt, VREF to VOUT at 100 kHz is
+       -36.1 dB, and -48.0 dB with both gates on a quiet 1.2 V source. The noise row runs with a noiseless
+       reference and cannot see it.
+     - should-fix
+     - Bias from VF or from a tap of R_F with its own capacitor, and add a case with a noisy reference.
+     - open. VF is at 0 V when EN rises, so a bias taken from VF would hold the tail off during the fast start.
+       A filtered tap needs its own settling case.
+   * - L2
+     - The VF bus runs about 700 um along the channel between the VCP and VREF buses and couples 109.5 fF to
+       VREF and 79.5 fF to VCP. VREF to VOUT at 100 kHz reads -34.1 dB against -36.1 dB on the schematic.
+     - should-fix
+     - Place the input pair beside C_F and R_F, or shield VF.
+     - fixed. The fast-set gate and the input pair sit under C_F and R_F, and VF is the lowest bus of the
+       channel, with BT as its only neighbour.
+   * - L3
+     - layout/ldo.py derated the kit's 105 C current densities to a quarter (n = 1), the layout document to a
+       half (n = 2).
+     - should-fix
+     - Choose one assumption and give its source.
+     - fixed. Both take half (Black, 0.9 eV, n = 2), and the supply wires are drawn at twice what that needs.
+   * - L4
+     - The own wide-metal check found no pair between two lines that are both wide. Two 0.5 um lines 0.2 um apart
+       passed it.
+     - should-fix
+     - Add the wide part's own space check, with a test of two wide lines.
+     - fixed, with the cases m2_both_wide_past and m2_both_wide_inside. The kit's deck has the same gap, which is
+       listed as legrid:miss:wide_space_kit_deck.
+   * - L5
+     - Nothing is placed under the MIM, which the plan asks for. The block is 257,279 um2 against the stretch
+       row's 80,000 um2.
+     - should-fix
+     - Place the lower row and R_F under the capacitors.
+     - open. The MIM alone is 99,557 um2, so the stretch row stays missed with any floorplan of these
+       capacitors (LDO layout document, Area).
+   * - L6
+     - The MIM of the regulator is 57 percent of the kit's recommended total for a chip (MIM.gR, 174,800 um2).
+     - note
+     - Carry it in the plan's budget.
+     - open. The plan is not kept in this repository.
+   * - L7
+     - The PMOS mirror load was drawn as one unit each, side by side, and the bias pair as one unit a row.
+     - should-fix
+     - Interdigitate the load.
+     - fixed for the load (ten units of 5.78 um, LRRLLRRLLR). The bias pair stays one unit a row, because a
+       1 um finger holds only two Metal2 tracks.
+   * - L8
+     - C_X and C_R are a matched pair, while the document said that no capacitor is matched.
+     - note
+     - Draw them side by side in one orientation and say so.
+     - fixed. They are adjacent arrays of the same units in the same orientation, and the document says why.
+   * - L9
+     - The Metal5 bottom plates of C_C, C_R, C_X and C_M were on D2, P2, CX and CM.
+     - note
+     - Turn the plates over.
+     - fixed. Those bottom plates are on VOUT and VIN, in the generator and the schematic.
+   * - L10
+     - Every tie ring reached its bus through one cut a level and a 0.29 um stub. The pass device's well ring
+       was 27.3 Ohm from VIN.
+     - should-fix
+     - Join the pass ring with wide metal and use at least two cuts on every ring stack.
+     - fixed in part. Every ring stack has 2 by 2 cuts and a 0.8 um stub.
+   * - L11
+     - The extracted path from the pass drains to the VOUT label is 3.42 Ohm, so FB must be joined at the label.
+     - note
+     - Say so in the port table.
+     - fixed in the LDO layout document.
+   * - L12
+     - The fault figures in the layout document came from older patches.
+     - should-fix
+     - Rerun the faults on the present patches.
+     - fixed. The document quotes the run on the final commit.
+   * - L13
+     - comp_cap_quarter also quarters C_R, which is the release boost and not compensation.
+     - note
+     - Resize C_C, or say what the fault cuts.
+     - open. C_C alone at a quarter keeps a margin over 45 degrees (legrid:miss:cc_quarter_alone), and the
+       fault's patch and the layout document say that it cuts both.
+   * - L14
+     - The fast-set gate's dummies were tied to VF, behind 8.6 MOhm.
+     - note
+     - Swap the gate's drain and source.
+     - fixed. The dummies are on VREF.
+   * - L15
+     - The layout document gave vout_mismatch as 1.1956 to 1.2046 V, and the report 1.1968 to 1.2046 V.
+     - note
+     - Correct the figure.
+     - fixed with the figures of the final run.

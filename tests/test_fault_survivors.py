@@ -20,8 +20,13 @@ POINTS = {
 
 
 def patched(folder, patch):
-    (folder / "cells").mkdir()
-    (folder / "cells" / "ldo.spice").write_text((ROOT / "cells" / "ldo.spice").read_text())
+    # a fault patch also edits the layout generator, so every file that it names is copied
+    names = {"cells/ldo.spice"}
+    if patch.is_file():
+        names |= {line[6:].split("\t")[0].strip() for line in patch.read_text().splitlines() if line.startswith("+++ b/")}
+    for name in names:
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text((ROOT / name).read_text())
     done = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder, capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stdout + done.stderr
