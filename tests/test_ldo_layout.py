@@ -27,7 +27,7 @@ def test_a_net_of_one_block_is_refused(cases):
 
 
 def test_a_port_without_a_pin_is_refused(cases):
-    assert cases["missing_pin"]["refused"] == "ldo_nfs: the generator drew no pin for X"
+    assert cases["missing_pin"]["refused"] == "ldo_startup_enable: the generator drew no pin for X"
 
 
 def test_plain_cap_array_lists_every_unit():
