@@ -41,6 +41,11 @@ def first(text):
     return reorder(reorder(text, "transistors", FIRST_LOWER), "passives", FIRST_UPPER)
 
 
+def side_load(text):
+    return replace(text, '''_mos("ldo_load", P, 5780, 5000, 1, ("xLRRLLRRLLRx",)''',
+                   '''_mos("ldo_load", P, 28900, 5000, 5, ("xLRx",)''')
+
+
 STUDIES = {
     "narrow_cout": (narrow, """Study: C_OUT's top plate reached as first drawn, through a 2 um TopMetal2 line over the middle column, one
 TopVia2, one TopVia1 and a 1 um Metal5 stub, with the power buses at the far side of the channel and every port
@@ -48,6 +53,8 @@ labelled at the left end of its bus."""),
     "first_order": (first, """Study: the blocks in the order of the first extracted layout, with the output capacitor at the left of the upper
 row and the pass device at the left of the lower row, so that GATE, D2 and P2 run about 700 um along the channel.
 C_OUT's terminal and the labels are as committed."""),
+    "side_load": (side_load, """Study: the PMOS load drawn as one five-finger device each for XMl1 and XMl2, side by side, as first drawn,
+instead of ten interdigitated units."""),
     "first_layout": (lambda text: narrow(first(text)), """Study: the first extracted layout, with the blocks in their first order and C_OUT's terminal, the power buses and
 the labels as in narrow_cout. The capacitor plates, the load mirror and the ring stacks are as committed."""),
 }

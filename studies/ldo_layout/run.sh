@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Layout studies, each patch in its own copy of the project, measured on the extracted netlist.
-# usage: studies/ldo_layout/run.sh [FOLDER]    (default build/studies/ldo_layout)
+# usage: studies/ldo_layout/run.sh [FOLDER [STUDY ...]]    (default build/studies/ldo_layout, every study)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -13,10 +13,15 @@ studies=(
     "narrow_cout:step"
     "first_order:step"
     "first_layout:step"
+    "side_load:step"
 )
 
+chosen=("${@:2}")
 for study in "${studies[@]}"; do
     name=${study%%:*}
+    if [ ${#chosen[@]} -gt 0 ] && [[ ! " ${chosen[*]} " =~ " $name " ]]; then
+        continue
+    fi
     benches=${study#*:}
     copy=$out/$name
     rm -rf "$copy"
