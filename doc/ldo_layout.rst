@@ -19,8 +19,9 @@ Floorplan
 Every block is a cell of its own, drawn by a Legrid generator, and the top cell places them in two rows on either
 side of one routing channel. The lower row holds the MOS arrays, each in its tie ring, with their tops aligned at the
 channel. The upper row holds the capacitor arrays and the resistor strings, with their bottoms aligned at the
-channel. The output stage sits under the terminal of the output capacitor, so that the pass device, C_OUT and the
-VOUT and VSS labels are within 90 um of each other.
+channel. The fast-set gate and the input pair sit under C_F and R_F, so that VF stays short, and the output stage
+sits under C_C, C_R and the terminal of the output capacitor, so that GATE, D2 and P2 stay short and the pass device
+is 120 um from C_OUT's terminal and the VOUT and VSS labels.
 
 .. list-table:: Blocks from the left of each row
    :header-rows: 1
@@ -28,11 +29,11 @@ VOUT and VSS labels are within 90 um of each other.
    * - Row
      - Blocks
    * - Lower
-     - ldo_load, ldo_pcasc1, ldo_ncasc1, ldo_pair, ldo_ncasc2, ldo_pcasc2, ldo_pass, ldo_pswitch, ldo_pbias,
-       ldo_pamp, ldo_pdiode, ldo_pfs, ldo_mirror, ldo_vc, ldo_fast, ldo_tail_switch, ldo_bias_pair, ldo_startup,
-       ldo_nswitch, ldo_startup_enable, ldo_nfs
+     - ldo_nfs, ldo_pfs, ldo_load, ldo_pcasc1, ldo_ncasc1, ldo_pair, ldo_ncasc2, ldo_pcasc2, ldo_pass, ldo_pswitch,
+       ldo_pbias, ldo_pamp, ldo_pdiode, ldo_mirror, ldo_vc, ldo_fast, ldo_tail_switch, ldo_bias_pair, ldo_startup,
+       ldo_nswitch, ldo_startup_enable
    * - Upper
-     - ldo_cr, ldo_cx, ldo_rx, ldo_cc, ldo_cm, ldo_rm, ldo_cout, ldo_cb, ldo_cp, ldo_cv, ldo_cf, ldo_rf, ldo_rb,
+     - ldo_cf, ldo_rf, ldo_cr, ldo_cx, ldo_rx, ldo_cc, ldo_cm, ldo_rm, ldo_cout, ldo_cb, ldo_cp, ldo_cv, ldo_rb,
        ldo_rbt
 
 .. list-table:: Blocks and their generators
@@ -44,10 +45,15 @@ VOUT and VSS labels are within 90 um of each other.
      - MosArray, the diff_pair_large device set, common centroid in two rows (xABBAx over xBAABx)
    * - Master mirror outputs, tail, minimum load, VCP and VC1 units
      - MosArray ldo_mirror, nineteen 2.6/10 um units interleaved in two rows with dummies at both ends
-   * - PMOS load, bias mirror, bias amplifier load
+   * - PMOS load (XMl1, XMl2)
+     - MosArray ldo_load, ten 5.78/5 um units interdigitated as LRRLLRRLLR with dummies. The schematic keeps one
+       device of five fingers for each, which LVS compares after merging the parallel units
+   * - Bias mirror, bias amplifier load
      - MosArray, ratioed units side by side with dummies
-   * - Cascodes, start-up, fast-set, enable and pull-down switches
-     - MosArray, one unit or one unit a row between dummies
+   * - Cascodes, start-up, fast-set, enable and pull-down switches, bias pair
+     - MosArray, one unit or one unit a row between dummies. A 1 um finger holds two Metal2 tracks, so the bias
+       pair (XMb1, XMb2) is one unit a row and is not interdigitated. The fast-set gate has VREF on its source
+       side, so its dummies are tied to VREF and put no leakage on VF
    * - Pass device (XMpass1 to XMpass5)
      - MosArray with strapped wiring, five 30/0.45 um units of three fingers in one NWell ring
    * - R_F, R_B, R_bt, R_M, R_X
@@ -55,10 +61,12 @@ VOUT and VSS labels are within 90 um of each other.
    * - C_OUT, C_F, C_C, C_R, C_X, C_B, C_V, C_M, C_P
      - CapArray without dummies, cap_cmim units of at most 64.5 um on one Metal5 bottom plate
 
-The capacitor arrays carry no dummy units, because none of them is matched to another. Each has one TopMetal2 line
-over one column, which joins the rows of top plates and comes down to a Metal5 pad below the array. C_OUT's line
-is 4 um wide over its first column, with 2 by 2 TopVia2 and 4 by 4 TopVia1 cuts in its pad, because the first 100 ns
-of a load step are carried by C_OUT through that path.
+The capacitor arrays carry no dummy units. Only C_X and C_R form a pair (C_X cancels the VIN ripple that C_R carries
+into the pass gate), and they are drawn side by side from the same units in the same orientation. Each array has one
+TopMetal2 line over one column, which joins the rows of top plates and comes down to a Metal5 pad below the array.
+C_OUT's line is 4 um wide over its first column, with 2 by 2 TopVia2 and 4 by 4 TopVia1 cuts in its pad. The Metal5
+bottom plate, which faces the substrate, is on the low-impedance side of every capacitor: VSS for C_OUT, C_F and
+C_V, VIN for C_B, C_P and C_X, and VOUT for C_C, C_R and C_M.
 
 Routing
 -------
@@ -66,8 +74,10 @@ Routing
 The channel holds one horizontal Metal4 bus for each net that joins two or more blocks. Stubs run vertically from
 each block terminal to its bus, on Metal3 from the lower row and on Metal5 from the upper row, so no stub can cross
 a stub of the other row on the same layer. Every stub ends on its own bus in an array of as many cuts as the crossing
-holds. A block's tie ring is reached by a via stack on the ring's side that faces the channel. Signal buses are
-0.4 um wide at 0.8 um pitch. VIN, VSS and VOUT are 4 um wide with 1 um of space and lie next to the upper row.
+holds. A block's tie ring is reached by a stack of 2 by 2 cuts on the ring's side that faces the channel and a
+0.8 um stub. Signal buses are 0.4 um wide at 0.8 um pitch. VIN, VSS and VOUT are 4 um wide with 1 um of space and
+lie next to the upper row. VF, which sits behind the 8.6 MOhm of R_F, is the lowest bus, with BT as its only
+neighbour.
 
 Block labels are not written, so the flattened layout names every net once. The seven ports are labelled on Metal4
 pin shapes in the top cell.
@@ -85,6 +95,9 @@ pin shapes in the top cell.
      - on the pass device's source stub
    * - FB, VREF, EN, FAST_SET
      - at the left end of their buses
+
+FB must be joined to VOUT at the VOUT label, as the benches do. The extracted path from the pass drains to that
+label is about 3.4 Ohm, so a connection elsewhere on VOUT would move the regulated point by up to 7 mV at 2 mA.
 
 Supply wiring
 -------------
@@ -132,7 +145,7 @@ Area
 ----
 
 layout/render.py prints every block's size and the MIM area that it holds. The figures below are from
-``make layout`` on commit 9fb2348 and ``klayout -zz -rd gds=build/gds/ldo.gds -rd cell=ldo -rd png=doc/ldo_layout.png
+``make layout`` on commit 0176552 and ``klayout -zz -rd gds=build/gds/ldo.gds -rd cell=ldo -rd png=doc/ldo_layout.png
 -rd width=1600 -rd height=420 -r layout/render.py`` (with KLAYOUT_PATH and KLAYOUT_PYTHONPATH as the Makefile sets
 them).
 
@@ -152,13 +165,13 @@ them).
      - 14,453
      - 6 %
    * - MOS arrays
-     - 11,239
+     - 10,897
      - 4 %
-   * - Routing channel, 30 buses and its margins (1145 by 40.2 um)
+   * - Routing channel, 29 buses and its margins (1145 by 40.2 um)
      - 46,029
      - 18 %
    * - Unused space in the rows
-     - 74,855
+     - 75,197
      - 29 %
    * - Bounding box, 1145.0 by 224.7 um
      - 257,279
@@ -272,11 +285,28 @@ drawn exactly as on 9fb2348.
 The schematic figures are those of doc/ldo_schematic.rst. The stretch rows on the extracted netlist were: zero-load
 phase margin 58.0 deg, psrr 39.3 dB, speedup 44.9, noise budget 56.7 nV/rtHz, all met, and area 257,279 um2, missed.
 
-The first extracted run drew C_OUT's top plate through one TopVia1, one TopVia2 and a 0.6 um Metal5 stub across the
-channel to a VOUT bus at the far side, and the bus ran 260 um to a VOUT label at the left end. That path is about
-20 Ohm at the wcs corner, and load_step read 112.1 mV (ss, 125 C, 2.7 V) against 83.3 mV on the schematic. With the
-wide line and cut arrays above, the power buses next to the upper row and the labels on C_OUT's stubs it reads
-88.3 mV.
+Extraction costs the load step most. The first version of this layout had C_OUT at the left of the upper row and
+the pass device at the left of the lower row, far from C_C, C_R and R_M, so GATE, D2 and P2 ran about 700 um along
+the channel, and it missed the row. ``studies/ldo_layout/run.sh`` on commit f4a4878 separates the causes with the
+step bench on the extracted netlist of patched copies (worst of 18 points, at ss, 125 C, 2.7 V):
+
+.. list-table:: Load step against the floorplan
+   :header-rows: 1
+
+   * - Layout
+     - load_step
+   * - As committed
+     - 92.7 mV
+   * - C_OUT's terminal as first drawn (2 um line, single cuts, 1 um stub, labels at the bus ends)
+     - 94.5 mV
+   * - Blocks in the first order
+     - 116.1 mV
+   * - Both, as first drawn
+     - 114.9 mV
+
+The order of the blocks, and with it the length of the pass gate's and the boost's nets, decides the row. The
+output capacitor's terminal adds less than 2 mV. The study side_load draws the PMOS load as the two side-by-side
+devices that the interdigitated units replaced (finding L7 of the design review).
 
 Faults
 ------

@@ -148,7 +148,7 @@ A study repeats a run that a document quotes but that no bench or test makes. It
 | studies/miller | `python3 studies/miller/run.py [CASE ...]` | load step, bias-loop kick, power-up, enable and FAST_SET runs on a frozen copy of the Miller-compensated schematic (cells/ldo.spice at commit 4a299c0), one ngspice thread each, with the kit's .spiceinit |
 | studies/ldo_compensation | patches applied to a copy, then `signoff sim signoff/ldo.toml loop psrr --schematic --samples 0` | C_C units of 28 um and C_M of 1 pF against the committed sizes |
 | studies/ldo_step | `signoff sim studies/ldo_step/step.toml step --schematic` | the load step without a boost, with and without C_V |
-| studies/ldo_layout | `studies/ldo_layout/run.sh` | the step bench on the extracted netlist with C_OUT's top plate reached as first drawn (one thin line and single cuts, labels at the bus ends), in a patched copy |
+| studies/ldo_layout | `studies/ldo_layout/run.sh [FOLDER [STUDY ...]]` | the step bench on the extracted netlist of patched copies: C_OUT's top plate reached as first drawn, the blocks in their first order, both, and the PMOS load side by side (patches written by studies/ldo_layout/make_patches.py) |
 | studies/ldo_boost | `studies/ldo_boost/run.sh` | the boost attempts and its variants (no ripple cancellation, uncascoded diode side, C_P, pass device and tail sizes, C_C alone at a quarter), each on a patched copy |
 
 ## Tests
