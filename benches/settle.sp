@@ -39,6 +39,9 @@ let peak_pulsed_v = vecmax(v(vout))
 * same start with FAST_SET held low
 alterparam fast_on=0
 reset
+
+* under the default reltol this run stopped on a timestep too small at 513 us (ss, -40 C, 3.6 V, extracted)
+option reltol=1e-4
 tran 5u $&stop_held_low
 let error = abs(v(vout) - op1.final_v) - op1.band_v
 let last = vecmax((error gt 0) * vector(length(time)))
