@@ -1,38 +1,39 @@
 CI time
 =======
 
-A CI run calls ``make test``, which builds the layouts and netlists, runs the tests and starts both sign-off runs
-together. The whole run must end within 60 minutes on a two-core machine, and the sign-off runs are budgeted at 50
-minutes of it. Every ngspice run has one thread, so signoff spreads its runs over the cores one run per core.
-
-This page keeps the measured time of every bench run of the ldo specification. There is no layout yet, so every
-figure below is taken on the schematic (cells/ldo.spice) and not on the extracted netlist.
+A CI run calls ``make test``, which builds the layouts and netlists, runs the own checks and the tests, and then
+starts both sign-off runs together. The whole run must end within 60 minutes on a two-core machine. Every ngspice
+run has one thread, so signoff spreads its runs over the cores one run per core. Since the layout exists, every row
+of the ldo specification is measured on the netlist that Magic extracts from build/gds/ldo.gds with wire
+resistance and capacitance, which has about 1000 nodes against about 50 on the schematic.
 
 Method
 ------
 
-The figures come from two commands in the project's root:
+The bench figures come from two commands in the project's root:
 
 .. code-block:: sh
 
-   taskset -c 3,4 signoff run signoff/ldo.toml --only spec -v
-   python3 scripts/ci_time.py build/signoff/ldo/spec --scratch build/ci_time --cores 3,4 --detail settle,step,duty
+   taskset -c 0-3 signoff run signoff/ldo.toml
+   python3 scripts/ci_time.py build/signoff/ldo/spec --scratch build/ci_time --cores 4,5 --detail settle,step,duty
 
-The first leaves each run's deck under build/signoff/ldo/spec/BENCH/RUN. The second runs each of those decks again
-in ngspice, pinned to one of the given cores with one run per core at a time, and prints the CPU time of every run
-(user plus system, read by /usr/bin/time), the sum for each bench and the time on two cores when the longest runs
-are placed first. A run that fails, prints no figure or passes its time limit stops the script with an error.
+The first leaves each run's deck and extracted netlist under build/signoff/ldo/spec/BENCH/RUN. The second runs each
+of those decks again in ngspice, pinned to one of the given cores with one run per core at a time, and prints the
+CPU time of every run (user plus system, read by /usr/bin/time), the sum for each bench and the time on two cores
+when the longest runs are placed first. A run that fails, prints no figure or passes its time limit stops the script
+with an error. Every table below is printed by scripts/ci_time.py.
 
-The figures below were taken on the schematic of commit b205733 with the load-step boost, from ``signoff run
-signoff/ldo.toml`` and then the second command above. The machine has 8 cores (AMD EPYC) and was shared with other
-jobs at a high load, so the CPU times are about twice those measured on earlier commits at a lower load. Two cores (3 and 4) were used. The
-tools were ngspice-45 and signoff 1.6c. Every table is printed by scripts/ci_time.py.
+The figures were taken on commit 1220af0 (the spec folder of that run was copied aside and timed on cores 4 and 5
+while nothing else ran there). The machine has 8 cores (AMD EPYC). The tools were ngspice-45 and signoff 1.6c.
 
 Runs
 ----
 
-Each settle run is an operating point and two transients, 100 us with FAST_SET pulsed and 3 ms with FAST_SET held
-low. Each step run is one transient of 102.2 us, and each duty run one transient of 3.01 ms.
+Each settle run is an operating point and two transients, 100 us with FAST_SET pulsed (step at most 100 ns) and
+3 ms with FAST_SET held low (reltol 1e-4). Each step run is one transient of 102.2 us, and each duty run one
+transient of 3.01 ms. The operating-point benches start from a .nodeset near the EN-high solution, which spares the
+gmin stepping that ngspice otherwise falls back on with the extracted netlist (4 s for a dc run without it, against
+0.6 to 1.3 s with it).
 
 .. list-table:: Runs of the settle bench
    :header-rows: 1
@@ -40,29 +41,29 @@ low. Each step run is one transient of 102.2 us, and each duty run one transient
    * - Run
      - CPU s
    * - ff_temp_-40_vdd_2.7
-     - 3.79
+     - 67.59
    * - ff_temp_-40_vdd_3.6
-     - 4.63
+     - 65.65
    * - ff_temp_125_vdd_2.7
-     - 2.77
+     - 35.76
    * - ff_temp_125_vdd_3.6
-     - 3.20
+     - 35.60
    * - ss_temp_-40_vdd_2.7
-     - 5.29
+     - 71.96
    * - ss_temp_-40_vdd_3.6
-     - 6.22
+     - 71.49
    * - ss_temp_125_vdd_2.7
-     - 4.11
+     - 29.79
    * - ss_temp_125_vdd_3.6
-     - 3.86
+     - 30.76
    * - tt_temp_-40_vdd_2.7
-     - 6.01
+     - 79.27
    * - tt_temp_-40_vdd_3.6
-     - 4.34
+     - 80.20
    * - tt_temp_125_vdd_2.7
-     - 3.33
+     - 33.56
    * - tt_temp_125_vdd_3.6
-     - 4.16
+     - 33.37
 
 .. list-table:: Runs of the step bench
    :header-rows: 1
@@ -70,41 +71,41 @@ low. Each step run is one transient of 102.2 us, and each duty run one transient
    * - Run
      - CPU s
    * - ff_temp_-40_vdd_2.7
-     - 2.12
+     - 28.14
    * - ff_temp_-40_vdd_3.6
-     - 2.94
+     - 28.32
    * - ff_temp_125_vdd_2.7
-     - 1.73
+     - 28.71
    * - ff_temp_125_vdd_3.6
-     - 1.98
+     - 27.62
    * - ff_temp_27_vdd_2.7
-     - 1.92
+     - 28.30
    * - ff_temp_27_vdd_3.6
-     - 2.29
+     - 26.70
    * - ss_temp_-40_vdd_2.7
-     - 3.17
+     - 27.52
    * - ss_temp_-40_vdd_3.6
-     - 2.38
+     - 26.11
    * - ss_temp_125_vdd_2.7
-     - 2.25
+     - 27.13
    * - ss_temp_125_vdd_3.6
-     - 1.94
+     - 26.62
    * - ss_temp_27_vdd_2.7
-     - 2.41
+     - 26.47
    * - ss_temp_27_vdd_3.6
-     - 2.58
+     - 26.56
    * - tt_temp_-40_vdd_2.7
-     - 3.42
+     - 26.34
    * - tt_temp_-40_vdd_3.6
-     - 2.29
+     - 27.03
    * - tt_temp_125_vdd_2.7
-     - 2.38
+     - 26.90
    * - tt_temp_125_vdd_3.6
-     - 2.50
+     - 26.99
    * - tt_temp_27_vdd_2.7
-     - 3.05
+     - 26.28
    * - tt_temp_27_vdd_3.6
-     - 3.19
+     - 28.59
 
 .. list-table:: Runs of the duty bench
    :header-rows: 1
@@ -112,29 +113,29 @@ low. Each step run is one transient of 102.2 us, and each duty run one transient
    * - Run
      - CPU s
    * - ff_temp_-40_vdd_2.7
-     - 1.66
+     - 9.99
    * - ff_temp_-40_vdd_3.6
-     - 1.51
+     - 8.74
    * - ff_temp_125_vdd_2.7
-     - 1.64
+     - 10.92
    * - ff_temp_125_vdd_3.6
-     - 1.15
+     - 10.39
    * - ss_temp_-40_vdd_2.7
-     - 2.00
+     - 9.65
    * - ss_temp_-40_vdd_3.6
-     - 1.88
+     - 9.73
    * - ss_temp_125_vdd_2.7
-     - 2.15
+     - 10.18
    * - ss_temp_125_vdd_3.6
-     - 1.99
+     - 8.72
    * - tt_temp_-40_vdd_2.7
-     - 2.06
+     - 10.82
    * - tt_temp_-40_vdd_3.6
-     - 2.26
+     - 9.81
    * - tt_temp_125_vdd_2.7
-     - 1.58
+     - 9.89
    * - tt_temp_125_vdd_3.6
-     - 1.61
+     - 8.76
 
 .. list-table:: CPU time by bench
    :header-rows: 1
@@ -145,65 +146,64 @@ low. Each step run is one transient of 102.2 us, and each duty run one transient
      - Longest run, s
    * - dc
      - 401
-     - 308.7
-     - 1.20
+     - 342.7
+     - 1.28
    * - duty
      - 12
-     - 21.5
-     - 2.26
+     - 117.6
+     - 10.92
    * - filter
      - 18
-     - 15.5
-     - 1.10
+     - 34.9
+     - 2.45
    * - headroom
      - 18
-     - 15.4
-     - 1.01
+     - 19.0
+     - 1.44
    * - loop
      - 72
-     - 61.9
-     - 1.20
+     - 374.6
+     - 6.68
    * - noise
      - 36
-     - 25.3
-     - 0.91
+     - 25.6
+     - 0.96
    * - psrr
      - 36
-     - 26.5
-     - 1.01
+     - 46.0
+     - 1.80
    * - quiescent
      - 27
-     - 16.1
-     - 0.85
+     - 22.4
+     - 1.06
    * - settle
      - 12
-     - 51.7
-     - 6.22
+     - 635.0
+     - 80.20
    * - step
      - 18
-     - 44.5
-     - 3.42
+     - 490.3
+     - 28.71
    * - sum
      - 650
-     - 587.1
-     - 6.22
+     - 2108.1
+     - 80.20
 
-On two cores the 650 runs take 293.5 s when the longest are placed first. The dc bench includes the 320 mismatch
-samples of the vout_mismatch row.
+On two cores the 650 runs take 1054.1 s when the longest are placed first. The dc bench includes the 320 mismatch
+samples of the vout_mismatch row. The cold settle runs are the longest: the EN-low operating point at -40 C is
+reached only through ngspice's transient fallback, twice in each run.
 
-Transients and faults
----------------------
+Faults
+------
 
-The settle, step and duty benches make 24, 18 and 12 transients (117.7 s of CPU time). The five faults of
-signoff/ldo.toml each rerun one row: fast_set_open repeats the 24 settle transients and tail_halved the 18 step
-transients, and the other three rerun .ac or .op benches only. One CI run therefore makes 96 transients on the
-schematic, about 210 s of CPU time, or under 2 minutes on two cores.
+The six faults of signoff/ldo.toml each rebuild the layout in a copy of the project and extract it again (about
+35 s), and five of them rerun one row: fast_set_open the 12 settle runs (635 s of CPU time above), tail_halved the
+18 step runs (490 s), comp_cap_quarter the 54 loop runs of phase_margin (about 280 s at the loop bench's 5.2 s a
+run), mirror_doubled the 27 quiescent runs (22 s) and cascode_gate_vin the 18 headroom runs (19 s). guard_ring_deleted
+runs ``make check`` only. That is about 1450 s of CPU time, or about 12 minutes on two cores, since the longest
+settle runs set the end.
 
-Projection
-----------
+Whole run
+---------
 
-The measured part of the ldo sign-off takes about 5 minutes on two cores at this load, against the 50 minutes
-budgeted. Not in the figures are the extraction of ldo and every run on the extracted netlist, which is larger than
-the schematic, the primitives sign-off run, the layout build and the tests. The plan allows about 40 s for each
-transient on the extracted netlist. A transient on the schematic takes 1 to 3 s here, so the extracted netlist may be
-about 15 times slower before the transients alone fill that share.
+WHOLE_RUN

@@ -211,55 +211,55 @@ Rows after extraction
 ---------------------
 
 Every row of the specification is measured on the netlist that Magic extracts with wire resistance and capacitance
-(parasitics = "rc"). The figures below are from ``signoff run signoff/ldo.toml`` on commit cb56344, whose layout is
-drawn exactly as on 9fb2348.
+(parasitics = "rc"). The figures below are from ``signoff run signoff/ldo.toml`` on commit 1220af0. The schematic
+column is from the run on commit f35d0ab in the LDO schematic document.
 
 .. list-table:: Rows on the extracted netlist and on the schematic
    :header-rows: 1
 
    * - Row
      - Limit
-     - Extracted, worst
-     - Schematic, worst
+     - Extracted, commit 1220af0
+     - Schematic, commit f35d0ab
    * - vout
      - 1.164 to 1.236 V
-     - 1.1998 to 1.2056 V
+     - 1.1997 to 1.2052 V
      - 1.1996 to 1.2050 V
    * - vout_mismatch (40 samples)
      - 1.164 to 1.236 V
-     - 1.1956 to 1.2046 V
+     - 1.1960 to 1.2044 V
      - 1.1972 to 1.2037 V
    * - quiescent
      - at most 30 uA
-     - 27.15 uA
+     - 27.16 uA
      - 27.18 uA
    * - noise at 100 kHz
      - at most 100 nV/rtHz
-     - 56.7 nV/rtHz
+     - 56.6 nV/rtHz
      - 56.6 nV/rtHz
    * - settling
      - at most 50 us
-     - 34.2 us
+     - 34.1 us
      - 32.9 us
    * - filter_corner
      - at most 1000 Hz
-     - 797 Hz
-     - 809 Hz
+     - 271 to 804 Hz
+     - 272 to 809 Hz
    * - phase_margin
      - at least 45 deg
-     - 72.3 deg
+     - 72.1 deg
      - 72.8 deg
    * - load_step
      - at most 100 mV
-     - 88.3 mV
+     - 92.7 mV
      - 83.3 mV
    * - duty_low
      - at least 1.164 V
-     - 1.1998 V
+     - 1.1996 V
      - 1.1996 V
    * - duty_high
      - at most 1.236 V
-     - 1.2282 V
+     - 1.2304 V
      - 1.2267 V
    * - vout_peak (own row)
      - at most 1.32 V
@@ -267,7 +267,7 @@ drawn exactly as on 9fb2348.
      - 1.287 V
    * - step_ripple (own row)
      - at most 5 mV
-     - 1.0 uV
+     - 0.76 uV
      - 0.52 uV
    * - headroom_top (own row)
      - at least 0.59 V
@@ -282,8 +282,10 @@ drawn exactly as on 9fb2348.
      - 0.705 V
      - 0.704 V
 
-The schematic figures are those of doc/ldo_schematic.rst. The stretch rows on the extracted netlist were: zero-load
-phase margin 58.0 deg, psrr 39.3 dB, speedup 44.9, noise budget 56.7 nV/rtHz, all met, and area 257,279 um2, missed.
+Every worst case sits at the same corner as on the schematic. The stretch rows on the extracted netlist were:
+zero-load phase margin 57.8 deg, psrr 37.5 dB, speedup 44.5, noise budget 56.6 nV/rtHz, all met, and area
+257,279 um2, missed. duty_high keeps 5.6 mV to its limit, the least margin of any row that is met. headroom_top is
+missed as on the schematic and keeps its pending row (design review, Table 6, B2).
 
 Extraction costs the load step most. The first version of this layout had C_OUT at the left of the upper row and
 the pass device at the left of the lower row, far from C_C, C_R and R_M, so GATE, D2 and P2 ran about 700 um along
@@ -312,7 +314,7 @@ Faults
 ------
 
 Each fault is a patch under tests/faults, written by scripts/fault_patches.py, that signoff applies to a copy of the
-project before it rebuilds the layout.
+project before it rebuilds the layout. The figures are from the run on commit 1220af0.
 
 .. list-table:: Faults on the layout
    :header-rows: 1
@@ -322,23 +324,24 @@ project before it rebuilds the layout.
      - Caught by
    * - comp_cap_quarter
      - C_C and C_R at one unit of four, in the generator and the schematic
-     - phase_margin, 25.8 deg
+     - phase_margin, 25.6 deg (ff, 125 C, 2.7 V, 10 uA)
    * - mirror_doubled
      - a second unit on the NB and VC outputs of the master mirror, in both
-     - quiescent, 47.6 uA
+     - quiescent, 47.6 uA (ff, 125 C, 3.6 V)
    * - fast_set_open
-     - the far side of the fast-set gate on a net of its own instead of VF, in the generator only
-     - settling, 100 us (never settles within the run)
+     - the far side of the fast-set gate on a net of its own (VFS) instead of VF, in the generator only
+     - settling, 100 us at every point, the length of the run
    * - tail_halved
      - six of the twelve tail units drawn as dummies, in both
-     - load_step, 117.2 mV
+     - load_step, 122.6 mV (ss, 125 C, 2.7 V)
    * - cascode_gate_vin
      - both output cascode gates on VIN, in both
-     - headroom_bottom, 3.4 mV
+     - headroom_bottom, 3.4 mV (ss, -40 C, 2 mA)
    * - guard_ring_deleted
-     - the input pair's substrate ring left out by the generator
-     - the own guard-ring check, 16 substrate rings of 17
+     - the input pair's substrate ring left out by the generator, its label kept
+     - the own guard-ring check, 16 substrate rings of 17, 24 NMOS gates outside a ring
 
-The fault figures above are from the run on commit cb56344, where fast_set_open removed both halves of the gate and
-guard_ring_deleted removed the start-up transistor's ring. The present patches follow the plan's wording (the gate's
-connection to C_F, the ring around the error amplifier).
+comp_cap_quarter quarters C_R as well as C_C, because C_C alone at a quarter leaves a phase margin above 45 degrees
+(legrid:miss:cc_quarter_alone). fast_set_open is planted in the generator only, so its layout no longer matches the
+schematic. signoff judges only the settling row in a fault run, and extraction cannot see the missing ring of
+guard_ring_deleted, which is why that fault is a command fault on ``make check``.
