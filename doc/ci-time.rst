@@ -206,4 +206,8 @@ settle runs set the end.
 Whole run
 ---------
 
-WHOLE_RUN
+A clean clone of commit 1220af0 ran ``.ci/run`` with an empty HOME and CI=true under ``taskset -c 6,7``, with
+nothing else on those two cores. ``make test`` took 2720 s (45.3 minutes), inside the 60 minutes allowed. Of that,
+pytest took 400 s (457 passed, 4 xfailed), the primitives sign-off ended with SIGNOFF PASS, and the ldo sign-off ended
+with SIGNOFF OPEN after 1280 s of spec checks and 952 s of faults, with both sign-off runs sharing the two cores.
+/usr/bin/time gave 4874 s of user time for the whole run.
