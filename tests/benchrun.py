@@ -10,6 +10,10 @@ from conftest import ROOT
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
+class BenchError(RuntimeError):
+    """A bench that could not run or printed no usable figure, kept apart from the AssertionError of a comparison."""
+
+
 def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="tt", temp=27, vdd=3.3, passives="typ",
               netlist_path=None):
     """Run a bench deck on a generated schematic netlist in ngspice; returns the figures it prints."""
@@ -25,7 +29,7 @@ def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="
     body = "\n".join(deck)
     for old, new in substitutions:
         if old not in body:
-            raise AssertionError(f"{old!r} is not in {deck_path}")
+            raise BenchError(f"{old!r} is not in {deck_path}")
         body = body.replace(old, new)
     (folder / "dut.spice").write_text(netlist_text)
     (folder / "run.sp").write_text(f"{title}\n.lib {models}/cornerMOShv.lib mos_{corner}\n"
@@ -34,9 +38,12 @@ def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     figures = {}
     for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", done.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
+        try:
+            figures.setdefault(name, []).append(float(value))
+        except ValueError:
+            raise BenchError(f"the {deck_path.stem} bench printed {name} = {value}, which is not a number") from None
     if done.returncode != 0 or not figures:
-        raise AssertionError(f"ngspice printed no figure ({done.returncode}):\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+        raise BenchError(f"ngspice printed no figure ({done.returncode}):\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
     return {name: values[0] if len(values) == 1 else values for name, values in figures.items()}
 
 
@@ -49,14 +56,15 @@ def bench_figures(folder, bench, standin, names, substitutions=(), edits=(), par
         text = (ROOT / "tests" / "cases" / f"{bench}_{standin}.spice").read_text()
         for old, new in edits:
             if old not in text:
-                raise AssertionError(f"{old!r} is not in the {standin} stand-in")
+                raise BenchError(f"{old!r} is not in the {standin} stand-in")
             text = text.replace(old, new)
         for name, value in (parameters or {}).items():
             text, count = re.subn(rf" {name}=\S+", f" {name}={value:g}", text)
-            assert count == 1, name
+            if count != 1:
+                raise BenchError(f"the {standin} stand-in sets {name} {count} times")
         figures = run_bench(folder, bench, "ldo", substitutions, text, **options)
     for name in names:
         value = figures.get(name)
         if not isinstance(value, float) or not math.isfinite(value):
-            raise AssertionError(f"the {bench} bench printed no single finite {name}: {value!r}")
+            raise BenchError(f"the {bench} bench printed no single finite {name}: {value!r}")
     return figures

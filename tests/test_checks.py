@@ -323,7 +323,12 @@ def test_against_kit_deck(reports, kit_reports, case):
     assert kit_reports[case] == flagged
 
 
-@pytest.mark.xfail(strict=True, reason="legrid:miss:guard_ring_kit_deck: the kit's DRC deck has no guard-ring rule")
+# a missing deck raises FileNotFoundError, so only the search itself can give the expected AssertionError
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="legrid:miss:guard_ring_kit_deck: the kit's DRC deck has no guard-ring rule")
 def test_guard_ring_against_kit_deck():
-    decks = "\n".join(path.read_text() for path in DRC.rglob("*.drc"))
+    paths = sorted(DRC.rglob("*.drc"))
+    if not any("latchup" in path.name for path in paths):
+        raise FileNotFoundError(f"no DRC deck with the latch-up rules under {DRC}")
+    decks = "\n".join(path.read_text() for path in paths)
     assert re.search(r"guard.?ring", decks, re.I), "the kit's DRC deck has no guard-ring rule to compare with"

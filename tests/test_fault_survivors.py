@@ -29,7 +29,8 @@ def patched(folder, patch):
         (folder / name).write_text((ROOT / name).read_text())
     done = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder, capture_output=True,
                           text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    if done.returncode != 0:
+        raise RuntimeError(f"{patch.name} does not apply ({done.returncode}): {done.stdout}{done.stderr}")
     return (folder / "cells" / "ldo.spice").read_text()
 
 
@@ -52,9 +53,13 @@ def test_tail_halved_fails_the_load_step(tmp_path):
     assert [line.split(" =")[0] for line in found] == ["step.deviation_mv"]
 
 
-@pytest.mark.xfail(strict=True, reason="legrid:miss:cc_quarter_alone, C_R keeps the margin above 45 degrees")
+# the patch and the runs raise RuntimeError (BenchError among them), so only the comparison can give the expected
+# AssertionError
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="legrid:miss:cc_quarter_alone, C_R keeps the margin above 45 degrees")
 def test_quartered_c_c_alone_fails_the_phase_margin(tmp_path):
-    assert failures(tmp_path, ROOT / "studies" / "ldo_boost" / "cc_quarter.patch", POINTS["cc_quarter"])
+    found = failures(tmp_path, ROOT / "studies" / "ldo_boost" / "cc_quarter.patch", POINTS["cc_quarter"])
+    assert found
 
 
 def test_quartered_cap_is_found(tmp_path):
@@ -63,5 +68,5 @@ def test_quartered_cap_is_found(tmp_path):
 
 
 def test_missing_patch_fails(tmp_path):
-    with pytest.raises(AssertionError):
+    with pytest.raises(RuntimeError, match="nokit_fault.patch does not apply"):
         failures(tmp_path, FAULTS / "nokit_fault.patch", POINTS["tail_halved"])

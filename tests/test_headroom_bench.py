@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from benchrun import run_bench
+from benchrun import BenchError, run_bench
 from conftest import CASES, ROOT
 
 STANDIN = (CASES / "ldo_headroom.spice").read_text()
@@ -76,7 +76,7 @@ def test_figure_either_side_of_its_limit(tmp_path, figure, offset):
     STANDIN.replace(".subckt ldo", ".subckt nothing").replace(".ends ldo", ".ends nothing"),
 ])
 def test_missing_net_or_cell_voids_the_run(tmp_path, netlist):
-    with pytest.raises(AssertionError):
+    with pytest.raises(BenchError, match="ngspice printed no figure"):
         headroom(tmp_path, netlist)
 
 

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from benchrun import run_bench
+from benchrun import BenchError, run_bench
 from conftest import CASES
 from loopmath import crossings, highpass, least_margin, lowpass, margins
 
@@ -97,5 +97,5 @@ def test_no_crossing_fails(tmp_path, transconductance):
 
 @pytest.mark.parametrize("netlist", ["", THREE_POLE.replace(".ends ldo", "")])
 def test_missing_or_garbled_netlist_voids_the_run(tmp_path, netlist):
-    with pytest.raises(AssertionError):
+    with pytest.raises(BenchError, match="ngspice printed no figure"):
         loop(tmp_path, netlist)

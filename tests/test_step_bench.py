@@ -4,7 +4,7 @@ import tomllib
 import numpy
 import pytest
 
-from benchrun import bench_figures
+from benchrun import BenchError, bench_figures
 from conftest import ROOT
 from test_filter_corner import schematic
 
@@ -68,11 +68,17 @@ def test_ringing_just_inside_passes_the_ripple_row(tmp_path):
     assert figures["ripple_mv"] < limit("ldo.toml", "step_ripple", "max")
 
 
-@pytest.mark.parametrize("printed", ["", "echo deviation_mv = 90mV\n", "echo deviation_mv = nan\n",
-                                     "echo deviation_mv = 90\necho deviation_mv = 91\n"])
-def test_missing_or_garbled_figure_fails(tmp_path, printed):
-    with pytest.raises((AssertionError, ValueError)):
-        step(tmp_path, "dead_time", [("print deviation_mv\n", printed)])
+@pytest.mark.parametrize("printed, message", [
+    ("", r"printed no single finite deviation_mv: None"),
+    ("echo deviation_mv = 90mV\n", r"printed deviation_mv = 90mV, which is not a number"),
+    ("echo deviation_mv = nan\n", r"printed no single finite deviation_mv: nan"),
+    ("echo deviation_mv = 90\necho deviation_mv = 91\n", r"printed no single finite deviation_mv: \[90\.0, 91\.0\]"),
+])
+def test_missing_or_garbled_figure_fails(tmp_path, printed, message):
+    line = "print deviation_mv\n"
+    assert line in (ROOT / "benches" / "step.sp").read_text()
+    with pytest.raises(BenchError, match=message):
+        step(tmp_path, "dead_time", [(line, printed)])
 
 
 def test_droop_on_the_schematic_matches_the_charge_on_c_out(tmp_path):
