@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -68,3 +69,32 @@ def bench_figures(folder, bench, standin, names, substitutions=(), edits=(), par
         if not isinstance(value, float) or not math.isfinite(value):
             raise BenchError(f"the {bench} bench printed no single finite {name}: {value!r}")
     return figures
+
+
+def spec_row(config, row):
+    """One row of signoff/CONFIG, the specification's own limits file or the project's configuration."""
+    rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]
+    found = [spec for spec in rows if spec["name"] == row]
+    if len(found) != 1:
+        raise KeyError(f"signoff/{config} has {len(found)} rows named {row}")
+    return found[0]
+
+
+def limit(config, row, key):
+    return spec_row(config, row)[key]
+
+
+def meets(value, config, row):
+    spec = spec_row(config, row)
+    if "min" not in spec and "max" not in spec:
+        raise KeyError(f"signoff/{config} row {row} has no limit")
+    return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
+
+
+def either_side(config, row, key, share=0.01):
+    """(value, met) a share of the limit inside it and the same share past it, for parametrized cases."""
+    bound = limit(config, row, key)
+    step = abs(bound) * share
+    if step == 0:
+        raise ValueError(f"signoff/{config} row {row} has a {key} of zero, which no share can step past")
+    return [(bound - step, True), (bound + step, False)] if key == "max" else [(bound + step, True), (bound - step, False)]

@@ -1,6 +1,6 @@
 import pytest
 
-from benchrun import run_bench
+from benchrun import bench_figures, either_side, meets, run_bench
 from conftest import ROOT
 
 NETLIST = ROOT / "build" / "netlist" / "cap_array_large.spice"
@@ -34,3 +34,12 @@ def test_one_larger_unit_reads_back(tmp_path, group):
     larger, drawn = 7 * mim(10) + mim(11), 8 * mim(10)
     expected = (larger / drawn - 1) * 100 if group == "A" else (drawn / larger - 1) * 100
     assert error(tmp_path, enlarged(group)) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("error_pct, met", either_side("primitives.limits.toml", "cap_ratio", "min")
+                         + either_side("primitives.limits.toml", "cap_ratio", "max"))
+def test_error_either_side_of_its_limits(tmp_path, error_pct, met):
+    figures = bench_figures(tmp_path, "caps", "ideal", ["ratio_error_pct"],
+                            parameters={"share": 1 + error_pct / 100})
+    assert figures["ratio_error_pct"] == pytest.approx(error_pct, rel=1e-3)
+    assert meets(figures["ratio_error_pct"], "primitives.limits.toml", "cap_ratio") == met

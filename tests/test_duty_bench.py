@@ -1,8 +1,7 @@
 import pytest
 
-from benchrun import BenchError, bench_figures
+from benchrun import BenchError, bench_figures, either_side, meets
 from conftest import ROOT
-from test_step_bench import limit
 
 NAMES = ("vout_min_v", "vout_max_v")
 
@@ -37,18 +36,18 @@ def test_lowest_sag_of_the_three_periods(tmp_path, first, last):
     assert duty(tmp_path, "shapes", down1=first, down3=last)["vout_min_v"] == pytest.approx(1.17, abs=1e-6)
 
 
-@pytest.mark.parametrize("depth, fails", [(0.037, True), (0.035, False)])
-def test_sag_just_either_side_of_the_limit(tmp_path, depth, fails):
-    low = duty(tmp_path, "shapes", down2=depth)["vout_min_v"]
-    assert low == pytest.approx(1.2 - depth, abs=1e-6)
-    assert (low < limit("ldo.limits.toml", "duty_low", "min")) == fails
+@pytest.mark.parametrize("low, met", either_side("ldo.limits.toml", "duty_low", "min"))
+def test_sag_just_either_side_of_the_limit(tmp_path, low, met):
+    value = duty(tmp_path, "shapes", down2=1.2 - low)["vout_min_v"]
+    assert value == pytest.approx(low, abs=1e-6)
+    assert meets(value, "ldo.limits.toml", "duty_low") == met
 
 
-@pytest.mark.parametrize("height, fails", [(0.037, True), (0.035, False)])
-def test_peak_just_either_side_of_the_limit(tmp_path, height, fails):
-    high = duty(tmp_path, "shapes", up2=height)["vout_max_v"]
-    assert high == pytest.approx(1.2 + height, abs=1e-6)
-    assert (high > limit("ldo.limits.toml", "duty_high", "max")) == fails
+@pytest.mark.parametrize("high, met", either_side("ldo.limits.toml", "duty_high", "max"))
+def test_peak_just_either_side_of_the_limit(tmp_path, high, met):
+    value = duty(tmp_path, "shapes", up2=high - 1.2)["vout_max_v"]
+    assert value == pytest.approx(high, abs=1e-6)
+    assert meets(value, "ldo.limits.toml", "duty_high") == met
 
 
 @pytest.mark.parametrize("printed, message", [

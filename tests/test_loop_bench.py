@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from benchrun import BenchError, run_bench
+from benchrun import BenchError, either_side, meets, run_bench
 from conftest import CASES
 from loopmath import crossings, highpass, least_margin, lowpass, margins
 
@@ -39,13 +39,15 @@ def test_margins_of_a_known_loop(tmp_path):
     assert figures["crossings"] == 1
 
 
-@pytest.mark.parametrize("transconductance, dc", [("1.4m", 1400.0), ("1.5m", 1500.0)])
-def test_margin_either_side_of_45_degrees(tmp_path, transconductance, dc):
-    # 46.4 and 44.4 degrees
-    expected = least_margin(lambda f: gain(f, dc))
-    figures = loop(tmp_path, THREE_POLE.replace("VREF FB 1m", f"VREF FB {transconductance}"))
-    assert figures["pm_deg"] == pytest.approx(expected, abs=0.3)
-    assert (figures["pm_deg"] >= 45) == (expected >= 45)
+@pytest.mark.parametrize("margin, met", either_side("ldo.limits.toml", "phase_margin", "min"))
+def test_margin_either_side_of_its_limit(tmp_path, margin, met):
+    # the DC gain that puts the crossing where the three poles lag by 180 degrees less the margin
+    unity = crossing(lambda f: 180 - margin - sum(math.degrees(math.atan(f / pole)) for pole in POLES), 1e5, 1e8)
+    dc = math.prod(abs(1 + 1j * unity / pole) for pole in POLES)
+    assert least_margin(lambda f: gain(f, dc)) == pytest.approx(margin, abs=0.01)
+    figures = loop(tmp_path, THREE_POLE.replace("VREF FB 1m", f"VREF FB {dc * 1e-6:.9g}"))
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.1)
+    assert meets(figures["pm_deg"], "ldo.limits.toml", "phase_margin") == met
 
 
 @pytest.mark.parametrize("case, response", [

@@ -1,6 +1,6 @@
 import pytest
 
-from benchrun import run_bench
+from benchrun import bench_figures, either_side, meets, run_bench
 from conftest import ROOT
 
 
@@ -26,3 +26,11 @@ def test_one_unit_shift_reads_a_quarter(tmp_path):
     words[2] = "GA_planted"
     lines[unit] = " ".join(words) + "\nVplanted GA_planted GA -0.004"
     assert offset(tmp_path, 0, "\n".join(lines) + "\n") == pytest.approx(1.0, rel=0.05)
+
+
+@pytest.mark.parametrize("offset_mv, met", either_side("primitives.limits.toml", "pair_offset", "min")
+                         + either_side("primitives.limits.toml", "pair_offset", "max"))
+def test_offset_either_side_of_its_limits(tmp_path, offset_mv, met):
+    figures = bench_figures(tmp_path, "pair", "ideal", ["offset_mv"], parameters={"offset_v": offset_mv / 1000})
+    assert figures["offset_mv"] == pytest.approx(offset_mv, rel=1e-4)
+    assert meets(figures["offset_mv"], "primitives.limits.toml", "pair_offset") == met

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from benchrun import BenchError, bench_figures
+from benchrun import BenchError, bench_figures, either_side, meets
 from conftest import ROOT
 from test_filter_corner import schematic
 
@@ -66,6 +66,41 @@ def test_kick_just_inside_the_band_is_ignored(tmp_path):
 ])
 def test_peak_is_the_greater_of_both_runs(tmp_path, standin, peak_v):
     assert settle(tmp_path, standin)["vout_peak_v"] == pytest.approx(peak_v, abs=0.5e-3)
+
+
+def time_constant(settling_us):
+    low, high = 1e-9, 1e-3
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if ramp_settling_us(middle) < settling_us else (low, middle)
+    return math.sqrt(low * high)
+
+
+def beside(total, other):
+    return 1 / (1 / total - 1 / other)
+
+
+@pytest.mark.parametrize("settling_us, met", either_side("ldo.limits.toml", "settling", "max"))
+def test_settling_either_side_of_its_limit(tmp_path, settling_us, met):
+    # the switch is held closed by VIN, so both runs see one time constant, set by the fast resistor
+    fast = beside(time_constant(settling_us) / 1e-9, 200e3) - 1e-3
+    edits = [("Sfast S N FAST_SET VSS", "Sfast S N VIN VSS"), ("Rfast VREF S 2.020202k", f"Rfast VREF S {fast:.9g}")]
+    figures = settle(tmp_path, "rc", edits=edits)
+    assert figures["t_settle_us"] == pytest.approx(settling_us, rel=0.002)
+    assert meets(figures["t_settle_us"], "ldo.limits.toml", "settling") == met
+
+
+@pytest.mark.parametrize("speedup, met", either_side("ldo.limits.toml", "speedup", "min"))
+def test_speedup_either_side_of_its_limit(tmp_path, speedup, met):
+    # the pulsed run settles in 15 us, before FAST_SET falls, and the held-low run takes the given multiple of that.
+    # At 5 us steps, a fifth of its time constant, the held-low run decays about 0.3 percent early.
+    slow = time_constant(15 * speedup) / 1e-9
+    fast = beside(time_constant(15) / 1e-9, slow) - 1e-3
+    edits = [("Rslow VREF N 200k", f"Rslow VREF N {slow:.9g}"), ("Rfast VREF S 2.020202k", f"Rfast VREF S {fast:.9g}")]
+    figures = settle(tmp_path, "rc", edits=edits)
+    assert figures["t_settle_us"] == pytest.approx(15, rel=0.002)
+    assert figures["speedup"] == pytest.approx(speedup, rel=0.006)
+    assert meets(figures["speedup"], "ldo.limits.toml", "speedup") == met
 
 
 # only the pulsed run is kicked, at the end of the falling edge of FAST_SET

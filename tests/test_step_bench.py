@@ -1,23 +1,15 @@
 import math
-import tomllib
 
 import numpy
 import pytest
 
-from benchrun import BenchError, bench_figures
+from benchrun import BenchError, bench_figures, either_side, meets
 from conftest import ROOT
 from test_filter_corner import schematic
 
 NAMES = ("rise_mv", "fall_mv", "deviation_mv", "ripple_high_mv", "ripple_low_mv", "ripple_mv")
 RAMP = 2e-3 / 100e-9
 STANDIN_C = 100e-12
-
-
-def limit(config, row, key):
-    rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]
-    found = [spec[key] for spec in rows if spec["name"] == row]
-    assert len(found) == 1, row
-    return found[0]
 
 
 def step(tmp_path, standin, substitutions=(), **parameters):
@@ -42,13 +34,13 @@ def test_deviation_is_the_greater_edge(tmp_path, dead_rise, dead_fall):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("mv, fails", [(101, True), (99, False)])
-def test_deviation_just_either_side_of_the_limit(tmp_path, edge, mv, fails):
+@pytest.mark.parametrize("mv, met", either_side("ldo.limits.toml", "load_step", "max"))
+def test_deviation_just_either_side_of_the_limit(tmp_path, edge, mv, met):
     dead = {"dead_rise": 10e-9, "dead_fall": 10e-9}
     dead[f"dead_{edge}"] = dead_for(mv)
     deviation = step(tmp_path, "dead_time", **dead)["deviation_mv"]
     assert deviation == pytest.approx(mv, rel=0.002)
-    assert (deviation > limit("ldo.limits.toml", "load_step", "max")) == fails
+    assert meets(deviation, "ldo.limits.toml", "load_step") == met
 
 
 @pytest.mark.parametrize("ring_high, ring_low", [(2.6e-3, 1.5e-3), (1.5e-3, 2.6e-3), (2.6e-3, 0), (0, 2.6e-3)])
@@ -59,13 +51,17 @@ def test_ringing_in_either_plateau_fails_the_ripple_row(tmp_path, ring_high, rin
     assert figures["ripple_high_mv"] == pytest.approx(2e3 * ring_high, rel=0.013)
     assert figures["ripple_low_mv"] == pytest.approx(2e3 * ring_low, rel=0.013)
     assert figures["ripple_mv"] == pytest.approx(5.2, rel=0.013)
-    assert figures["ripple_mv"] > limit("ldo.toml", "step_ripple", "max")
+    assert not meets(figures["ripple_mv"], "ldo.toml", "step_ripple")
 
 
-def test_ringing_just_inside_passes_the_ripple_row(tmp_path):
-    figures = step(tmp_path, "ringing", ring_high=2.4e-3)
-    assert figures["ripple_mv"] == pytest.approx(4.8, rel=0.013)
-    assert figures["ripple_mv"] < limit("ldo.toml", "step_ripple", "max")
+@pytest.mark.parametrize("plateau", ["high", "low"])
+@pytest.mark.parametrize("mv, met", either_side("ldo.toml", "step_ripple", "max"))
+def test_ringing_just_either_side_of_the_ripple_limit(tmp_path, plateau, mv, met):
+    # at 200 kHz the 50 ns steps sample each peak within 0.05 percent (1 - cos(pi / 100))
+    rings = {"ring_high": 0, "ring_low": 0, f"ring_{plateau}": mv / 2e3}
+    figures = step(tmp_path, "ringing", ring_hz=200e3, **rings)
+    assert figures["ripple_mv"] == pytest.approx(mv, rel=0.001)
+    assert meets(figures["ripple_mv"], "ldo.toml", "step_ripple") == met
 
 
 @pytest.mark.parametrize("printed, message", [

@@ -1,6 +1,6 @@
 import pytest
 
-from benchrun import run_bench
+from benchrun import bench_figures, either_side, meets, run_bench
 from conftest import ROOT
 
 NETLIST = ROOT / "build" / "netlist" / "res_string_large.spice"
@@ -32,3 +32,16 @@ def test_one_longer_segment_reads_back(tmp_path, segment):
     below = [tap + 0.1 if segment == 1 else tap for tap in range(1, 8)]
     expected = [(units / 8.1 / (tap / 8) - 1) * 100 for tap, units in zip(range(1, 8), below)]
     assert found == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("error_pct, met", either_side("primitives.limits.toml", "string_ratio", "min")
+                         + either_side("primitives.limits.toml", "string_ratio", "max"))
+def test_error_either_side_of_its_limits(tmp_path, error_pct, met):
+    # the bottom segment sets tap 1 at the given error, and every tap above it errs less, with the same sign
+    share = 1 + error_pct / 100
+    first = 7 * share / (8 - share)
+    expected = [((tap - 1 + first) / (7 + first) * 8 / tap - 1) * 100 for tap in range(1, 8)]
+    found = bench_figures(tmp_path, "string", "ideal", [], parameters={"first": first})["ratio_error_pct"]
+    assert found == pytest.approx(expected, rel=1e-3)
+    assert max(found, key=abs) == pytest.approx(error_pct, rel=1e-3)
+    assert all(meets(value, "primitives.limits.toml", "string_ratio") for value in found) == met
