@@ -56,6 +56,63 @@ def test_table_matches_operating_point(tmp_path, device, length, vgs):
     assert table["gm_id"][rows][0] == pytest.approx(gm / current, rel=0.03)
 
 
+QUANTITIES = ("ids", "gm", "gds", "vdss", "cgg", "cgsol", "cgdol", "fug")
+
+
+def device_figures(folder, device, length, vgs):
+    """The PSP instance's own operating-point figures at the table's bias."""
+    name = gmid.DEVICES[device]
+    sign = -1 if device == "pmos" else 1
+    probes = [f"@n.xm1.n{name}[{quantity}]" for quantity in QUANTITIES]
+    (folder / ".spiceinit").write_text((ROOT / "tests" / "cases" / "spiceinit").read_text().replace("$PDK_ROOT", KIT))
+    (folder / "op.sp").write_text(f"""single device operating point
+.lib {KIT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.temp 27
+xm1 d g 0 0 {name} w={gmid.WIDTH_UM}u l={length}u ng=1
+vd d 0 {sign * gmid.VDS}
+vg g 0 {sign * vgs}
+.control
+op
+print {" ".join(probes)}
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    found = {}
+    for quantity, probe in zip(QUANTITIES, probes):
+        match = re.search(rf"^{re.escape(probe)} = (\S+)$", done.stdout, re.M)
+        if match:
+            found[quantity] = float(match[1])
+    if done.returncode != 0 or len(found) != len(QUANTITIES):
+        raise RuntimeError(f"ngspice gave no operating point ({done.returncode}):\n{done.stdout[-2000:]}\n"
+                           f"{done.stderr[-2000:]}")
+    return found
+
+
+# PSP's fug is gm / (2 pi (cgg + cgsol + cgdol)), which the 1 MHz AC point of the table also measures; the
+# intrinsic cgg alone leaves out the overlaps and overstates fT. Where 2 ID / gm, the square-law saturation
+# voltage, stands beside vdss, vdss comes out lower: at l=2u by 0.03 V with gm/ID near 8.4 and by 0.13 V near
+# 3.5 for nmos, and by 0.04 V near 9.7 for pmos. The headroom rows add 0.1 V to vdss, which covers that gap only
+# away from strong inversion.
+@pytest.mark.parametrize("device, length, vgs", [("nmos", 2.0, 0.8), ("nmos", 2.0, 1.2), ("pmos", 1.0, 0.8)])
+def test_table_row_matches_the_device_figures(tmp_path, device, length, vgs):
+    table = gmid.load(device, "tt", 27)
+    rows = np.isclose(table["l_um"], length) & np.isclose(table["vgs"], vgs)
+    assert np.count_nonzero(rows) == 1
+    row = {column: table[column][rows][0] for column in gmid.COLUMNS}
+    op = device_figures(tmp_path, device, length, vgs)
+    gate = op["cgg"] + op["cgsol"] + op["cgdol"]
+    assert row["id_per_w"] == pytest.approx(op["ids"] / (gmid.WIDTH_UM * 1e-6), rel=0.002)
+    assert row["gm_id"] == pytest.approx(op["gm"] / op["ids"], rel=0.002)
+    assert row["gm_gds"] == pytest.approx(op["gm"] / op["gds"], rel=0.002)
+    assert row["vdsat"] == pytest.approx(op["vdss"], rel=0.002)
+    assert op["fug"] == pytest.approx(op["gm"] / (2 * np.pi * gate), rel=0.002)
+    assert row["ft_hz"] == pytest.approx(op["fug"], rel=0.02)
+    assert row["ft_hz"] < 0.95 * op["gm"] / (2 * np.pi * op["cgg"])
+    square_law = 2 * op["ids"] / op["gm"]
+    assert square_law - 0.15 < row["vdsat"] < square_law
+
+
 # lookup
 
 @pytest.mark.parametrize("device, length", [("nmos", 2.0), ("pmos", 1.0), ("nmos", 0.45), ("pmos", 10.0)])
