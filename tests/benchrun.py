@@ -44,7 +44,8 @@ def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="
         except ValueError:
             raise BenchError(f"the {deck_path.stem} bench printed {name} = {value}, which is not a number") from None
     if done.returncode != 0 or not figures:
-        raise BenchError(f"ngspice printed no figure ({done.returncode}):\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+        raise BenchError(f"ngspice printed no figure ({done.returncode}):\n{done.stdout[-2000:]}\n"
+                         f"{done.stderr[-2000:]}")
     return {name: values[0] if len(values) == 1 else values for name, values in figures.items()}
 
 
@@ -97,4 +98,6 @@ def either_side(config, row, key, share=0.01):
     step = abs(bound) * share
     if step == 0:
         raise ValueError(f"signoff/{config} row {row} has a {key} of zero, which no share can step past")
-    return [(bound - step, True), (bound + step, False)] if key == "max" else [(bound + step, True), (bound - step, False)]
+    if key == "max":
+        return [(bound - step, True), (bound + step, False)]
+    return [(bound + step, True), (bound - step, False)]

@@ -92,8 +92,8 @@ def test_noise_reads_the_resistor(tmp_path):
     assert figures(tmp_path, "noise", "1u")["vout_nv_100k"] == pytest.approx(expected, rel=0.002)
 
 
-@pytest.mark.parametrize("row, density, met", [("noise", *case) for case in either_side("ldo.limits.toml", "noise", "max")]
-                         + [("noise_budget", *case) for case in either_side("ldo.limits.toml", "noise_budget", "max")])
+@pytest.mark.parametrize("row, density, met", [(row, *case) for row in ("noise", "noise_budget")
+                                               for case in either_side("ldo.limits.toml", row, "max")])
 def test_noise_either_side_of_its_limits(tmp_path, row, density, met):
     # a resistor from a node of its own to VSS adds its noise to VOUT through a second copy of the ripple source,
     # and leaves the operating point alone
