@@ -90,9 +90,9 @@ print {" ".join(probes)}
 
 
 # PSP's fug is gm / (2 pi (cgg + cgsol + cgdol)), which the 1 MHz AC point of the table also measures; the
-# intrinsic cgg alone leaves out the overlaps and overstates fT. Where 2 ID / gm, the square-law saturation
-# voltage, stands beside vdss, vdss comes out lower: at l=2u by 0.03 V with gm/ID near 8.4 and by 0.13 V near
-# 3.5 for nmos, and by 0.04 V near 9.7 for pmos. The headroom rows add 0.1 V to vdss, which covers that gap only
+# intrinsic cgg alone leaves out the overlaps and overstates fT. Beside 2 ID / gm, the square-law saturation
+# voltage, vdss comes out lower at all three rows: by 0.03 V (nmos, l=2u, gm/ID 8.4), 0.13 V (nmos, l=2u,
+# gm/ID 3.5) and 0.04 V (pmos, l=1u, gm/ID 9.7). The headroom rows add 0.1 V to vdss, which covers that gap only
 # away from strong inversion.
 @pytest.mark.parametrize("device, length, vgs", [("nmos", 2.0, 0.8), ("nmos", 2.0, 1.2), ("pmos", 1.0, 0.8)])
 def test_table_row_matches_the_device_figures(tmp_path, device, length, vgs):
