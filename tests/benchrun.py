@@ -2,12 +2,17 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 
 import pytest
 
 from conftest import ROOT
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+class BenchError(RuntimeError):
+    """A bench that could not run or printed no usable figure, kept apart from the AssertionError of a comparison."""
 
 
 def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="tt", temp=27, vdd=3.3, passives="typ",
@@ -25,7 +30,7 @@ def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="
     body = "\n".join(deck)
     for old, new in substitutions:
         if old not in body:
-            raise AssertionError(f"{old!r} is not in {deck_path}")
+            raise BenchError(f"{old!r} is not in {deck_path}")
         body = body.replace(old, new)
     (folder / "dut.spice").write_text(netlist_text)
     (folder / "run.sp").write_text(f"{title}\n.lib {models}/cornerMOShv.lib mos_{corner}\n"
@@ -34,9 +39,13 @@ def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     figures = {}
     for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", done.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
+        try:
+            figures.setdefault(name, []).append(float(value))
+        except ValueError:
+            raise BenchError(f"the {deck_path.stem} bench printed {name} = {value}, which is not a number") from None
     if done.returncode != 0 or not figures:
-        raise AssertionError(f"ngspice printed no figure ({done.returncode}):\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+        raise BenchError(f"ngspice printed no figure ({done.returncode}):\n{done.stdout[-2000:]}\n"
+                         f"{done.stderr[-2000:]}")
     return {name: values[0] if len(values) == 1 else values for name, values in figures.items()}
 
 
@@ -49,14 +58,46 @@ def bench_figures(folder, bench, standin, names, substitutions=(), edits=(), par
         text = (ROOT / "tests" / "cases" / f"{bench}_{standin}.spice").read_text()
         for old, new in edits:
             if old not in text:
-                raise AssertionError(f"{old!r} is not in the {standin} stand-in")
+                raise BenchError(f"{old!r} is not in the {standin} stand-in")
             text = text.replace(old, new)
         for name, value in (parameters or {}).items():
             text, count = re.subn(rf" {name}=\S+", f" {name}={value:g}", text)
-            assert count == 1, name
+            if count != 1:
+                raise BenchError(f"the {standin} stand-in sets {name} {count} times")
         figures = run_bench(folder, bench, "ldo", substitutions, text, **options)
     for name in names:
         value = figures.get(name)
         if not isinstance(value, float) or not math.isfinite(value):
-            raise AssertionError(f"the {bench} bench printed no single finite {name}: {value!r}")
+            raise BenchError(f"the {bench} bench printed no single finite {name}: {value!r}")
     return figures
+
+
+def spec_row(config, row):
+    """One row of signoff/CONFIG, the specification's own limits file or the project's configuration."""
+    rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]
+    found = [spec for spec in rows if spec["name"] == row]
+    if len(found) != 1:
+        raise KeyError(f"signoff/{config} has {len(found)} rows named {row}")
+    return found[0]
+
+
+def limit(config, row, key):
+    return spec_row(config, row)[key]
+
+
+def meets(value, config, row):
+    spec = spec_row(config, row)
+    if "min" not in spec and "max" not in spec:
+        raise KeyError(f"signoff/{config} row {row} has no limit")
+    return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
+
+
+def either_side(config, row, key, share=0.01):
+    """(value, met) a share of the limit inside it and the same share past it, for parametrized cases."""
+    bound = limit(config, row, key)
+    step = abs(bound) * share
+    if step == 0:
+        raise ValueError(f"signoff/{config} row {row} has a {key} of zero, which no share can step past")
+    if key == "max":
+        return [(bound - step, True), (bound + step, False)]
+    return [(bound + step, True), (bound - step, False)]

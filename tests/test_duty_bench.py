@@ -1,7 +1,7 @@
 import pytest
 
-from benchrun import bench_figures
-from test_step_bench import limit
+from benchrun import BenchError, bench_figures, either_side, meets
+from conftest import ROOT
 
 NAMES = ("vout_min_v", "vout_max_v")
 
@@ -36,25 +36,31 @@ def test_lowest_sag_of_the_three_periods(tmp_path, first, last):
     assert duty(tmp_path, "shapes", down1=first, down3=last)["vout_min_v"] == pytest.approx(1.17, abs=1e-6)
 
 
-@pytest.mark.parametrize("depth, fails", [(0.037, True), (0.035, False)])
-def test_sag_just_either_side_of_the_limit(tmp_path, depth, fails):
-    low = duty(tmp_path, "shapes", down2=depth)["vout_min_v"]
-    assert low == pytest.approx(1.2 - depth, abs=1e-6)
-    assert (low < limit("ldo.limits.toml", "duty_low", "min")) == fails
+@pytest.mark.parametrize("low, met", either_side("ldo.limits.toml", "duty_low", "min"))
+def test_sag_just_either_side_of_the_limit(tmp_path, low, met):
+    value = duty(tmp_path, "shapes", down2=1.2 - low)["vout_min_v"]
+    assert value == pytest.approx(low, abs=1e-6)
+    assert meets(value, "ldo.limits.toml", "duty_low") == met
 
 
-@pytest.mark.parametrize("height, fails", [(0.037, True), (0.035, False)])
-def test_peak_just_either_side_of_the_limit(tmp_path, height, fails):
-    high = duty(tmp_path, "shapes", up2=height)["vout_max_v"]
-    assert high == pytest.approx(1.2 + height, abs=1e-6)
-    assert (high > limit("ldo.limits.toml", "duty_high", "max")) == fails
+@pytest.mark.parametrize("high, met", either_side("ldo.limits.toml", "duty_high", "max"))
+def test_peak_just_either_side_of_the_limit(tmp_path, high, met):
+    value = duty(tmp_path, "shapes", up2=high - 1.2)["vout_max_v"]
+    assert value == pytest.approx(high, abs=1e-6)
+    assert meets(value, "ldo.limits.toml", "duty_high") == met
 
 
-@pytest.mark.parametrize("printed", ["", "echo vout_min_v = 1.1V\n", "echo vout_min_v = nan\n",
-                                     "echo vout_min_v = 1.19\necho vout_min_v = 1.18\n"])
-def test_missing_or_garbled_figure_fails(tmp_path, printed):
-    with pytest.raises((AssertionError, ValueError)):
-        duty(tmp_path, "shapes", [("print vout_min_v\n", printed)])
+@pytest.mark.parametrize("printed, message", [
+    ("", r"printed no single finite vout_min_v: None"),
+    ("echo vout_min_v = 1.19V\n", r"printed vout_min_v = 1.19V, which is not a number"),
+    ("echo vout_min_v = nan\n", r"printed no single finite vout_min_v: nan"),
+    ("echo vout_min_v = 1.19\necho vout_min_v = 1.18\n", r"printed no single finite vout_min_v: \[1\.19, 1\.18\]"),
+])
+def test_missing_or_garbled_figure_fails(tmp_path, printed, message):
+    line = "print vout_min_v\n"
+    assert line in (ROOT / "benches" / "duty.sp").read_text()
+    with pytest.raises(BenchError, match=message):
+        duty(tmp_path, "shapes", [(line, printed)])
 
 
 def test_maximum_step_leaves_the_schematic_figures_alone(tmp_path):

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from benchrun import bench_figures
+from benchrun import BenchError, bench_figures, either_side, meets
 from conftest import ROOT
 from test_filter_corner import schematic
 
@@ -68,6 +68,41 @@ def test_peak_is_the_greater_of_both_runs(tmp_path, standin, peak_v):
     assert settle(tmp_path, standin)["vout_peak_v"] == pytest.approx(peak_v, abs=0.5e-3)
 
 
+def time_constant(settling_us):
+    low, high = 1e-9, 1e-3
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if ramp_settling_us(middle) < settling_us else (low, middle)
+    return math.sqrt(low * high)
+
+
+def beside(total, other):
+    return 1 / (1 / total - 1 / other)
+
+
+@pytest.mark.parametrize("settling_us, met", either_side("ldo.limits.toml", "settling", "max"))
+def test_settling_either_side_of_its_limit(tmp_path, settling_us, met):
+    # the switch is held closed by VIN, so both runs see one time constant, set by the fast resistor
+    fast = beside(time_constant(settling_us) / 1e-9, 200e3) - 1e-3
+    edits = [("Sfast S N FAST_SET VSS", "Sfast S N VIN VSS"), ("Rfast VREF S 2.020202k", f"Rfast VREF S {fast:.9g}")]
+    figures = settle(tmp_path, "rc", edits=edits)
+    assert figures["t_settle_us"] == pytest.approx(settling_us, rel=0.002)
+    assert meets(figures["t_settle_us"], "ldo.limits.toml", "settling") == met
+
+
+@pytest.mark.parametrize("speedup, met", either_side("ldo.limits.toml", "speedup", "min"))
+def test_speedup_either_side_of_its_limit(tmp_path, speedup, met):
+    # the pulsed run settles in 15 us, before FAST_SET falls, and the held-low run takes the given multiple of that.
+    # At 5 us steps, a fifth of its time constant, the held-low run decays about 0.3 percent early.
+    slow = time_constant(15 * speedup) / 1e-9
+    fast = beside(time_constant(15) / 1e-9, slow) - 1e-3
+    edits = [("Rslow VREF N 200k", f"Rslow VREF N {slow:.9g}"), ("Rfast VREF S 2.020202k", f"Rfast VREF S {fast:.9g}")]
+    figures = settle(tmp_path, "rc", edits=edits)
+    assert figures["t_settle_us"] == pytest.approx(15, rel=0.002)
+    assert figures["speedup"] == pytest.approx(speedup, rel=0.006)
+    assert meets(figures["speedup"], "ldo.limits.toml", "speedup") == met
+
+
 # only the pulsed run is kicked, at the end of the falling edge of FAST_SET
 @pytest.mark.parametrize("offset", [-0.002, 0.002])
 def test_peak_either_side_of_its_limit(tmp_path, offset):
@@ -77,11 +112,17 @@ def test_peak_either_side_of_its_limit(tmp_path, offset):
     assert (figures["vout_peak_v"] <= PEAK_LIMIT_V) == (offset < 0)
 
 
-@pytest.mark.parametrize("printed", ["", "echo t_settle_us = 23us\n", "echo t_settle_us = nan\n",
-                                     "echo t_settle_us = 23\necho t_settle_us = 24\n"])
-def test_missing_or_garbled_figure_fails(tmp_path, printed):
-    with pytest.raises((AssertionError, ValueError)):
-        settle(tmp_path, "rc", [("print t_settle_us\n", printed)])
+@pytest.mark.parametrize("printed, message", [
+    ("", r"printed no single finite t_settle_us: None"),
+    ("echo t_settle_us = 23us\n", r"printed t_settle_us = 23us, which is not a number"),
+    ("echo t_settle_us = nan\n", r"printed no single finite t_settle_us: nan"),
+    ("echo t_settle_us = 23\necho t_settle_us = 24\n", r"printed no single finite t_settle_us: \[23\.0, 24\.0\]"),
+])
+def test_missing_or_garbled_figure_fails(tmp_path, printed, message):
+    line = "print t_settle_us\n"
+    assert line in (ROOT / "benches" / "settle.sp").read_text()
+    with pytest.raises(BenchError, match=message):
+        settle(tmp_path, "rc", [(line, printed)])
 
 
 def test_held_low_follows_r_f_c_f_on_the_schematic(tmp_path):
