@@ -21,8 +21,16 @@ def main():
     for instance in top.each_inst():
         child = instance.cell
         box = instance.dbbox()
-        area = pya.Region(child.begin_shapes_rec(mim)).area() * layout.dbu ** 2 if mim is not None else 0.0
-        rows.append((child.name, box.width(), box.height(), box.width() * box.height(), area))
+        plates = pya.Region()
+        if mim is not None:
+            own = pya.Region(child.begin_shapes_rec(mim))
+            for place in instance.cell_inst.each_cplx_trans():
+                plates.insert(own.transformed(place))
+        rows.append((child.name, box.width(), box.height(), box.width() * box.height(),
+                     plates.merged().area() * layout.dbu ** 2))
+    if not rows:
+        print(f"render: {cell} places no block", file=sys.stderr)
+        return 1
     lines = [f"{'block':<22}{'width um':>10}{'height um':>11}{'area um2':>11}{'MIM um2':>10}"]
     for name, across, up, area, capacitor in rows:
         lines.append(f"{name:<22}{across:>10.1f}{up:>11.1f}{area:>11.0f}{capacitor:>10.0f}")

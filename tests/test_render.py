@@ -45,20 +45,17 @@ def test_blocks_and_mim_areas(tmp_path, cases):
     assert (tmp_path / "picture.png").stat().st_size > 0
 
 
-# the table takes one row per instance and the MIM area of one copy of its cell
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="legrid:miss:render_array: an arrayed block counts the MIM area of one copy")
 def test_arrayed_block_counts_every_copy(tmp_path, cases):
     rows = breakdown(tmp_path, cases / "arrayed.gds")
     assert rows["block_a"][:3] == [70.0, 10.0, 700]
     assert rows["block_a"][3] == 3 * 46
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="legrid:miss:render_no_blocks: a top cell without blocks gives a table of zeros")
 def test_cell_without_blocks_fails(tmp_path, cases):
     done = render(tmp_path, cases / "no_blocks.gds")
     assert done.returncode != 0
+    assert "places no block" in done.stderr
+    assert not (tmp_path / "table.txt").exists()
 
 
 @pytest.mark.parametrize("name, cell, message", [
