@@ -8,7 +8,10 @@ RING_CELLS := guard_ring_small guard_ring_large
 comma := ,
 empty :=
 space := $(empty) $(empty)
-KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR)/$(PYLIB) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# every KLayout and sign-off run gets a TMPDIR of its own under build/tmp
+WITH_TMPDIR := $(CURDIR)/scripts/with_tmpdir.sh
+KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR)/$(PYLIB) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+    $(WITH_TMPDIR) klayout klayout -zz
 
 LIBRARY := $(wildcard legrid/*.py legrid/primitives/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -59,8 +62,9 @@ test: all check
 # both sign-off runs start together; each log is printed whole when both are done
 signoff: all
 	@mkdir -p build
-	@signoff run signoff/primitives.toml > build/signoff-primitives.txt 2>&1 & primitives=$$!; \
-	signoff run signoff/ldo.toml > build/signoff-ldo.txt 2>&1; ldo=$$?; \
+	@$(WITH_TMPDIR) signoff-primitives signoff run signoff/primitives.toml > build/signoff-primitives.txt 2>&1 & \
+	primitives=$$!; \
+	$(WITH_TMPDIR) signoff-ldo signoff run signoff/ldo.toml > build/signoff-ldo.txt 2>&1; ldo=$$?; \
 	wait $$primitives; primitives=$$?; \
 	cat build/signoff-primitives.txt build/signoff-ldo.txt; \
 	test $$primitives -eq 0 -a $$ldo -eq 0
