@@ -23,6 +23,28 @@ because KLayout runs that Python. Every layout step runs as `klayout -zz -r` wit
 and `KLAYOUT_PATH` at the kit's libs.tech/klayout, prints the laygo2 version that it loaded and stops with an error
 when laygo2 does not import. There is no fallback to plain klayout.db.
 
+Every KLayout run and every sign-off run gets a temporary folder of its own under build/tmp
+(scripts/with_tmpdir.sh in the Makefile, `klayout()` and `kit_env()` in tests/conftest.py), which is removed when
+the run or the test session ends. The kit's SG13_dev library writes its PCell modules into `TMPDIR` under fixed
+names and deletes them once loaded, so runs that share one folder can fail with FileNotFoundError.
+
+### Continuous integration
+
+`.ci/run` runs `make test` and prints signoff/pending. It does not depend on the caller's `PATH` or Python, so it
+can be started in a bare environment such as `env -i PATH=/usr/sbin:/usr/bin:/sbin:/bin HOME=$(mktemp -d)`, where
+python3 is Debian's /usr/bin/python3 and refuses pip installs. It installs the following.
+
+| What | Where | How |
+|---|---|---|
+| make, patch, git, python3-pip, python3-venv, where missing | the system | apt-get |
+| pytest and numpy at the versions in .ci/requirements.txt, klayout at the version of the `klayout` tool | build/venv | pip in a venv made by /usr/bin/python3 |
+| laygo2 0.6.9 and matplotlib | build/pylib | `make setup` |
+
+/usr/local/bin is put first on `PATH`. pytest and the netlist writer run with build/venv/bin/python (the Makefile
+takes it as `PYTHON` once it exists) and the kit's DRC script in tests/test_checks.py runs with it through
+`PYTHON_EXE`. KLayout, ngspice, `signoff` and the kit at `$PDK_ROOT/ihp-sg13g2` are not served by a package
+registry. When one of them is missing, `.ci/run` stops before installing anything and names each one.
+
 ## Outputs
 
 | Path | Contents |
