@@ -43,7 +43,8 @@ python3 is Debian's /usr/bin/python3 and refuses pip installs. It installs the f
 /usr/local/bin is put first on `PATH`. pytest and the netlist writer run with build/venv/bin/python (the Makefile
 takes it as `PYTHON` once it exists) and the kit's DRC script in tests/test_checks.py runs with it through
 `PYTHON_EXE`. KLayout, ngspice, `signoff` and the kit at `$PDK_ROOT/ihp-sg13g2` are not served by a package
-registry. When one of them is missing, `.ci/run` stops before installing anything and names each one.
+registry. When one of them is missing or does not start, `.ci/run` stops before installing anything and names each
+one.
 
 ## Outputs
 
