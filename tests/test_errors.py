@@ -1,4 +1,5 @@
 import subprocess
+import sys
 
 import pytest
 
@@ -39,7 +40,7 @@ def test_unknown_kit(tmp_path, pylib):
     assert done.returncode != 0
     assert "unknown kit 'nokit'" in done.stderr
     assert written == []
-    netlist = subprocess.run(["python3", "scripts/netlist.py", "--out", str(tmp_path / "netlist")], cwd=ROOT,
+    netlist = subprocess.run([sys.executable, "scripts/netlist.py", "--out", str(tmp_path / "netlist")], cwd=ROOT,
                              env=kit_env(LEGRID_KIT="nokit"), capture_output=True, text=True)
     assert netlist.returncode != 0 and "unknown kit 'nokit'" in netlist.stderr
     assert not (tmp_path / "netlist").exists()

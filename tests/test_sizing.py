@@ -1,4 +1,5 @@
 import subprocess
+import sys
 
 from conftest import ROOT
 
@@ -6,7 +7,7 @@ LDO = ROOT / "cells" / "ldo.spice"
 
 
 def sizing(*args):
-    return subprocess.run(["python3", "scripts/sizing.py", *args], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return subprocess.run([sys.executable, "scripts/sizing.py", *args], cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
 def instance(name):
