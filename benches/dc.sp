@@ -18,6 +18,9 @@ Xdut vin 0 vout vout vref en fast ldo
 .nodeset v(xdut.d1)=1.03 v(xdut.d2)=1.03 v(xdut.cx)=1.03 v(xdut.tail)=0.29
 .nodeset v(xdut.nb)=0.87 v(xdut.vc1)=0.87 v(xdut.vc)=1.96 v(xdut.bt)=0.4
 
+* the default solver, because KLU's operating point fails on some faulted netlists
+.options sparse
+
 .control
 * from the nodeset the op would stop a few mV short at the pass gate under the default reltol
 option reltol=1e-5
