@@ -335,7 +335,7 @@ project before it rebuilds the layout. The figures are from the run on commit 12
      - six of the twelve tail units drawn as dummies, in both
      - load_step, 122.6 mV (ss, 125 C, 2.7 V)
    * - cascode_gate_vin
-     - both output cascode gates on VIN, in both
+     - the gates of both amplifier cascodes (XMc1 on the diode side, XMc2 on the output side) on VIN, in both
      - headroom_bottom, 3.4 mV (ss, -40 C, 2 mA)
    * - guard_ring_deleted
      - the input pair's substrate ring left out by the generator, its label kept

@@ -478,7 +478,7 @@ schematic.
      - phase_margin, 28.7 deg at ff, 125 C, 2.7 V, 10 uA, and no crossing at ss, -40 C, 3.6 V, 200 uA
    * - mirror_doubled (XMp2 and XMp3 twice as wide)
      - quiescent, 47.6 uA at ff, 125 C, 3.6 V
-   * - cascode_gate_vin (both output cascode gates on VIN)
+   * - cascode_gate_vin (the gates of both amplifier cascodes, XMc1 and XMc2, on VIN)
      - headroom_bottom, 3.3 mV at ss, -40 C, 2 mA
    * - fast_set_open (the fast-set transmission gate left out)
      - settling, 100 us (the pulsed run's length) at every point

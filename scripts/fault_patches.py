@@ -71,8 +71,9 @@ make("cascode_gate_vin", [
  (L, '''"ldo_ncasc1", N, 55020, 2000, 6, "O1", "VC", "D1", "VSS"''', '''"ldo_ncasc1", N, 55020, 2000, 6, "O1", "VIN", "D1", "VSS"'''),
  (S, "XMc1 O1 VC D1 VSS", "XMc1 O1 VIN D1 VSS"),
  (S, "XMc2 GATE VC D2 VSS", "XMc2 GATE VIN D2 VSS")],
-"""Deliberate test bug: the gates of both output cascodes are tied to VIN instead of VC, in the layout generator and
-in the schematic alike. The headroom_bottom row must fail.""")
+"""Deliberate test bug: the gates of both NMOS cascodes of the error amplifier, XMc1 on the diode side and XMc2 on
+the output side, are tied to VIN instead of VC, in the layout generator and in the schematic alike. The
+headroom_bottom row must fail.""")
 make("guard_ring_deleted_ldo", [
  ("legrid/primitives/mos_layout.py", '''    rings.tie_ring(design, library, tie, 0, taps[0], outer, top, array.bulk)
 ''', '''    ring = laygo2.object.database.Design(name="ring", libname="legrid")
