@@ -1,6 +1,6 @@
 * low-noise 1.2 V regulator: filtered reference, fast-set pre-charge, NMOS-input amplifier, C_C into the output cascode,
 * C_R into the load cascode
-* the R_F segment and pass unit lines were typed out by a loop
+* no script writes this file: each R_F segment and each pass unit is an instance line of its own, edited in place
 
 .subckt ldo VIN VSS VOUT FB VREF EN FAST_SET
 

@@ -2,7 +2,7 @@ LDO layout
 ==========
 
 The regulator's top cell, ldo, is drawn by layout/ldo.py from the primitive generators and written to
-build/gds/ldo.gds by ``make layout``. It is compared by LVS with cells/ldo.spice, which stays hand-written, so that
+build/gds/ldo.gds by ``make layout``. It is compared by LVS with cells/ldo.spice, which no script writes, so that
 the layout code and the schematic are two independent descriptions. The schematic lists the same devices that the
 layout draws (resistors in their segments, the pass device in its five units), so the comparison is one to one
 before signoff merges parallel devices and series resistors.
