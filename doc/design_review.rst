@@ -1,17 +1,30 @@
 Design review
 =============
 
-The tables below hold the findings of the design review of the Legrid plan
-(R1 to R10) and the cases of a second review of the plan (C1 to C3). The fixes
-for R1 to R10 are written into the Legrid architecture, and no requirement was
-eased. The failing case is the condition in which the design or the flow fails
-without the fix. Severity is the rating given by the design review. The fix
-column gives the change to the plan, or the reason why none was made. The
+Each table below holds the findings of one review of the plan, the schematic
+or the layout, with the fix for each and the test or run that covers it. The
+fixes for R1 to R10 are written into the Legrid architecture, and no
+requirement was eased. The failing case is the condition in which the design or
+the flow fails without the fix. Severity is the rating given by the review. The
+fix column gives the change to the plan, or the reason why none was made. The
 coverage column names the part of the work that carries the test or run, and
-then the bench, row or test itself. Status is closed when that test or run is
-in place, and open when its part is not built yet. The figures in the failing
-case and fix columns of Table 1 are the estimates and targets of the design
-review of the plan, not runs of the project.
+then the bench, row or test itself.
+
+Status is given for commit 6bb74d7. A finding is closed when the test or run
+that covers it is in place and passes, and open otherwise. Rows on the
+extracted netlist are those of ``signoff run signoff/ldo.toml`` on commit
+1220af0 (LDO layout document, Rows after extraction). The layout, the
+schematic, the benches and the sign-off configuration are the same at commit
+6bb74d7 apart from comments, and the only pending row of the regulator there is
+ldo:spec:headroom_top.
+
+The figures in the failing case and fix columns of Table 1, and in the failing
+case column of Table 5, are the estimates and targets of the document Design
+review of the Legrid plan (its first and second rounds), not runs of the
+project. Every other figure names the run that gave it: a bench of the project
+on a named commit, or a study under studies/ that repeats it. Runs made during
+a review that are not kept in the repository are named as such, and their
+figures are not given.
 
 Design review of the plan
 -------------------------
@@ -40,11 +53,13 @@ Design review of the plan
        signoff sim signoff/ldo.toml headroom --schematic --at
        iload=0,10u,2m --at temp=-40,125 on commit 4a299c0 gives at least
        0.31 V above the pass gate and 0.43 V below it, VOUT 1.1999 to
-       1.2008 V. On the schematic with C_C into the cascode the
-       headroom_top row (room above the pass gate for the PMOS load) is
-       missed at zero load and 125 C, 0.314 V against 0.37 V, and with the
-       cascoded load of the boost 0.331 V against 0.59 V.
-     - open (pending rows headroom_top and headroom_top/schematic)
+       1.2008 V. With the cascoded load of the boost the headroom_top row
+       (room above the pass gate for the PMOS load) is missed at zero load,
+       ff, 125 C, 0.331 V against 0.59 V on the extracted netlist, because
+       the load and its cascode share the pass device's VSG
+       (studies/ldo_load_cascode, Table 6, B2).
+     - open (pending row ldo:spec:headroom_top). The vout row and the other
+       headroom rows are met on the extracted netlist.
    * - R2
      - Quiescent current passes the specification's 30 uA limit at the worst
        corner. At ff with rhigh at bcs, 125 C and 3.6 V a constant-gm bias
@@ -58,7 +73,8 @@ Design review of the plan
        extraction, where the mirror-ratio fault must fail. signoff run
        signoff/ldo.toml on commit 9523f94 gives 16.7 uA there on the
        schematic.
-     - schematic done, open until extraction
+     - closed. The quiescent row reads 27.16 uA on the extracted netlist,
+       and the mirror_doubled fault fails it (LDO layout document, Faults).
    * - R3
      - The transient boost as first drawn cannot supply its current. On a 0 to
        2 mA step in 100 ns at 125 C, a device biased at 1 uA and driven by a
@@ -70,7 +86,10 @@ Design review of the plan
      - Transient benches and layout part. The step bench at ss, -40 C, 2.7 V
        and at ff, 125 C, 3.6 V, printing the boost current and the pass gate.
        The load_step row.
-     - open
+     - closed. The boost is C_R into the load cascode (LDO schematic
+       document, Load-step boost). load_step reads 92.7 mV on the extracted
+       netlist, and the tail_halved fault fails it. The step bench prints
+       neither the boost current nor the pass gate.
    * - R4
      - The filter corner passes the specification's 1 kHz limit at the hot
        fast corner. At ff with bcs passives and 125 C, R_F times C_F falls to
@@ -86,7 +105,9 @@ Design review of the plan
        (tests/test_filter_corner.py), and signoff sim signoff/ldo.toml
        filter --schematic --corner tt --at temp=27 on commit 4a299c0 gives
        435 Hz.
-     - schematic done, open until extraction
+     - closed. filter_corner reads 271 to 804 Hz on the extracted netlist.
+       The hand value is compared with the schematic's values in
+       tests/test_filter_corner.py, not with the extracted ones.
    * - R5
      - A load release leaves VOUT high between bursts. After a 2 mA to 10 uA
        release in 1 us the pass device is off and only the minimum load
@@ -98,7 +119,9 @@ Design review of the plan
      - Transient benches and layout part. The duty bench at ss, -40 C, 2.7 V
        and at ff, 125 C, 3.6 V. The duty_high row and the release half of the
        step bench.
-     - open
+     - closed. duty_high reads 1.2304 V on the extracted netlist, so no
+       output pull-down was added (Table 5, S5, which also corrects the
+       drain rate of this finding).
    * - R6
      - laygo2 does not load in KLayout's Python. The laygo2 wheel declares no
        dependencies, so pip --target installs it without matplotlib, which
@@ -126,7 +149,8 @@ Design review of the plan
        temp=-40,27,125 --at vdd=2.7,3.6 on commit 4a299c0 gives 45.4 to
        59.7 degrees at zero load, and at least 74.8 degrees at the binding
        loads.
-     - schematic done, open until extraction
+     - closed. phase_margin_no_load reads 57.8 degrees on the extracted
+       netlist, so no copy of the pass current was added to the tail.
    * - R8
      - The guard-ring check can be silenced by the fault that it must catch.
        If the requirement came from the generator parameters, a one-line patch
@@ -144,9 +168,10 @@ Design review of the plan
        signoff/primitives.toml deletes the line of the MOS array generator
        that draws the bulk ring, and in `signoff run signoff/primitives.toml`
        the copy's `make check` fails with the guard-ring check's message. The
-       same fault on the ring around the error amplifier comes with the LDO
-       layout part.
-     - closed for the check and the primitives, open for the LDO
+       guard_ring_deleted fault of signoff/ldo.toml leaves out the input
+       pair's ring in the LDO layout, and the copy's `make check` fails with
+       "substrate rings: 16 found, 17 required by the ring table".
+     - closed
    * - R9
      - C_C breaks the area row and slows start-up. At 30 nV/rtHz input noise
        gm1 must be 28 to 46 uS, so a 200 kHz crossover needs C_C of 23 to
@@ -159,7 +184,9 @@ Design review of the plan
        placed over devices where the rules allow.
      - Gm/ID sizing study and schematic part. The area row and the settle
        bench at ss, -40 C, 2.7 V.
-     - open
+     - closed for the settling row (34.1 us on the extracted netlist). Open
+       for the area: the stretch row is missed at 257,279 um2, and nothing
+       is placed under the MIM (Table 7, L5).
    * - R10
      - CI time does not close at the plan's per-run figure. 54 transient runs
        at up to 2 minutes each take 54 minutes on two cores before extraction
@@ -170,7 +197,8 @@ Design review of the plan
        the documentation.
      - Transient benches and layout part. The per-bench times in the CI log,
        summed under 50 minutes.
-     - open
+     - open. The CI time document times every bench run on the extracted
+       netlist, and the settle runs there take longer than 40 s each.
 
 Second review of the plan
 -------------------------
@@ -209,9 +237,9 @@ repository, so their figures are not given.
      - The step bench prints the peak-to-peak VOUT late in the 2 mA and zero
        load plateaus, held to 5 mV in the project's own tests, with a ringing
        case that must fail.
-     - bench and row in place. With the boost (C_R into the load cascode,
-       commit b205733) step_ripple is at most 0.53 uV on the schematic, and
-       no ringing follows either edge. Open until extraction.
+     - closed. With the boost (C_R into the load cascode) step_ripple reads
+       at most 0.76 uV on the extracted netlist, and tests/test_step_bench.py
+       holds a ringing case that must fail.
    * - C2
      - The boost cannot deliver the charge that the pass gate needs on the 0
        to 2 mA step in 100 ns while C_C loads the pass gate.
@@ -221,9 +249,9 @@ repository, so their figures are not given.
        schematic, so the charge of the case was larger still.
      - The boost is sized by the charge that the pass gate needs, and
        load_step is shown on the schematic before layout.
-     - The boost moves the gate without loading it: the schematic of commit
-       b205733 droops and rises at most 83.6 mV (ss, 125 C, 2.7 V) on the
-       step bench, and duty_high is at most 1.2267 V. Open until extraction.
+     - closed. The boost moves the gate without loading it. load_step reads
+       92.7 mV (ss, 125 C, 2.7 V) and duty_high 1.2304 V on the extracted
+       netlist.
    * - C3
      - Miller compensation to the pass gate limits the rejection of VIN at
        100 kHz to about 7 dB, against the specification's stretch psrr limit
@@ -238,7 +266,8 @@ repository, so their figures are not given.
        of the row.
      - C_C to the source of the output-side cascode, damped by C_M and R_M,
        after the design review of the revised compensation (Table 5).
-     - closed, psrr met on the schematic
+     - closed. The psrr stretch row reads 37.5 dB on the extracted
+       netlist.
 
 Moving C_C to a cascode node changed the plan's compensation, so the
 revision was given its own design review before it was built (Table 5).
@@ -246,13 +275,13 @@ revision was given its own design review before it was built (Table 5).
 Review of the LDO schematic
 ---------------------------
 
-The LDO schematic was reviewed against the plan by one reviewer who had no
-part in it, from the plan, its review, the locked limits, the schematic, the
-sizing script, the benches and the LDO schematic document, with short ngspice
-runs that were not kept. The figures in Table 3 come from the cases of
-python3 studies/miller/run.py, named in each row, on a copy of the schematic
-at commit 4a299c0. A case that drops a device from the copy shows the
-finding on the schematic as it was before its fix. The reviewer found that none of the departures
+The LDO schematic of commit 4a299c0 was reviewed against the plan, its
+review, the locked limits, the sizing script, the benches and the LDO
+schematic document. The short ngspice runs made during that review are not
+kept. The figures in Table 3 come from the cases of python3
+studies/miller/run.py, named in each row, on a copy of the schematic at
+commit 4a299c0. A case that drops a device from the copy shows the finding on
+the schematic as it was before its fix. None of the departures from the plan
 changes the architecture: the cascodes in the amplifier, the resistor tail of
 the bias amplifier and the single fast-set tail device are details inside
 their blocks, and the boost and the output pull-down are missing blocks, not
@@ -281,7 +310,9 @@ different ones.
        droops VOUT to 0.665 V (case load_step_tt).
      - high
      - They come with the transient part, with the step and duty benches.
-     - open (pending rows load_step, duty_low, duty_high)
+     - closed. The boost is C_R into the load cascode. load_step, duty_low
+       and duty_high are met on the extracted netlist, and no output
+       pull-down was needed (Table 5, S5).
    * - Q3
      - VOUT floats to 3.30 V at tt, 3.3 V while EN is low (case
        enable_low_no_pull_down, without the pull-down).
@@ -310,7 +341,7 @@ different ones.
      - low
      - Only during the pre-charge. The settle bench measures settling after
        FAST_SET is released, and the schematic meets the settling row.
-     - open until extraction (pending row settling)
+     - closed. settling reads 34.1 us on the extracted netlist.
    * - Q7
      - C_OUT was 16 units of 65 um by 65 um, 101.4 pF at 1.5 fF/um2, over
        the plan's 100 pF.
@@ -328,7 +359,8 @@ different ones.
      - medium
      - The settle, step and duty benches exist, and the step bench prints
        the late peak-to-peak VOUT of each plateau for the step_ripple row.
-     - open (pending rows settling, load_step, duty_low, duty_high)
+     - closed. settling, load_step, duty_low, duty_high and step_ripple are
+       met on the extracted netlist.
 
 Review of the primitives and the LDO schematic
 ----------------------------------------------
@@ -381,8 +413,8 @@ legrid:miss row of the pending list.
        the kit's deck, so the check now measures as the deck does (Euclidian,
        with a least projection).
      - tests/test_checks.py test_guard_ring, test_wide_space,
-       test_wide_space_width_threshold, test_against_kit_deck (28 cases
-       compared with the kit's deck)
+       test_wide_space_width_threshold, test_against_kit_deck (each case
+       also compared with the kit's deck)
    * - Gate length off the 5 nm grid
      - The PCell rounded the length down, so layout and netlist differed by up
        to 4 nm and DRC and LVS passed.
@@ -435,7 +467,8 @@ legrid:miss row of the pending list.
        test_example_needs_its_own_ring_table
    * - Loop bench
      - A stand-in with a pole at 1 kHz and a Q of 30 at 10 MHz, which is
-       unstable, read 89.9 degrees. The bias-loop deck read the same way.
+       unstable, was read as stable, because the bench took the margin at
+       the first crossing only. The bias-loop deck read the same way.
      - benches/loop.sp prints the least margin over every 0 dB crossing, and
        a margin of zero or less where the gain is above 0 dB at a phase lag of
        180 degrees. The bias-loop test runs the same deck.
@@ -462,8 +495,9 @@ legrid:miss row of the pending list.
      - tests/test_sizing.py test_fixed_switch_is_checked,
        test_extra_instance_is_found
    * - Device limits in the schematic
-     - Fingers of 27.5, 14.5 and 13 um and a 15 pF cap_cmim were over the
-       kit's 10 um and 8 pF.
+     - Fingers of 27.5, 14.5 and 13 um and a 15 pF cap_cmim in
+       cells/ldo.spice before commit be2296c were over the kit's 10 um and
+       8 pF.
      - The fingers are split with ng, and C_C into units of at most 8 pF.
      - tests/test_schematic_sizes.py test_every_device_is_within_the_kit,
        test_device_past_a_limit_fails
@@ -492,11 +526,12 @@ Design review of the revised compensation
 The plan was revised to take C_C to the source of the output-side cascode,
 with C_M and R_M from VOUT to the pass gate, a decoupled cascode gate, a bias
 start-up and a transient boost still to be designed. The revision was
-reviewed by one reviewer with no part in it, recorded in the Legrid design
-review, section Review of the revised compensation (second round). Its
-findings are S1 to S5 there and below. The schematic figures come from
-``signoff run signoff/ldo.toml`` on the schematic of commit 6f85d4d, and the
-studies named in the LDO schematic document.
+reviewed from the plan, the limits, the studied schematic and the open
+issues, and the review is recorded in the document Design review of the
+Legrid plan, section Review of the revised compensation (second round). Its
+findings are S1 to S5 there and below. The figures in the fix column come
+from ``signoff run signoff/ldo.toml`` on the schematic of commit 6f85d4d, and
+from the studies named in each row.
 
 .. list-table:: Table 5. Findings of the design review of the revised compensation
    :header-rows: 1
@@ -514,13 +549,15 @@ studies named in the LDO schematic document.
      - high
      - C_C is 5.05 pF in four units of 29 um, sized for the 10 uA margin:
        at least 66.0 degrees from 10 uA to 2 mA, 45.7 degrees at zero load.
-       Units of 28 um gave 63.1 and 43.2 degrees (studies/ldo_compensation).
-       With one unit of four the margin falls to 24.1 degrees.
-     - The comp_cap_quarter fault, caught by the phase_margin row on the
-       schematic. With the boost, C_R also feeds VOUT into a cascode source,
-       and C_C alone at a quarter keeps 58.5 degrees, so the fault quarters
-       C_C and C_R together (28.6 degrees) and C_C alone is the listed miss
-       legrid:miss:cc_quarter_alone.
+       Units of 28 um gave 63.1 and 43.2 degrees, and with one unit of four
+       the margin falls to 24.1 degrees (studies/ldo_compensation/run.sh, on
+       copies of commit 13d22a9).
+     - The comp_cap_quarter fault, caught by the phase_margin row. With the
+       boost, C_R also feeds VOUT into a cascode source, and C_C alone at a
+       quarter keeps 58.5 degrees (studies/ldo_boost/run.sh, cc_quarter), so
+       the fault quarters C_C and C_R together, which reads 25.6 degrees on
+       the extracted netlist (LDO layout document, Faults). C_C alone is the
+       listed miss legrid:miss:cc_quarter_alone. Closed.
    * - S2
      - With the fast-set switch open a pulsed run found no settling time, and
        a void run is no catch.
@@ -535,8 +572,8 @@ studies named in the LDO schematic document.
      - medium
      - scripts/ci_time.py times every run of every bench at every corner,
        and the CI time document keeps the table and the sum.
-     - The CI time document, with every run timed on the schematic with the
-       boost. Open until the extracted netlist is timed.
+     - The CI time document, with every run of every bench timed on the
+       extracted netlist of commit 1220af0. Closed.
    * - S4
      - The quiescent budget broke its own gate with the boost, and the
        start-up drew 0.27 to 0.52 uA while EN was low.
@@ -556,9 +593,9 @@ studies named in the LDO schematic document.
      - medium
      - The duty windows start at the falling edge of each burst. The boost
        and any output pull-down are sized against that peak.
-     - The duty bench and the step bench's release half. On the schematic
-       with the boost the peak during the release edge is at most 1.2267 V,
-       so no output pull-down was added. Open until extraction.
+     - The duty bench and the step bench's release half. duty_high, which
+       holds the peak during the release edge, reads 1.2304 V on the
+       extracted netlist, so no output pull-down was added. Closed.
 
 Review of the load-step boost
 -----------------------------
@@ -566,11 +603,12 @@ Review of the load-step boost
 The boost (C_R from VOUT into the source of a PMOS cascode under the load
 mirror, C_X with R_X from VIN into D2 to cancel the ripple that C_R carries,
 the pass device at 150u, a tail of twelve units) was reviewed on the schematic
-of commit b205733 by one reviewer with no part in it, with short ngspice runs
-of the reviewer's own that are not kept in the repository. The reviewer found
-that the revision builds the boost that the plan's stability section asks for
-inside the existing blocks, so the architecture is unchanged. No finding is
-high, and none is fixed yet.
+of commit b205733, with short ngspice runs that are not kept. The revision
+builds the boost that the plan's stability section asks for inside the
+existing blocks, so the architecture is unchanged. No finding is high. The
+figures below are those of studies/ldo_enable and studies/ldo_load_cascode,
+which repeat the cases of B1 to B4 on the schematic of commit 6bb74d7, and of
+the other runs named in each row.
 
 .. list-table:: Table 6. Findings of the review of the load-step boost
    :header-rows: 1
@@ -583,46 +621,54 @@ high, and none is fixed yet.
      - Status
    * - B1
      - With EN tied to VIN while VIN rises in 100 us, VOUT follows VIN
-       before the amplifier takes hold and peaks at 1.320 V at ff, 125 C,
-       3.6 V (1.291 V before the boost).
+       before the amplifier takes hold and peaks at 1.324 V at ff, 125 C,
+       3.6 V (studies/ldo_enable, powerup.sp), above the 1.32 V of the
+       project's vout_peak row, which judges only the settle bench.
      - medium
      - Hold the pass gate at VIN until the bias and VCP are up, and add the
        case to the vout_peak row. The plan's enable sequence raises EN after
        VIN is good, which the settle bench follows.
      - open
    * - B2
-     - At zero load, ff, 125 C, the load cascode XMpc2 has only 0.116 V
-       across it and the loop gain falls to 68.5 dB. The same stack sets the
+     - At zero load, ff, 125 C, 3.6 V, the load cascode XMpc2 has only
+       0.116 V across it and the loop gain falls to 68.5 dB, against
+       78.4 dB at 10 uA (studies/ldo_load_cascode). The same stack sets the
        headroom_top miss.
      - medium
      - Raise the pass device's VSG at zero load (a larger minimum load), or
        restate the pass-gate range for a cascoded load.
-     - open (pending row headroom_top)
+     - open (pending row ldo:spec:headroom_top)
    * - B3
      - The EN-low .op does not converge at ff, -40 C, 3.6 V and reports a
-       false 5.28 uA, while a transient into EN low settles at 10.5 nA.
-       tests/test_startup.py checks EN low only at ff, 125 C.
+       false supply current of -10.04 uA, while 2 ms into EN low a transient
+       gives 2.51 nA (studies/ldo_enable). tests/test_startup.py checks EN
+       low only at ff, 125 C.
      - low
      - Park the floating nodes while EN is low, or check EN low by a
        transient.
      - open
    * - B4
-     - VCP floats while EN is low (2.16 V at ss, -40 C, 2.7 V). A re-enable
-       with C_F charged peaks at 1.258 V.
+     - VCP floats while EN is low (2.23 V at ss, -40 C, 2.7 V, 2 ms after EN
+       falls). Raised again after 1 ms with C_F charged, EN brings VOUT to a
+       peak of 1.2166 V (studies/ldo_enable).
      - low
      - Park VCP with the other bias nodes.
      - open
    * - B5
-     - C_X with R_X costs 1.7 degrees of zero-load margin and 4.4 nV/rtHz of
-       noise, and without it PSRR falls to 19.8 dB.
+     - C_X with R_X costs some zero-load margin and noise, and without it
+       PSRR falls to 19.8 dB (studies/ldo_boost, no_cancel.patch, the first
+       boost attempt). The costs in margin and noise were taken from runs
+       that are not kept.
      - low
      - Keep C_X, and match it to C_R in the layout.
-     - noted for the layout
+     - closed. C_X and C_R are adjacent arrays of the same units in one
+       orientation (Table 7, L8).
    * - B6
      - The plan's budget and block tables still give a tail of thirteen units,
        a boost of 1.1 uA mirrored with gain and an output pull-down. The
        schematic has twelve tail units, a 0.8 uA VCP branch and no pull-down,
-       and draws 16.2 uA at tt and 27.1 uA at ff, 125 C, 3.6 V.
+       and draws 16.2 uA at tt and 27.2 uA at ff, 125 C, 3.6 V (``signoff
+       run signoff/ldo.toml`` on commit f35d0ab, LDO schematic document).
      - low
      - Bring the plan's tables up to date. The plan is not kept in this
        repository.
@@ -633,12 +679,13 @@ Review of the LDO layout
 
 The top cell drawn from the primitive generators, the schematic changes that it needed (1 um switch fingers,
 resistor segments, the pass device in five units), the move of the faults onto the layout and the rows after
-extraction were reviewed on commit 4afb9c0 by one reviewer with no part in them. The reviewer read the plan, the
-limits, the diff from commit dd54eff and the extracted netlist, ran eight single-thread ngspice runs of the filter
-and psrr decks on the extracted netlist and on altered copies of it and of the schematic, and ran KLayout scripts of
-the reviewer's own on the built layout. None of those runs is kept in the repository. No finding is must-fix. The
-findings are numbered L1 to L15 here, to keep them apart from the plan review's R1 to R10. The status gives what
-was changed on commit f4a4878 and later.
+extraction were reviewed on commit 4afb9c0, from the plan, the limits, the diff from commit dd54eff and the
+extracted netlist, with single-thread ngspice runs of the filter and psrr decks on the extracted netlist and on
+altered copies of it and of the schematic, and KLayout scripts on the built layout. Those runs are not kept.
+studies/ldo_vref repeats the reference feed-through of L1 and L2, and studies/ldo_layout/vout_path.py the drop of
+L11, on the layout and schematic of commit 6bb74d7. Figures of the layout of commit 4afb9c0 that no kept run
+repeats are not given. No finding is must-fix. The findings are numbered L1 to L15 here, to keep them apart from
+the plan review's R1 to R10. The status gives what was changed on commit f4a4878 and later.
 
 .. list-table:: Table 7. Findings of the review of the LDO layout
    :header-rows: 1
@@ -652,19 +699,20 @@ was changed on commit f4a4878 and later.
    * - L1
      - The bias amplifier (XMb2) and the start-up (XMsu) take VREF before the filter, so VREF noise reaches the
        master current and the output around R_F and C_F. On the schematic at tt, VREF to VOUT at 100 kHz is
-       -36.1 dB, and -48.0 dB with both gates on a quiet 1.2 V source. The noise row runs with a noiseless
-       reference and cannot see it.
+       -36.2 dB, and -48.0 dB with both gates on a quiet 1.2 V source (studies/ldo_vref). The noise row runs with
+       a noiseless reference and cannot see it.
      - should-fix
      - Bias from VF or from a tap of R_F with its own capacitor, and add a case with a noisy reference.
      - open. VF is at 0 V when EN rises, so a bias taken from VF would hold the tail off during the fast start.
        A filtered tap needs its own settling case.
    * - L2
-     - The VF bus runs about 700 um along the channel between the VCP and VREF buses and couples 109.5 fF to
-       VREF and 79.5 fF to VCP. VREF to VOUT at 100 kHz reads -34.1 dB against -36.1 dB on the schematic.
+     - The VF bus ran about 700 um along the channel between the VCP and VREF buses and coupled to both, so the
+       extracted netlist let more of VREF through to VOUT at 100 kHz than the schematic.
      - should-fix
      - Place the input pair beside C_F and R_F, or shield VF.
      - fixed. The fast-set gate and the input pair sit under C_F and R_F, and VF is the lowest bus of the
-       channel, with BT as its only neighbour.
+       channel, with BT as its only neighbour. VREF to VOUT at 100 kHz reads -36.4 dB on the extracted netlist
+       against -36.2 dB on the schematic (studies/ldo_vref).
    * - L3
      - layout/ldo.py derated the kit's 105 C current densities to a quarter (n = 1), the layout document to a
        half (n = 2).
@@ -672,21 +720,23 @@ was changed on commit f4a4878 and later.
      - Choose one assumption and give its source.
      - fixed. Both take half (Black, 0.9 eV, n = 2), and the supply wires are drawn at twice what that needs.
    * - L4
-     - The own wide-metal check found no pair between two lines that are both wide. Two 0.5 um lines 0.2 um apart
-       passed it.
+     - The own wide-metal check found no pair between two lines that are both wide, so two wide lines closer than
+       the rule passed it.
      - should-fix
      - Add the wide part's own space check, with a test of two wide lines.
-     - fixed, with the cases m2_both_wide_past and m2_both_wide_inside. The kit's deck has the same gap, which is
-       listed as legrid:miss:wide_space_kit_deck.
+     - fixed, with the cases m2_both_wide_past and m2_both_wide_inside of tests/test_checks.py (0.4 um lines
+       0.235 and 0.245 um apart). The kit's deck has the same gap, which is listed as
+       legrid:miss:wide_space_kit_deck.
    * - L5
      - Nothing is placed under the MIM, which the plan asks for. The block is 257,279 um2 against the stretch
-       row's 80,000 um2.
+       row's 80,000 um2 (area figure of signoff's lvs check).
      - should-fix
      - Place the lower row and R_F under the capacitors.
      - open. The MIM alone is 99,557 um2, so the stretch row stays missed with any floorplan of these
        capacitors (LDO layout document, Area).
    * - L6
-     - The MIM of the regulator is 57 percent of the kit's recommended total for a chip (MIM.gR, 174,800 um2).
+     - The MIM of the regulator, 99,557 um2 (LDO layout document, Area), is 57 percent of the kit's recommended
+       total for a chip (rule MIM.gR of the kit's layout rules, 174,800 um2).
      - note
      - Carry it in the plan's budget.
      - open. The plan is not kept in this repository.
@@ -707,13 +757,15 @@ was changed on commit f4a4878 and later.
      - Turn the plates over.
      - fixed. Those bottom plates are on VOUT and VIN, in the generator and the schematic.
    * - L10
-     - Every tie ring reached its bus through one cut a level and a 0.29 um stub. The pass device's well ring
-       was 27.3 Ohm from VIN.
+     - Every tie ring reached its bus through one cut a level and a 0.29 um stub, the pass device's well ring
+       among them.
      - should-fix
      - Join the pass ring with wide metal and use at least two cuts on every ring stack.
      - fixed in part. Every ring stack has 2 by 2 cuts and a 0.8 um stub.
    * - L11
-     - The extracted path from the pass drains to the VOUT label is 3.42 Ohm, so FB must be joined at the label.
+     - The extracted wiring between the pass drains and the VOUT label drops several millivolts at 2 mA, so FB
+       must be joined at the label. On the layout of commit 6bb74d7 the drains sit 4.35 Ohm above the label on
+       average (studies/ldo_layout/vout_path.py).
      - note
      - Say so in the port table.
      - fixed in the LDO layout document.
@@ -729,12 +781,13 @@ was changed on commit f4a4878 and later.
      - open. C_C alone at a quarter keeps a margin over 45 degrees (legrid:miss:cc_quarter_alone), and the
        fault's patch and the layout document say that it cuts both.
    * - L14
-     - The fast-set gate's dummies were tied to VF, behind 8.6 MOhm.
+     - The fast-set gate's dummies were tied to VF, behind the 8.6 MOhm of R_F.
      - note
      - Swap the gate's drain and source.
      - fixed. The dummies are on VREF.
    * - L15
-     - The layout document gave vout_mismatch as 1.1956 to 1.2046 V, and the report 1.1968 to 1.2046 V.
+     - The vout_mismatch figures of the layout document differed from those of the sign-off report of the same
+       run.
      - note
      - Correct the figure.
-     - fixed with the figures of the final run.
+     - fixed. The layout document quotes the report of ``signoff run signoff/ldo.toml`` on commit 1220af0.

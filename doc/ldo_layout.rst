@@ -21,7 +21,7 @@ side of one routing channel. The lower row holds the MOS arrays, each in its tie
 channel. The upper row holds the capacitor arrays and the resistor strings, with their bottoms aligned at the
 channel. The fast-set gate and the input pair sit under C_F and R_F, so that VF stays short, and the output stage
 sits under C_C, C_R and the terminal of the output capacitor, so that GATE, D2 and P2 stay short and the pass device
-is 120 um from C_OUT's terminal and the VOUT and VSS labels.
+lies close to C_OUT's terminal and the VOUT and VSS labels.
 
 .. list-table:: Blocks from the left of each row
    :header-rows: 1
@@ -76,8 +76,8 @@ each block terminal to its bus, on Metal3 from the lower row and on Metal5 from 
 a stub of the other row on the same layer. Every stub ends on its own bus in an array of as many cuts as the crossing
 holds. A block's tie ring is reached by a stack of 2 by 2 cuts on the ring's side that faces the channel and a
 0.8 um stub. Signal buses are 0.4 um wide at 0.8 um pitch. VIN, VSS and VOUT are 4 um wide with 1 um of space and
-lie next to the upper row. VF, which sits behind the 8.6 MOhm of R_F, is the lowest bus, with BT as its only
-neighbour.
+lie next to the upper row. VF, which sits behind R_F (8.6 MOhm, LDO schematic document, Filter corner (R4)), is the
+lowest bus, with BT as its only neighbour.
 
 Block labels are not written, so the flattened layout names every net once. The seven ports are labelled on Metal4
 pin shapes in the top cell.
@@ -96,8 +96,12 @@ pin shapes in the top cell.
    * - FB, VREF, EN, FAST_SET
      - at the left end of their buses
 
-FB must be joined to VOUT at the VOUT label, as the benches do. The extracted path from the pass drains to that
-label is about 3.4 Ohm, so a connection elsewhere on VOUT would move the regulated point by up to 7 mV at 2 mA.
+FB must be joined to VOUT at the VOUT label, as the benches do. With 2 mA shared equally by the fifteen pass
+fingers, the extracted wiring of VOUT puts the pass drains 8.69 mV above the label on average (4.35 Ohm) and
+8.90 mV at most, which is also the largest drop at any point of VOUT. A connection elsewhere on VOUT would therefore
+move the regulated point by up to 8.9 mV at 2 mA. These figures come from ``signoff extract signoff/ldo.toml ldo``
+followed by ``python3 studies/ldo_layout/vout_path.py build/extracted/ldo.spice`` on commit 63c27ca, which solves
+the DC drop over the extracted wire resistances of VOUT alone.
 
 Supply wiring
 -------------
@@ -187,6 +191,9 @@ and the channel's margins, and would still leave the block above 0.08 mm2 unless
 Checks
 ------
 
+The results below are from ``make check`` and ``signoff run signoff/ldo.toml --only drc,lvs`` on commit 7b43960,
+whose layout is that of commit 6bb74d7.
+
 .. list-table:: Checks of the ldo cell
    :header-rows: 1
 
@@ -199,7 +206,7 @@ Checks
    * - Guard rings (own check, ring table entry ldo)
      - 17 substrate rings and 9 well rings, every NMOS and PMOS gate inside one
    * - LU.b (own check)
-     - worst distance 6.3 um against 20 um
+     - worst distance 6.33 um against 20 um
    * - Wide-metal spacing (own check)
      - no space under the rule on Metal1 to Metal5 or TopMetal2
 
@@ -314,7 +321,7 @@ Faults
 ------
 
 Each fault is a patch under tests/faults, written by scripts/fault_patches.py, that signoff applies to a copy of the
-project before it rebuilds the layout. The figures are from the run on commit 1220af0.
+project before it rebuilds the layout. The figures are from ``signoff run signoff/ldo.toml`` on commit 1220af0.
 
 .. list-table:: Faults on the layout
    :header-rows: 1
