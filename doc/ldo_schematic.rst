@@ -248,11 +248,13 @@ Phase margin and C_C
 C_C is sized for the margin at 10 uA, where the output pole lies closest to the crossover. With four units of
 29 um sides the least margin there is 66.0 degrees, and the zero-load stretch row keeps 45.7 degrees. Units of
 28 um give 63.1 and 43.2 degrees, missing the stretch row (studies/ldo_compensation). The loop bench gives a gain
-margin of at least 10.3 dB in the same run.
+margin of at least 10.3 dB in the same run. Every figure of this section and of the next is repeated by
+``studies/ldo_compensation/run.sh``, which runs the loop and psrr benches on copies of commit 13d22a9.
 
-With C_C at a quarter (tests/faults/comp_cap_quarter.patch applied to a copy of commit 13d22a9, then ``signoff sim
-signoff/ldo.toml loop --schematic --samples 0``) the margin at 10 uA falls below 45 degrees at every corner and
-temperature, down to 24.1 degrees, so the comp_cap_quarter fault fails the phase_margin row.
+With C_C at a quarter (tests/faults/comp_cap_quarter.patch of commit 13d22a9, which has no C_R, applied to a copy of
+that commit, then ``signoff sim signoff/ldo.toml loop psrr --schematic --samples 0``) the margin at 10 uA falls below
+45 degrees at every corner and temperature, down to 24.1 degrees, so the comp_cap_quarter fault fails the phase_margin
+row.
 
 .. list-table:: Lowest phase margin in degrees with C_C at a quarter
    :header-rows: 1
@@ -311,15 +313,16 @@ temperature, down to 24.1 degrees, so the comp_cap_quarter fault fails the phase
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-PSRR at 100 kHz is 37.1 to 42.5 dB over every row point. It is set mainly by C_M, which ties GATE to VOUT while the
-gate must follow VIN. With C_M at 1 pF (studies/ldo_compensation/cm_1pf.patch) the least PSRR is 31.4 dB, which is
-why C_M is held at 0.49 pF. The smaller C_M keeps the gain margin at 10.3 dB.
+On commit 13d22a9, PSRR at 100 kHz is 37.1 to 42.5 dB over every row point. It is set mainly by C_M, which ties GATE
+to VOUT while the gate must follow VIN. With C_M at 1 pF (studies/ldo_compensation/cm_1pf.patch) the least PSRR is
+31.4 dB, which is why C_M is held at 0.49 pF. The smaller C_M keeps the gain margin at 10.3 dB.
 
 Load step and VC decoupling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim studies/ldo_step/step.toml step --schematic`` steps the load from 0 to 2 mA and back with 100 ns
-edges on the block's own 100 pF, without a boost, on commit 6f85d4d.
+edges on the block's own 100 pF, without a boost, on commit 6f85d4d, and ``studies/ldo_step/run.sh`` repeats it
+with and without C_V on copies of that commit.
 
 .. list-table:: Load step without a boost (mV)
    :header-rows: 1
@@ -352,27 +355,29 @@ not ring after either edge.
 Load-step boost
 ~~~~~~~~~~~~~~~
 
-The boost is the mirror image of the C_C path. C_C pulls D2 down on a droop, so the output cascode pulls the pass
-gate down with a current that its bias does not limit. On a release the output cascode can only turn off, which
-leaves the PMOS load's 4.8 uA to pull the gate up, and at ss, 125 C the gate must rise 0.76 V that way. A PMOS cascode
-(XMpc2) now sits under the output-side load, and C_R (5.05 pF, four units of 29 um) runs from VOUT into its source
-P2, so a release pushes C_R's current through the cascode into the gate, without a limit from its bias. On a droop
-C_R also takes the load's current away from the gate. The diode side has the same cascode (XMpc1), because an
-unmatched pair of loads moved VOUT up by 9 mV. Both cascode gates sit on VCP, one PMOS diode below VIN at one master
-unit, which leaves the loads 0.14 to 0.26 V of VSD at rest. There is no comparator and no output pull-down, so
-nothing in the boost can pull the gate both ways.
+The boost is the mirror image of the C_C path. C_C pulls D2 down on a droop, so the output cascode pulls the pass gate
+down with a current that its bias does not limit. On a release the output cascode can only turn off, which leaves the
+PMOS load's 4.8 uA, half the tail, to pull the gate up. A PMOS cascode (XMpc2) now sits under the output-side load,
+and C_R (5.05 pF, four units of 29 um) runs from VOUT into its source P2, so a release pushes C_R's current through
+the cascode into the gate, without a limit from its bias. On a droop C_R also takes the load's current away from the
+gate. The diode side has the same cascode (XMpc1), because an unmatched pair of loads moved VOUT up by 9 mV (attempt 2
+below). Both cascode gates sit on VCP, one PMOS diode below VIN at one master unit, which leaves the loads little VSD
+at rest (0.215 to 0.239 V for XMl2 at ff, 125 C, 3.6 V from zero load to 2 mA, ``studies/ldo_load_cascode/run.sh`` on
+the schematic of commit 6bb74d7). There is no comparator and no output pull-down, so nothing in the boost can pull the
+gate both ways.
 
-P2 follows VIN, so C_R alone carries VIN ripple into the gate and PSRR at 100 kHz falls to 19.8 dB. C_X (5.05 pF
-from VIN) feeds the same ripple current into D2, where it moves the gate the other way. R_X (25 kOhm) keeps C_X
-from loading D2 within a 100 ns step, where C_X straight into D2 cost much of the droop in scratch runs that are not
-kept.
+P2 follows VIN, so C_R alone carries VIN ripple into the gate and PSRR at 100 kHz falls to 19.8 dB (attempt 1 below).
+C_X (5.05 pF from VIN) feeds the same ripple current into D2, where it moves the gate the other way. R_X (25 kOhm)
+keeps C_X from loading D2 within a 100 ns step, where C_X straight into D2 cost much of the droop in scratch runs that
+are not kept.
 VCP carries only 0.15 pF (C_P). With 1.35 pF it follows NB too slowly at power-up, the load cascode stays off while
-the tail starts, and VOUT overshoots to 1.539 V. Without any capacitor the loop bench's operating point at tt and
-ss, -40 C, which ngspice reaches only through its transient fallback, settled with the amplifier dead and no 0 dB
-crossing, so C_P is there for the bench as much as for the circuit. The pass device went from 200u to 150u for
-less gate charge, which costs headroom_bottom (0.362 V at ss, 125 C against 0.27 V). The tail went from ten to
-twelve units, and C_M from 0.49 to 0.22 pF, which loads the gate less on the 1 us release. A scratch .ac of the
-output impedance at 2 mA, not kept, showed the same peaking with either C_M; step_ripple is the kept evidence.
+the tail starts, and VOUT overshoots to 1.539 V (vcp_cap.patch below). Without any capacitor the loop bench's
+operating point at tt and ss, -40 C, which ngspice reaches only through its transient fallback, settled with the
+amplifier dead and no 0 dB crossing, so C_P is there for the bench as much as for the circuit. The pass device went
+from 200u to 150u for less gate charge, which costs headroom_bottom (0.362 V at ss, 125 C against 0.27 V). The tail
+went from ten to twelve units, and C_M from 0.49 to 0.22 pF, which loads the gate less on the 1 us release. A scratch
+.ac of the output impedance at 2 mA, not kept, showed the same peaking with either C_M; step_ripple is the kept
+evidence.
 
 The boost draws one master unit at rest (0.8 uA at tt), and the two tail units 1.6 uA more. As an estimate, not a
 kept run, the 150u gate needs a few tenths of a pC to swing 0.7 V, and C_R with C_C delivers 5 pF times the droop,
@@ -489,11 +494,11 @@ With comp_cap_quarter applied, the loop bench at ss, -40 C, 3.6 V, 200 uA found 
 stepping failed, and the loop gain was -84 dB at 10 Hz), so it reports -180 degrees, its figure for a loop without a
 0 dB crossing. The other 16 points outside the row are genuine margins, the lowest being 28.7 degrees.
 
-The halved tail was a survivor of the random fault draw at review. Before the boost it met every row on the
-schematic, and it is now caught by the step bench (``signoff sim signoff/ldo.toml step --schematic`` on a copy with
-tests/faults/tail_halved.patch applied). Quartering C_C alone is not caught: C_R still feeds VOUT into the load
-cascode and the phase margin stays at 58.5 degrees or more (studies/ldo_boost/cc_quarter.patch), so that case is the
-listed miss legrid:miss:cc_quarter_alone and the comp_cap_quarter fault quarters C_C and C_R together.
+The halved tail was a survivor of the random fault draw at review. Before the boost it met every row on the schematic,
+and it is now caught by the step bench (``signoff sim signoff/ldo.toml step --schematic`` on a copy with
+tests/faults/tail_halved.patch of commit f35d0ab applied). Quartering C_C alone is not caught: C_R still feeds VOUT
+into the load cascode and the phase margin stays at 58.5 degrees or more (studies/ldo_boost/cc_quarter.patch), so that
+case is the listed miss legrid:miss:cc_quarter_alone and the comp_cap_quarter fault quarters C_C and C_R together.
 
 Filter corner (R4)
 ~~~~~~~~~~~~~~~~~~

@@ -22,6 +22,9 @@ for variant in with_dummy_row without_dummy_row; do
         patch -p1 --forward --quiet -d "$copy" < "$root/studies/cap_dummy_row/no_dummy_row.patch"
     fi
 
+    # KLayout and signoff write fixed-named files into TMPDIR, so each copy has its own
+    mkdir -p "$copy/build/tmp"
+    export TMPDIR=$copy/build/tmp
     make -C "$copy" > "$copy/make.log" 2>&1 || { echo "study: make failed in $copy, see make.log" >&2; exit 1; }
     # signoff sim exits non-zero on a missed row, which is an expected result here
     status=0

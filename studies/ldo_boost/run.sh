@@ -28,10 +28,13 @@ for study in "${studies[@]}"; do
         patch -p1 --forward --quiet -d "$copy" < "$root/studies/ldo_boost/$name.patch"
     fi
 
+    mkdir -p "$copy/build/tmp"
+
     # signoff sim exits non-zero on a missed row, which is an expected result here
     status=0
     # shellcheck disable=SC2086
-    (cd "$copy" && signoff sim signoff/ldo.toml $benches --schematic --samples 0) > "$copy/sim.txt" 2>&1 || status=$?
+    (cd "$copy" && TMPDIR=$copy/build/tmp signoff sim signoff/ldo.toml $benches --schematic --samples 0) \
+        > "$copy/sim.txt" 2>&1 || status=$?
     grep '^row ' "$copy/sim.txt" | sed "s/^/$name: /" \
         || { echo "study: no row in $copy/sim.txt (exit $status)" >&2; exit 1; }
 done

@@ -5,7 +5,8 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$(mkdir -p "${1:-$root/build/studies/ldo_layout}" && cd "${1:-$root/build/studies/ldo_layout}" && pwd)
-make -C "$root" --no-print-directory setup > /dev/null
+mkdir -p "$out/tmp"
+TMPDIR=$out/tmp make -C "$root" --no-print-directory setup > /dev/null
 
 # patch and the benches that show its effect
 studies=(
@@ -30,8 +31,10 @@ for study in "${studies[@]}"; do
     if [ "$name" != none ]; then
         patch -p1 --forward --quiet -d "$copy" < "$root/studies/ldo_layout/$name.patch"
     fi
-    mkdir -p "$copy/build"
+    mkdir -p "$copy/build/tmp"
     ln -s "$root/build/pylib" "$copy/build/pylib"
+    # KLayout and signoff write fixed-named files into TMPDIR, so each copy has its own
+    export TMPDIR=$copy/build/tmp
     make -C "$copy" --no-print-directory build/gds/ldo.gds > "$copy/make.txt" 2>&1 \
         || { echo "study: make failed in $copy, see make.txt" >&2; exit 1; }
 
