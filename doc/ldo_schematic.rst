@@ -86,8 +86,9 @@ inverters' PMOS devices.
    * - Total
      - 16.4 uA (16.2 uA measured)
 
-The quiescent bench gives 16.2 uA at tt, 27 C, 3.3 V and 27.2 uA at ff, 125 C, 3.6 V with bcs passives, against
-17 uA typical and 29 uA at that corner. The schematic has no output pull-down.
+In the run on commit f35d0ab (Runs, below) the quiescent bench gives 16.2 uA at tt, 27 C, 3.3 V and 27.2 uA at ff,
+125 C, 3.6 V with bcs passives, against 17 uA typical and 29 uA at that corner. The schematic has no output
+pull-down.
 
 Runs
 ----
@@ -360,18 +361,18 @@ down with a current that its bias does not limit. On a release the output cascod
 PMOS load's 4.8 uA, half the tail, to pull the gate up. A PMOS cascode (XMpc2) now sits under the output-side load,
 and C_R (5.05 pF, four units of 29 um) runs from VOUT into its source P2, so a release pushes C_R's current through
 the cascode into the gate, without a limit from its bias. On a droop C_R also takes the load's current away from the
-gate. The diode side has the same cascode (XMpc1), because an unmatched pair of loads moved VOUT up by 9 mV (attempt 2
-below). Both cascode gates sit on VCP, one PMOS diode below VIN at one master unit, which leaves the loads little VSD
-at rest (0.215 to 0.239 V for XMl2 at ff, 125 C, 3.6 V from zero load to 2 mA, ``studies/ldo_load_cascode/run.sh`` on
-the schematic of commit 6bb74d7). There is no comparator and no output pull-down, so nothing in the boost can pull the
-gate both ways.
+gate. The diode side has the same cascode (XMpc1), because an unmatched pair of loads moved VOUT up, to 1.2122 V at
+ff, 125 C, zero load (attempt 2 below). Both cascode gates sit on VCP, one PMOS diode below VIN at one master unit,
+which leaves the loads little VSD at rest (0.215 to 0.239 V for XMl2 at ff, 125 C, 3.6 V from zero load to 2 mA,
+``studies/ldo_load_cascode/run.sh`` on the schematic of commit 6bb74d7). There is no comparator and no output
+pull-down, so nothing in the boost can pull the gate both ways.
 
 P2 follows VIN, so C_R alone carries VIN ripple into the gate and PSRR at 100 kHz falls to 19.8 dB (attempt 1 below).
 C_X (5.05 pF from VIN) feeds the same ripple current into D2, where it moves the gate the other way. R_X (25 kOhm)
 keeps C_X from loading D2 within a 100 ns step, where C_X straight into D2 cost much of the droop in scratch runs that
 are not kept.
 VCP carries only 0.15 pF (C_P). With 1.35 pF it follows NB too slowly at power-up, the load cascode stays off while
-the tail starts, and VOUT overshoots to 1.539 V (vcp_cap.patch below). Without any capacitor the loop bench's
+the tail starts, and VOUT overshoots to 1.347 V (vcp_cap.patch below). Without any capacitor the loop bench's
 operating point at tt and ss, -40 C, which ngspice reaches only through its transient fallback, settled with the
 amplifier dead and no 0 dB crossing, so C_P is there for the bench as much as for the circuit. The pass device went
 from 200u to 150u for less gate charge, which costs headroom_bottom (0.362 V at ss, 125 C against 0.27 V). The tail
@@ -383,9 +384,11 @@ The boost draws one master unit at rest (0.8 uA at tt), and the two tail units 1
 kept run, the 150u gate needs a few tenths of a pC to swing 0.7 V, and C_R with C_C delivers 5 pF times the droop,
 0.25 pC at 50 mV, within the 30 to 40 ns that the row allows.
 
-Each attempt below is a patch in studies/ldo_boost applied to a copy of commit afe2025, and
-``studies/ldo_boost/run.sh`` repeats every line of the table (``signoff sim signoff/ldo.toml BENCHES --schematic
---samples 0`` in each copy). Worst values are over every point of each row.
+Each attempt below is a patch in studies/ldo_boost, first run on copies of commit afe2025.
+``studies/ldo_boost/run.sh`` applies each patch to a copy of the checkout and runs ``signoff sim signoff/ldo.toml
+BENCHES --schematic --samples 0`` there, and the figures of the table are from that script, run on a checkout whose
+schematic is that of commit 6bb74d7 (resistors in segments, capacitor plates turned). Worst values are over every
+point of each row.
 
 .. list-table:: Load-step boost attempts
    :header-rows: 1
@@ -398,19 +401,20 @@ Each attempt below is a patch in studies/ldo_boost applied to a copy of commit a
      - PSRR 19.8 dB at ss, -40 C, 3.6 V, 10 uA, under the 30 dB stretch row at all 36 points
    * - 2: C_X and R_X added, diode-side load uncascoded, C_M 0.49 pF
      - attempt2.patch
-     - duty_high 1.2466 V at ss, 125 C, 2.7 V, missed at 6 of 12 points; VOUT sat 9 mV high at 10 uA
+     - duty_high 1.2467 V at ss, 125 C, 2.7 V, missed at 6 of 12 points; vout up to 1.2122 V (ff, 125 C, zero
+       load)
    * - 3: both loads cascoded, C_M 0.22 pF, C_P 0.15 pF (committed)
      - none
-     - load_step 83.6 mV, duty_high 1.2267 V, PSRR 36.4 dB, vout_peak 1.288 V
+     - load_step 83.3 mV, duty_high 1.2267 V, PSRR 36.3 dB, vout_peak 1.288 V
    * - C_P at 1.35 pF
      - vcp_cap.patch
-     - vout_peak 1.539 V at tt, -40 C, 3.6 V
+     - vout_peak 1.347 V at ff, 125 C, 3.6 V, missed at 2 of 12 points
    * - pass device at 200u
      - pass_200u.patch
-     - load_step 89.8 mV
+     - load_step 89.9 mV
    * - tail of ten units
      - tail_ten.patch
-     - load_step 89.9 mV, duty_high 1.2284 V
+     - load_step 89.8 mV, duty_high 1.2284 V
 
 .. list-table:: Load step and wake-up load with the boost, commit f35d0ab (worst over both supplies)
    :header-rows: 1
@@ -438,7 +442,7 @@ within microseconds, so no output pull-down was added.
 
 Quartering C_C alone, with C_R left in place (studies/ldo_boost/cc_quarter.patch, run by run.sh), leaves the phase
 margin at 58.5 degrees or more at every point of the binding row, and only the zero-load stretch row falls to
-44.8 degrees. tests/faults/comp_cap_quarter.patch therefore quarters C_C and C_R together, and is caught at
+44.9 degrees. tests/faults/comp_cap_quarter.patch therefore quarters C_C and C_R together, and is caught at
 28.7 degrees (ff, 125 C, 2.7 V, 10 uA). A fault that shrinks C_C alone is not caught by any binding row.
 
 Bias start-up

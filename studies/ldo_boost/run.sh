@@ -10,7 +10,7 @@ out=$(mkdir -p "${1:-$root/build/studies/ldo_boost}" && cd "${1:-$root/build/stu
 studies=(
     "none:step duty psrr settle"
     "no_cancel:psrr"
-    "attempt2:duty"
+    "attempt2:duty dc"
     "vcp_cap:settle"
     "pass_200u:step"
     "tail_ten:step duty"

@@ -80,8 +80,8 @@ their top plate tied to BOT, and dummy resistors are shorted to the nearest end 
 the middle groups of a capacitor array gives every group row the same neighbours. The study in studies/cap_dummy_row
 takes it out in a copy of the project (rows A B B A) and runs `make` and
 `signoff sim signoff/primitives.toml caps --corner tt` there and in an unpatched copy, on the extracted
-cap_array_large. `studies/cap_dummy_row/run.sh` repeats it and gave these ratio errors over the 120 mismatch
-samples and temperatures of the bench:
+cap_array_large. `studies/cap_dummy_row/run.sh` repeats it, and on a checkout whose library is that of commit
+6bb74d7 it gave these ratio errors over the 120 mismatch samples and temperatures of the bench:
 
 | Rows | Ratio error |
 |---|---|
