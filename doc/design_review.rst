@@ -706,8 +706,8 @@ the plan review's R1 to R10. The status gives what was changed on commit f4a4878
      - open. VF is at 0 V when EN rises, so a bias taken from VF would hold the tail off during the fast start.
        A filtered tap needs its own settling case.
    * - L2
-     - The VF bus ran about 700 um along the channel between the VCP and VREF buses and coupled to both, so the
-       extracted netlist let more of VREF through to VOUT at 100 kHz than the schematic.
+     - The VF bus ran along the channel between the VCP and VREF buses and coupled to both, so the extracted
+       netlist let more of VREF through to VOUT at 100 kHz than the schematic.
      - should-fix
      - Place the input pair beside C_F and R_F, or shield VF.
      - fixed. The fast-set gate and the input pair sit under C_F and R_F, and VF is the lowest bus of the
