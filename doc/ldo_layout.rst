@@ -297,7 +297,8 @@ missed as on the schematic and keeps its pending row (design review, Table 6, B2
 Extraction costs the load step most. The first version of this layout had C_OUT at the left of the upper row and
 the pass device at the left of the lower row, far from C_C, C_R and R_M, so GATE, D2 and P2 ran about 700 um along
 the channel, and it missed the row. ``studies/ldo_layout/run.sh`` on commit f4a4878 separates the causes with the
-step bench on the extracted netlist of patched copies (worst of 18 points, at ss, 125 C, 2.7 V):
+step bench on the extracted netlist of patched copies (worst of 18 points, at ss, 125 C, 2.7 V). The same script on
+a checkout whose layout, benches and schematic are those of commit 6bb74d7 gives the same figures to 0.1 mV:
 
 .. list-table:: Load step against the floorplan
    :header-rows: 1
