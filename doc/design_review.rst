@@ -198,7 +198,7 @@ Design review of the plan
      - Transient benches and layout part. The per-bench times in the CI log,
        summed under 50 minutes.
      - open. The CI time document times every bench run on the extracted
-       netlist, and the settle runs there take longer than 40 s each.
+       netlist, and most settle runs there take longer than 40 s.
 
 Second review of the plan
 -------------------------
