@@ -198,7 +198,8 @@ Design review of the plan
      - Transient benches and layout part. The per-bench times in the CI log,
        summed under 50 minutes.
      - open. The CI time document times every bench run on the extracted
-       netlist, and most settle runs there take longer than 40 s.
+       netlist, and the six settle runs at -40 C there take longer than
+       40 s.
 
 Second review of the plan
 -------------------------
