@@ -1,7 +1,6 @@
 from legrid import netlist
+from legrid.primitives.constants import DUMMY
 from legrid.tech import LegridError, check_size
-
-DUMMY = "x"
 
 
 class CapArray:

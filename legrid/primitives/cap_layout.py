@@ -4,7 +4,7 @@ import laygo2.object.database
 import laygo2.object.physical
 
 from legrid import grids, templates
-from legrid.primitives.cap_array import DUMMY
+from legrid.primitives.constants import DUMMY
 from legrid.tech import Tech
 
 REACH = 2500

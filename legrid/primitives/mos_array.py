@@ -2,17 +2,10 @@ import json
 import re
 
 from legrid import netlist
+from legrid.primitives.constants import DUMMY, SOURCE, TRACK, VIA_REACH
 from legrid.tech import LegridError, check_size, whole
 
 MODELS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
-DUMMY = "x"
-SOURCE = "S"
-TRACK = 500
-TAP_HEIGHT = 1000
-TAP_CLEARANCE = 1000
-SIDE = 1000
-BAR = 300
-VIA_REACH = 145
 REQUIRED = ("name", "device", "w", "l", "ng", "rows", "units", "ports")
 OPTIONAL = ("bulk", "outer", "wiring")
 WIRINGS = ("tracks", "straps")

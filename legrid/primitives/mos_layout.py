@@ -5,7 +5,7 @@ import laygo2.object.physical
 
 from legrid import grids, templates
 from legrid.primitives import rings
-from legrid.primitives.mos_array import BAR, DUMMY, SIDE, TAP_CLEARANCE, TAP_HEIGHT, TRACK, VIA_REACH
+from legrid.primitives.constants import BAR, DUMMY, SIDE, TAP_CLEARANCE, TAP_HEIGHT, TRACK, VIA_REACH
 from legrid.grids import PLACEMENT_PITCH
 from legrid.tech import LegridError
 

@@ -5,7 +5,7 @@ import laygo2.object.physical
 
 from legrid import grids, templates
 from legrid.primitives import rings
-from legrid.primitives.mos_array import DUMMY, SIDE, TAP_CLEARANCE, TAP_HEIGHT
+from legrid.primitives.constants import DUMMY, SIDE, TAP_CLEARANCE, TAP_HEIGHT
 from legrid.primitives.mos_layout import CONTACT, GATE_END, PAD, _down, _rect, _up
 from legrid.grids import PLACEMENT_PITCH
 from legrid.tech import LegridError, Tech

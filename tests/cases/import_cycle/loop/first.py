@@ -1,0 +1,5 @@
+from loop.second import half
+
+
+def whole():
+    return 2 * half()

@@ -1,0 +1,3 @@
+from .second import half
+
+QUARTER = half() / 2

@@ -1,0 +1,1 @@
+from lost.gone import anything
