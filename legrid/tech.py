@@ -124,8 +124,17 @@ def whole(kind, key, value, unit="nanometres"):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise LegridError(f"{kind}: {key} = {value!r} is not a number of {unit}")
     if value != int(value):
-        raise LegridError(f"{kind}: {key} = {value!r} is not a whole number of {unit}")
+        raise LegridError(f"{kind}: {key} = {value!r} is not a whole number of {unit}{_microns(key, value, unit)}")
     return int(value)
+
+
+def _microns(key, value, unit="nanometres"):
+    """A hint for a size that reads as um: the same value in nm, where that is whole and no longer than 1 mm,
+    the largest size in the kit's rule table."""
+    scaled = round(value * 1000, 6)
+    if unit != "nanometres" or not 0 < scaled <= 1_000_000 or scaled != int(scaled):
+        return ""
+    return f"; sizes are given in nm, so {value:g} um is {key} = {int(scaled)}"
 
 
 def capacitance(tech, kind, width, length):
@@ -146,7 +155,18 @@ def check_size(kind, params):
             raise LegridError(f"{kind}: the size {key} is missing")
     width, length = whole(kind, "w", params["w"]), whole(kind, "l", params["l"])
     fingers = whole(kind, "ng", params.get("ng", 1), "fingers")
+    least = {"w": limits.get("minW", limits.get("minLW")), "l": limits.get("minL", limits.get("minLW"))}
+    most = {"w": limits.get("maxW", limits.get("maxLW")), "l": limits.get("maxL", limits.get("maxLW"))}
+    if kind in MOS:
+        most["w"] *= max(fingers, 1)
     for key, size in (("w", width), ("l", length)):
+        if size <= 0:
+            raise LegridError(f"{kind}: {key} = {size} nm is not a positive size")
+
+        # a size far below the minimum that would fit in um was most likely written in um
+        if size * 10 < least[key] and least[key] <= size * 1000 <= most[key]:
+            raise LegridError(f"{kind}: {key} = {size} nm is below the kit's minimum of {least[key]} nm"
+                              f"{_microns(key, size)}")
         if size % grid:
             raise LegridError(f"{kind}: {key} = {size} nm is off the kit's {grid} nm grid")
     if kind in MOS:

@@ -81,6 +81,12 @@ SPEC_FAULTS = [
     ("spec_unit_net", "units A uses the net 'DX', which is not a port"),
     ("spec_rows_string", "rows must be a list of strings"),
     ("spec_garbled", "is not valid JSON"),
+    ("spec_rows_unequal", "rows xABBAx and xBAx differ in length (6 and 4 units)"),
+    ("spec_outer_nmos", "outer = W asks for a substrate ring around the well, which only a pmosHV array has"),
+    ("spec_port_twice", "ports names DB twice"),
+    ("spec_negative_w", "w = -2840 nm is not a positive size"),
+    ("spec_length_microns", "l = 1 nm is below the kit's minimum of 450 nm; sizes are given in nm, so 1 um is l = 1000"),
+    ("spec_width_microns", "w = 2.84 is not a whole number of nanometres; sizes are given in nm, so 2.84 um is w = 2840"),
     ("spec_absent", "can't be read"),
 ]
 

@@ -154,7 +154,12 @@ def test_track_room_at_the_edge():
     ({"bulk": "S"}, "bulk = S is the source net"),
     ({"ports": ["DA", "DB", "GA", "GB", "B"]}, "ports has no S"),
     ({"ports": ["DA", "DB", "GA", "GB", "S", "B", "X"]}, "ports has X, which no placed unit uses"),
-    ({"ports": ["DA", "DA", "GA", "GB", "S", "B"]}, "ports names a net twice"),
+    ({"ports": ["DA", "DA", "GA", "GB", "S", "B"]}, "ports names DA twice"),
+    ({"ports": ["DA", "DB", "GA", "GB", "S", "B", "GA"]}, "ports names GA twice"),
+    ({"rows": ["xABBAx", "xBAx"]}, r"rows xABBAx and xBAx differ in length \(6 and 4 units\)"),
+    ({"rows": ["xBAx", "xABBAx"]}, r"rows xBAx and xABBAx differ in length \(4 and 6 units\)"),
+    ({"rows": ["xABBAx", "xBAABx", "xABx"]}, r"rows xABBAx and xABx differ in length \(6 and 4 units\)"),
+    ({"outer": "W", "ports": ["DA", "DB", "GA", "GB", "S", "B", "W"]}, "an nmosHV array sits in the substrate ring"),
     ({"units": {"A": "DA GA", "B": ["DB", "GB"]}}, r"units A must be \[drain, gate\]"),
     ({"units": {"A": ["DA", "B"], "B": ["DB", "GB"]}}, "units A uses the tie net B"),
     ({"units": {"A": ["DA", "GA"], "B": ["DB", "GB"], "C": ["DA", "GA"]}}, "units C is placed in no row"),
@@ -169,6 +174,40 @@ def test_track_room_at_the_edge():
 def test_spec_keys(changes, message):
     with pytest.raises(LegridError, match=message):
         MosArray.from_spec(pair(**changes))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"w": -2840}, "w = -2840 nm is not a positive size"),
+    ({"l": -1000}, "l = -1000 nm is not a positive size"),
+    ({"w": 0}, "w = 0 nm is not a positive size"),
+    ({"l": 1}, "l = 1 nm is below the kit's minimum of 450 nm; sizes are given in nm, so 1 um is l = 1000"),
+    ({"l": 10}, "so 10 um is l = 10000"),
+    ({"w": 3}, "w = 3 nm is below the kit's minimum of 300 nm; sizes are given in nm, so 3 um is w = 3000"),
+    ({"w": 2.84}, "w = 2.84 is not a whole number of nanometres; sizes are given in nm, so 2.84 um is w = 2840"),
+    ({"l": 0.45}, "so 0.45 um is l = 450"),
+])
+def test_size_refusals_name_the_size(changes, message):
+    with pytest.raises(LegridError, match=re.escape(message)):
+        MosArray.from_spec(pair(**changes)).netlist()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"l": 440}, "length 440 nm is below the kit's minimum of 450 nm"),
+    ({"l": 11}, "l = 11 nm is off the kit's 5 nm grid"),
+    ({"w": 580}, "finger width 290 nm is below the kit's minimum of 300 nm"),
+    ({"w": 3301.3}, "w = 3301.3 is not a whole number of nanometres"),
+])
+def test_no_micron_hint_where_um_would_not_fit(changes, message):
+    with pytest.raises(LegridError, match=re.escape(message)) as refusal:
+        MosArray.from_spec(pair(**changes)).netlist()
+    assert "um is" not in str(refusal.value)
+
+
+def test_outer_ring_on_pmos_only():
+    ports = ["DA", "DB", "GA", "GB", "S", "W", "B"]
+    assert MosArray.from_spec(pair(device="pmosHV", bulk="W", outer="B", ports=ports)).outer == "B"
+    with pytest.raises(LegridError, match="outer = B asks for a substrate ring around the well"):
+        MosArray.from_spec(pair(device="nmosHV", bulk="W", outer="B", ports=ports))
 
 
 def test_spec_must_be_an_object():

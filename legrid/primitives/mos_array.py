@@ -18,8 +18,9 @@ def _names(cell, key, value):
     for item in value:
         if not isinstance(item, str) or not NAME.fullmatch(item):
             raise LegridError(f"{cell}: {key} holds {item!r}, which is not a net name")
-    if len(set(value)) != len(value):
-        raise LegridError(f"{cell}: {key} names a net twice")
+    twice = [item for index, item in enumerate(value) if item in value[:index]]
+    if twice:
+        raise LegridError(f"{cell}: {key} names {twice[0]} twice")
     return tuple(value)
 
 
@@ -54,6 +55,9 @@ class MosArray:
                 raise LegridError(f"{name}: {key} = {net} is the source net, which can't be a tie ring")
         if bulk == outer:
             raise LegridError(f"{name}: bulk and outer are both {bulk}")
+        if outer is not None and device != "pmosHV":
+            raise LegridError(f"{name}: outer = {outer} asks for a substrate ring around the well, "
+                              f"which only a pmosHV array has; an {device} array sits in the substrate ring itself")
         self.bulk, self.outer = bulk, outer
         if SOURCE not in self.ports:
             raise LegridError(f"{name}: ports has no {SOURCE}, the source net of every unit and dummy")
@@ -106,7 +110,15 @@ class MosArray:
         if unknown:
             raise LegridError(f"{label}: the key {', '.join(unknown)} is unknown; "
                               f"the keys are {', '.join(REQUIRED + OPTIONAL)}")
-        return cls(**spec)
+        array = cls(**spec)
+
+        # a short row would be left-aligned, which moves the centroids of its units
+        first = array.rows[0]
+        for row in array.rows[1:]:
+            if len(row) != len(first):
+                raise LegridError(f"{label}: rows {first} and {row} differ in length ({len(first)} and {len(row)} "
+                                  f"units); every row of a spec must be as long as the first")
+        return array
 
     @property
     def params(self):
