@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 PYLIB := build/pylib
-CELLS := diff_pair_small diff_pair_large mirror_small mirror_large cap_array_small cap_array_large res_string_small res_string_large guard_ring_small guard_ring_large
+CELLS := diff_pair_small diff_pair_large mirror_small mirror_large cap_array_small cap_array_large res_string_small res_string_large guard_ring_small guard_ring_large power_switch
 RING_CELLS := guard_ring_small guard_ring_large
 
 comma := ,

@@ -22,6 +22,8 @@ CELLS = {
     "guard_ring_small": GuardRing("guard_ring_small", w=1000, l=1000),
     "guard_ring_large": GuardRing("guard_ring_large", w=5840, l=10000, ng=2, rows=("xOOIOOx", "xOOIOOx"),
                                   units=MIRROR_UNITS),
+    "power_switch": MosArray("power_switch", "nmosHV", w=10000, l=1000, ng=4, rows=("xAAx",), units={"A": ("D", "G")},
+                             ports=("D", "G", "S", "B"), wiring="straps"),
 }
 
 

@@ -15,6 +15,7 @@ COLUMN_SPACE = 500
 GATE_COLUMN = 290
 STRAP_INSET = 200
 GATE_RISE = 700
+PIN = 4000
 
 
 def _cut(design, layer, x, y, size):
@@ -31,6 +32,13 @@ def _cuts(design, layer, x0, y0, x1, y1, size, space, enclosure):
         for j in range(rows):
             x, y = left + i * (size + space), bottom + j * (size + space)
             _rect(design, layer, x, y, x + size, y + size)
+
+
+def _pin(design, x0, x1, foot, top, net):
+    # a column can be shorter than PIN, and a pin past its metal fails the kit's Pin.f_M3
+    bottom = max(foot, top - PIN)
+    design.append(laygo2.object.physical.Pin(xy=np.array([[x0, bottom], [x1, top]]), layer=["Metal3", "pin"],
+                                             netname=net))
 
 
 def build(array):
@@ -110,13 +118,11 @@ def build(array):
         low, high = straps[net]
         _rect(design, "Metal3", x, low, x + COLUMN, ring_top)
         _cuts(design, "Via2", x, low, x + COLUMN, high, cut, via_space, 50)
-        design.append(laygo2.object.physical.Pin(xy=np.array([[x, ring_top - COLUMN], [x + COLUMN, ring_top]]),
-                                                 layer=["Metal3", "pin"], netname=net))
-    _rect(design, "Metal3", gate_x - GATE_COLUMN // 2, contact - wire // 2, gate_x + GATE_COLUMN // 2, ring_top)
+        _pin(design, x, x + COLUMN, low, ring_top, net)
+    foot = contact - wire // 2
+    _rect(design, "Metal3", gate_x - GATE_COLUMN // 2, foot, gate_x + GATE_COLUMN // 2, ring_top)
     _cut(design, "Via2", gate_x, contact, cut)
-    design.append(laygo2.object.physical.Pin(
-        xy=np.array([[gate_x - GATE_COLUMN // 2, ring_top - COLUMN], [gate_x + GATE_COLUMN // 2, ring_top]]),
-        layer=["Metal3", "pin"], netname=gate))
+    _pin(design, gate_x - GATE_COLUMN // 2, gate_x + GATE_COLUMN // 2, foot, ring_top, gate)
 
     # tie ring of the bulk type, in its well for a PMOS array
     outer = _up(right + SIDE, PLACEMENT_PITCH) + rings.WIDTH

@@ -40,6 +40,10 @@ well = 1
 substrate = 1
 well = 1
 
+[power_switch]
+substrate = 1
+well = 0
+
 [ldo]
 substrate = 17
 well = 9

@@ -3,8 +3,8 @@
 Legrid is a Python library of laygo2 templates and grids for the IHP SG13G2 process. It places the kit's own PCells
 (sg13_hv_nmos, sg13_hv_pmos, rhigh, cap_cmim and the substrate and well ties) on DRC-clean grids, and builds matched
 layout primitives from them: a common-centroid differential pair, an interdigitated current mirror, a unit-capacitor
-array, a resistor string and guard rings, each at a small and a large size. The primitives are the parts of a
-low-noise 1.2 V LDO for a wake-up receiver, which follows.
+array, a resistor string and guard rings, each at a small and a large size, and a power switch on wide straps. The
+primitives are the parts of a low-noise 1.2 V LDO for a wake-up receiver, which follows.
 
 ## Setup
 
@@ -61,6 +61,7 @@ other technology. Sizes are given in nm.
 | res_string_large | rhigh | 10u by 50u | eight segments in series with nine taps, a shorted dummy at each end |
 | guard_ring_small | sg13_hv_pmos | 1u / 1u / 1 | one PMOS inside its well ring, inside a substrate ring |
 | guard_ring_large | sg13_hv_pmos | 5.84u / 10u / 2 | a PMOS 1:4 mirror inside its well ring, inside a substrate ring |
+| power_switch | sg13_hv_nmos | 10u / 1u / 4 | two units in one row on wide Metal2 straps and Metal3 columns (wiring straps), dummies at the ends |
 
 | Cell | Ports |
 |---|---|
@@ -71,6 +72,7 @@ other technology. Sizes are given in nm.
 | res_string_large | T0 to T8, B |
 | guard_ring_small | D G S W B |
 | guard_ring_large | IN OUT S W B |
+| power_switch | D G S B |
 
 MOS dummies have drain, gate and source on S. Every MOS array sits in a closed tie ring of its bulk type, with tie
 strips between the rows joined to the ring on Metal1. In the guard-ring cells the PMOS units sit in their well ring
@@ -102,11 +104,22 @@ example tests/cases/mirror_example.json is a 1:2 NMOS mirror in two rows.
 | units | each letter mapped to its drain and gate nets, as [drain, gate] |
 | ports | the subcircuit's ports in order, which must include S and every net that a unit uses |
 | bulk | the port on the tie ring around the rows (optional, default B) |
-| outer | the port on an outer substrate ring (optional, used with a PMOS array whose bulk is its well ring) |
+| outer | the port on an outer substrate ring around the well ring (optional, pmosHV only) |
+| wiring | tracks or straps (optional, default tracks), described below |
 
-Every unit has its source on S. The finger width (w / ng) must be a multiple of 10 nm and wide enough to carry the
-source and drain tracks of its row on Metal2 at a 500 nm pitch. A spec that breaks any of these rules, or has a
-missing or unknown key, is refused with the key's name and nothing is written. An odd ng with a length that ends in
+Every unit has its source on S, and every row must have as many letters as the first, because a shorter row would
+be left-aligned and move the centroids of its units. A spec that breaks any of these rules, or has a missing or
+unknown key, is refused with the key's name and nothing is written. Sizes are whole nm, and a size that reads as um
+(l = 1, w = 2.84) is refused with the value in nm that it would be.
+
+The wiring key selects how the units are joined:
+
+| Wiring | Drawn | Applies to |
+|---|---|---|
+| tracks | source, drain and gate nets of each row on Metal2 tracks at a 500 nm pitch across the units, joined on one Metal3 column per net at the left, whose full height is the port's pin | any number of rows and nets; the finger width (w / ng) must carry the source and drain tracks of its row |
+| straps | source and drain on two wide Metal2 straps, one over each half of the fingers, each on a 4 um Metal3 column at the left, and the gates on one Metal2 line to a narrow Metal3 column; each pin covers the top 4 um of its column, or the whole column where that is shorter | one row with one drain and one gate net, for large currents; the finger width must be at least four Via1 pitches |
+
+The finger width must be a multiple of 10 nm in both. An odd ng with a length that ends in
 5 nm is accepted. Its units are then placed at a pitch 5 nm shorter than their width, so that each sits on the 10 nm
 placement grid.
 
