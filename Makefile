@@ -68,7 +68,7 @@ signoff: all
 clean:
 	rm -rf build
 
-# one MOS array from a JSON spec, with the ring table that its own checks need
+# one MOS or capacitor array from a JSON spec, with the ring table that its own checks need
 .PHONY: cell
 cell: setup
 	@test -n "$(SPEC)" -a -n "$(RINGS)" || { echo "make cell: SPEC=FILE and RINGS=FILE are required" >&2; exit 1; }

@@ -10,8 +10,7 @@ def arrays(primitives):
     # cells by name, or one cell described in a JSON file (-rd spec=FILE)
     described = globals().get("spec")
     if described:
-        from legrid.primitives.mos_array import load_spec
-        return [load_spec(described)]
+        return [primitives.load_spec(described)]
     return [primitives.cell(name) for name in globals().get("cell_list", "").split(",") if name]
 
 

@@ -145,8 +145,11 @@ def capacitance(tech, kind, width, length):
     return effective_width * effective_length * area + 2 * (effective_width + effective_length) * edge
 
 
-def check_size(kind, params):
-    """Check a device's sizes in nm against the kit's grid and limits; returns (width, length, fingers)."""
+def check_size(kind, params, labels=None):
+    """Check a device's sizes in nm against the kit's grid and limits; returns (width, length, fingers).
+
+    labels names w and l in the messages as the caller's own keys."""
+    labels = {"w": "w", "l": "l", **(labels or {})}
     tech = Tech()
     limits = tech.device_limits(kind)
     grid = tech.rule("grid")
@@ -160,15 +163,16 @@ def check_size(kind, params):
     if kind in MOS:
         most["w"] *= max(fingers, 1)
     for key, size in (("w", width), ("l", length)):
+        label = labels[key]
         if size <= 0:
-            raise LegridError(f"{kind}: {key} = {size} nm is not a positive size")
+            raise LegridError(f"{kind}: {label} = {size} nm is not a positive size")
 
         # a size far below the minimum that would fit in um was most likely written in um
         if size * 10 < least[key] and least[key] <= size * 1000 <= most[key]:
-            raise LegridError(f"{kind}: {key} = {size} nm is below the kit's minimum of {least[key]} nm"
-                              f"{_microns(key, size)}")
+            raise LegridError(f"{kind}: {label} = {size} nm is below the kit's minimum of {least[key]} nm"
+                              f"{_microns(label, size)}")
         if size % grid:
-            raise LegridError(f"{kind}: {key} = {size} nm is off the kit's {grid} nm grid")
+            raise LegridError(f"{kind}: {label} = {size} nm is off the kit's {grid} nm grid")
     if kind in MOS:
         most = int(tech.rules.get(f"{kind}_maxNG", fingers))
         if not 1 <= fingers <= most:

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import CASES, ROOT, kit_env
 from legrid import primitives
+from legrid.primitives.cap_array import CapArray
 from legrid.primitives.mos_array import MosArray
 from legrid.tech import LegridError
 from test_errors import SPEC_FAULTS
@@ -208,6 +209,63 @@ def test_outer_ring_on_pmos_only():
     assert MosArray.from_spec(pair(device="pmosHV", bulk="W", outer="B", ports=ports)).outer == "B"
     with pytest.raises(LegridError, match="outer = B asks for a substrate ring around the well"):
         MosArray.from_spec(pair(device="nmosHV", bulk="W", outer="B", ports=ports))
+
+
+def caps(**changes):
+    spec = {"name": "caps", "device": "cmim", "unit": 6000, "rows": ["A", "B", "x", "B", "A"], "columns": 3,
+            "ports": ["A", "B", "BOT"]}
+    spec.update(changes)
+    return {key: value for key, value in spec.items() if value is not None}
+
+
+def test_capacitor_spec():
+    array = primitives.from_spec(caps())
+    assert isinstance(array, CapArray) and array.rows == ("A", "B", "x", "B", "A")
+    assert array.ratio("A", "B") == 1 and array.units() == 12
+    plain = primitives.from_spec(caps(rows=["A", "A"], ports=["A", "BOT"], dummies=False, terminal=4000, line=0))
+    assert plain.units() == 6 and plain.terminal == 4000 and plain.line == 0
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"name": None}, "the key name is missing"),
+    ({"unit": None}, "the key unit is missing"),
+    ({"device": None}, "caps: the key device is missing; it is nmosHV, pmosHV, cmim"),
+    ({"device": ["cmim"]}, "device \\['cmim'\\] is not one that a spec can draw"),
+    ({"height": 3}, "the key height is unknown"),
+    ({"name": "2caps"}, "name '2caps' is not a cell name"),
+    ({"unit": True}, "unit = True is not a number of nanometres"),
+    ({"unit": 0}, "unit = 0 nm is not a positive size"),
+    ({"unit": 1130}, "cmim: 1130 by 1130 nm is below the kit's minimum of 1140 by 1140 nm"),
+    ({"unit": 6003}, "unit = 6003 nm is off the kit's 5 nm grid"),
+    ({"columns": 0}, "columns = 0 must be at least 1"),
+    ({"columns": 2.5}, "columns = 2.5 is not a whole number of columns"),
+    ({"columns": 1}, "1 columns can't carry 2 group lines"),
+    ({"rows": []}, "rows must be a list of group names"),
+    ({"rows": ["A", "B", "AB"]}, "rows holds 'AB', which is neither a group port nor x"),
+    ({"rows": ["A", "x", "A"]}, "the group B is placed in no row"),
+    ({"ports": "A B BOT"}, "ports must be a list of names"),
+    ({"ports": ["A", "B", "B", "BOT"]}, "ports names B twice"),
+    ({"ports": ["BOT"]}, "ports names no group besides BOT"),
+    ({"ports": ["A", "Bx", "BOT"], "rows": ["A", "Bx"]}, "the group Bx is not one letter other than x"),
+    ({"ports": ["A", "x", "BOT"], "rows": ["A", "x"]}, "the group x is not one letter other than x"),
+    ({"dummies": 1}, "dummies = 1 is not true or false"),
+    ({"dummies": False}, "an array without dummies holds exactly one group and no dummy row"),
+    ({"terminal": -1000}, "terminal = -1000 nm is not a positive size"),
+    ({"terminal": "1u"}, "terminal = '1u' is not a number of nanometres"),
+    ({"line": 3}, "the top-plate line in column 3 is outside the 3 columns"),
+    ({"line": -1}, "the top-plate line in column -1 is outside the 3 columns"),
+])
+def test_capacitor_spec_keys(changes, message):
+    with pytest.raises(LegridError, match=message):
+        primitives.from_spec(caps(**changes)).netlist()
+
+
+def test_capacitor_spec_sizes_at_the_edges():
+    assert primitives.from_spec(caps(unit=1140)).netlist()
+    largest = primitives.from_spec(caps(unit=72960))
+    assert largest.netlist()
+    with pytest.raises(LegridError, match="above the kit's maximum of 8000 fF"):
+        primitives.from_spec(caps(unit=72970)).netlist()
 
 
 def test_spec_must_be_an_object():

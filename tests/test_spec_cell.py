@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT, kit_env, klayout
+from legrid.tech import Tech
 
 RUN = ROOT / "legrid" / "checks" / "run.py"
 
@@ -32,6 +33,24 @@ def test_example_needs_its_own_ring_table(tmp_path, pylib):
     checks, report, _ = make_cell(tmp_path, CASES / "mirror_example.json", CASES / "guard_rings.toml")
     assert checks.returncode != 0
     assert "has no entry for mirror_example" in checks.stderr
+
+
+def test_capacitor_example_end_to_end(tmp_path, pylib):
+    checks, report, netlist = make_cell(tmp_path, CASES / "cap_example.json", CASES / "cap_example.rings.toml")
+    assert checks.returncode == 0, report
+    assert report.endswith("checks: PASS\n")
+    lines = [line for line in netlist.splitlines() if line and not line.startswith("*")]
+    assert lines[0] == ".subckt cap_example A B BOT"
+    plates = [line.split()[1] for line in lines[1:-1]]
+    assert plates.count("A") == plates.count("B") == 6 and len(plates) == 35
+    assert all(line.endswith("cap_cmim w=6u l=6u") for line in lines[1:-1])
+
+    # one labelled TopMetal2 line per group
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "cap_example.gds"))
+    top = layout.cell("cap_example")
+    labels = {shape.text.string for shape in top.each_shape(layout.layer(*Tech().layer("TopMetal2", "text"))) if shape.is_text()}
+    assert labels == {"A", "B"}
 
 
 @pytest.mark.parametrize("case, substrate, well, length", [

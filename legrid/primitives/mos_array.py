@@ -1,27 +1,12 @@
-import json
-import re
-
 from legrid import netlist
 from legrid.primitives.constants import DUMMY, SOURCE, TRACK, VIA_REACH
+from legrid.primitives.keys import cell_name, names, spec_label
 from legrid.tech import LegridError, check_size, whole
 
 MODELS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 REQUIRED = ("name", "device", "w", "l", "ng", "rows", "units", "ports")
 OPTIONAL = ("bulk", "outer", "wiring")
 WIRINGS = ("tracks", "straps")
-NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-
-
-def _names(cell, key, value):
-    if isinstance(value, str) or not isinstance(value, (list, tuple)) or not value:
-        raise LegridError(f"{cell}: {key} must be a list of names, not {value!r}")
-    for item in value:
-        if not isinstance(item, str) or not NAME.fullmatch(item):
-            raise LegridError(f"{cell}: {key} holds {item!r}, which is not a net name")
-    twice = [item for index, item in enumerate(value) if item in value[:index]]
-    if twice:
-        raise LegridError(f"{cell}: {key} names {twice[0]} twice")
-    return tuple(value)
 
 
 def tracks(finger):
@@ -33,14 +18,13 @@ class MosArray:
     """Rows of equal unit transistors; each letter of a row is a unit, x a dummy tied to the source."""
 
     def __init__(self, name, device, w, l, ng, rows, units, ports, bulk="B", outer=None, wiring="tracks"):
-        if not isinstance(name, str) or not NAME.fullmatch(name):
-            raise LegridError(f"name {name!r} is not a cell name")
+        cell_name(name)
         if device not in MODELS:
             raise LegridError(f"{name}: device {device!r} is not a MOS template; the templates are {', '.join(MODELS)}")
         self.name, self.device = name, device
         self.w, self.l = whole(name, "w", w), whole(name, "l", l)
         self.ng = whole(name, "ng", ng, "fingers")
-        self.ports = _names(name, "ports", ports)
+        self.ports = names(name, "ports", ports)
         if wiring not in WIRINGS:
             raise LegridError(f"{name}: wiring {wiring!r} is not one of {', '.join(WIRINGS)}")
         self.wiring = wiring
@@ -100,16 +84,7 @@ class MosArray:
     @classmethod
     def from_spec(cls, spec):
         """An array from a JSON object with exactly the constructor's keys."""
-        if not isinstance(spec, dict):
-            raise LegridError(f"a spec must be a JSON object, not {type(spec).__name__}")
-        label = spec.get("name") if isinstance(spec.get("name"), str) else "spec"
-        missing = [key for key in REQUIRED if key not in spec]
-        if missing:
-            raise LegridError(f"{label}: the key {', '.join(missing)} is missing")
-        unknown = sorted(key for key in spec if key not in REQUIRED + OPTIONAL)
-        if unknown:
-            raise LegridError(f"{label}: the key {', '.join(unknown)} is unknown; "
-                              f"the keys are {', '.join(REQUIRED + OPTIONAL)}")
+        label = spec_label(spec, REQUIRED, OPTIONAL)
         array = cls(**spec)
 
         # a short row would be left-aligned, which moves the centroids of its units
@@ -170,14 +145,3 @@ class MosArray:
         self.check()
         return (strap_layout if self.wiring == "straps" else mos_layout).build(self)
 
-
-def load_spec(path):
-    """A MosArray from a JSON spec file."""
-    try:
-        with open(path) as handle:
-            spec = json.load(handle)
-    except OSError as error:
-        raise LegridError(f"the spec {path} can't be read ({error.strerror})")
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise LegridError(f"the spec {path} is not valid JSON ({error})")
-    return MosArray.from_spec(spec)

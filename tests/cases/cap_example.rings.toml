@@ -1,0 +1,3 @@
+[cap_example]
+substrate = 0
+well = 0

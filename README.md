@@ -92,8 +92,11 @@ samples and temperatures of the bench:
 
 ## New cells from a spec
 
-A pair or mirror that is not among the primitives is described in a JSON file and built by the same code. The
-example tests/cases/mirror_example.json is a 1:2 NMOS mirror in two rows.
+A MOS array or a capacitor array that is not among the primitives is described in a JSON file and built by the
+same code. The device key selects the generator. The example tests/cases/mirror_example.json is a 1:2 NMOS mirror
+in two rows, and tests/cases/cap_example.json a capacitor array of two groups.
+
+### MOS arrays
 
 | Key | Meaning |
 |---|---|
@@ -123,8 +126,28 @@ The finger width must be a multiple of 10 nm in both. An odd ng with a length th
 5 nm is accepted. Its units are then placed at a pitch 5 nm shorter than their width, so that each sits on the 10 nm
 placement grid.
 
+### Capacitor arrays
+
+| Key | Meaning |
+|---|---|
+| name | cell and subcircuit name |
+| device | cmim |
+| unit | side of a square cap_cmim unit in whole nm, a multiple of 10 nm |
+| rows | a list of group names from the bottom, one a row, with x for a dummy row |
+| columns | units in each row |
+| ports | the subcircuit's ports in order, BOT and one letter a group (optional, default A, B, BOT) |
+| dummies | true for a ring of dummy units around the rows, false for one group without dummies (optional, default true) |
+| terminal | side of the Metal5 terminals of an array without dummies in nm (optional, default 1000) |
+| line | column of the TopMetal2 line of an array without dummies (optional, default the middle column) |
+
+Every group must be placed in a row, a unit must lie within the kit's sizes and capacitance, and the same key
+checks and refusals as for a MOS array apply.
+
+### Building a spec
+
 The own checks need a ring table that names the cell and the number of substrate and well rings it must have, in
-the form of tests/cases/mirror_example.rings.toml. The layout, the netlist and the checks are made in one step:
+the form of tests/cases/mirror_example.rings.toml (a capacitor array has none). The layout, the netlist and the
+checks are made in one step:
 
 ```
 make cell SPEC=tests/cases/mirror_example.json RINGS=tests/cases/mirror_example.rings.toml
