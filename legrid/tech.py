@@ -158,18 +158,18 @@ def check_size(kind, params, labels=None):
             raise LegridError(f"{kind}: the size {key} is missing")
     width, length = whole(kind, "w", params["w"]), whole(kind, "l", params["l"])
     fingers = whole(kind, "ng", params.get("ng", 1), "fingers")
-    least = {"w": limits.get("minW", limits.get("minLW")), "l": limits.get("minL", limits.get("minLW"))}
-    most = {"w": limits.get("maxW", limits.get("maxLW")), "l": limits.get("maxL", limits.get("maxLW"))}
+    smallest = {"w": limits.get("minW", limits.get("minLW")), "l": limits.get("minL", limits.get("minLW"))}
+    largest = {"w": limits.get("maxW", limits.get("maxLW")), "l": limits.get("maxL", limits.get("maxLW"))}
     if kind in MOS:
-        most["w"] *= max(fingers, 1)
+        largest["w"] *= max(fingers, 1)
     for key, size in (("w", width), ("l", length)):
         label = labels[key]
         if size <= 0:
             raise LegridError(f"{kind}: {label} = {size} nm is not a positive size")
 
         # a size far below the minimum that would fit in um was most likely written in um
-        if size * 10 < least[key] and least[key] <= size * 1000 <= most[key]:
-            raise LegridError(f"{kind}: {label} = {size} nm is below the kit's minimum of {least[key]} nm"
+        if size * 10 < smallest[key] and smallest[key] <= size * 1000 <= largest[key]:
+            raise LegridError(f"{kind}: {label} = {size} nm is below the kit's minimum of {smallest[key]} nm"
                               f"{_microns(label, size)}")
         if size % grid:
             raise LegridError(f"{kind}: {label} = {size} nm is off the kit's {grid} nm grid")

@@ -271,3 +271,9 @@ def test_capacitor_spec_sizes_at_the_edges():
 def test_spec_must_be_an_object():
     with pytest.raises(LegridError, match="must be a JSON object"):
         MosArray.from_spec(["pair"])
+    with pytest.raises(LegridError, match="a spec must be a JSON object, not list"):
+        primitives.from_spec(["caps"])
+    with pytest.raises(LegridError, match="caps: the key w, l, ng, units is missing"):
+        MosArray.from_spec(caps())
+    with pytest.raises(LegridError, match="pair: device 'nmosHV' is not the capacitor template cmim"):
+        CapArray.from_spec(dict(caps(), name="pair", device="nmosHV"))

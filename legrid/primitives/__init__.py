@@ -39,15 +39,16 @@ def cell(name):
 
 def from_spec(spec):
     """A MOS or capacitor array from a JSON object, by its device."""
-    if isinstance(spec, dict) and "device" not in spec:
-        label = spec.get("name") if isinstance(spec.get("name"), str) else "spec"
+    if not isinstance(spec, dict):
+        raise LegridError(f"a spec must be a JSON object, not {type(spec).__name__}")
+    label = spec.get("name") if isinstance(spec.get("name"), str) else "spec"
+    if "device" not in spec:
         raise LegridError(f"{label}: the key device is missing; it is {', '.join(SPEC_DEVICES)}")
-    if isinstance(spec, dict) and (not isinstance(spec["device"], str) or spec["device"] not in SPEC_DEVICES):
-        label = spec.get("name") if isinstance(spec.get("name"), str) else "spec"
-        raise LegridError(f"{label}: device {spec['device']!r} is not one that a spec can draw; "
+    device = spec["device"]
+    if not isinstance(device, str) or device not in SPEC_DEVICES:
+        raise LegridError(f"{label}: device {device!r} is not one that a spec can draw; "
                           f"the devices are {', '.join(SPEC_DEVICES)}")
-    kind = SPEC_DEVICES[spec["device"]] if isinstance(spec, dict) else MosArray
-    return kind.from_spec(spec)
+    return SPEC_DEVICES[device].from_spec(spec)
 
 
 def load_spec(path):

@@ -144,4 +144,3 @@ class MosArray:
         from legrid.primitives import mos_layout, strap_layout
         self.check()
         return (strap_layout if self.wiring == "straps" else mos_layout).build(self)
-
