@@ -98,3 +98,10 @@ def test_cell_without_pins_fails(tmp_path):
 def test_primitive_switch_uses_straps():
     from legrid import primitives
     assert primitives.cell("power_switch").wiring == "straps"
+
+
+def test_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
+    with pytest.raises(RuntimeError, match="Unexpected end-of-file"):
+        pins_past_metal(garbled, "garbled")

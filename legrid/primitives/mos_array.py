@@ -141,6 +141,7 @@ class MosArray:
         return letters.count(numerator) / letters.count(denominator)
 
     def layout(self):
+        # imported here because the layout modules need laygo2 and pya, which scripts/netlist.py runs without
         from legrid.primitives import mos_layout, strap_layout
         self.check()
         return (strap_layout if self.wiring == "straps" else mos_layout).build(self)

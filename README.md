@@ -40,7 +40,7 @@ when laygo2 does not import. There is no fallback to plain klayout.db.
 | legrid/templates.py | ParameterizedInstanceTemplate objects backed by the SG13_dev PCells, and the routing vias |
 | legrid/export.py | laygo2 design to klayout.db, with PCell instances, wires, vias and port labels |
 | legrid/netlist.py | SPICE subcircuit writer |
-| legrid/primitives/ | the primitive cells and the tie rings that enclose them |
+| legrid/primitives/ | the primitive cells, the tie rings that enclose them and the reader of JSON specs |
 | legrid/checks/ | own layout checks: guard rings, latch-up tie distance, wide-metal spacing, ring ports |
 
 `legrid.load_templates()` and `legrid.load_grids(templates)` are the entry points, in the form of laygo2's own
