@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= $(firstword $(wildcard build/venv/bin/python) python3)
 PYLIB := build/pylib
-CELLS := diff_pair_small diff_pair_large mirror_small mirror_large cap_array_small cap_array_large res_string_small res_string_large guard_ring_small guard_ring_large
+CELLS := diff_pair_small diff_pair_large mirror_small mirror_large cap_array_small cap_array_large res_string_small res_string_large guard_ring_small guard_ring_large power_switch
 RING_CELLS := guard_ring_small guard_ring_large
 
 comma := ,
@@ -72,7 +72,7 @@ signoff: all
 clean:
 	rm -rf build
 
-# one MOS array from a JSON spec, with the ring table that its own checks need
+# one MOS or capacitor array from a JSON spec, with the ring table that its own checks need
 .PHONY: cell
 cell: setup
 	@test -n "$(SPEC)" -a -n "$(RINGS)" || { echo "make cell: SPEC=FILE and RINGS=FILE are required" >&2; exit 1; }

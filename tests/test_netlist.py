@@ -6,6 +6,7 @@ import pytest
 
 from conftest import CASES, ROOT, kit_env
 from legrid import primitives
+from legrid.primitives.cap_array import CapArray
 from legrid.primitives.mos_array import MosArray
 from legrid.tech import LegridError
 from test_errors import SPEC_FAULTS
@@ -154,7 +155,12 @@ def test_track_room_at_the_edge():
     ({"bulk": "S"}, "bulk = S is the source net"),
     ({"ports": ["DA", "DB", "GA", "GB", "B"]}, "ports has no S"),
     ({"ports": ["DA", "DB", "GA", "GB", "S", "B", "X"]}, "ports has X, which no placed unit uses"),
-    ({"ports": ["DA", "DA", "GA", "GB", "S", "B"]}, "ports names a net twice"),
+    ({"ports": ["DA", "DA", "GA", "GB", "S", "B"]}, "ports names DA twice"),
+    ({"ports": ["DA", "DB", "GA", "GB", "S", "B", "GA"]}, "ports names GA twice"),
+    ({"rows": ["xABBAx", "xBAx"]}, r"rows xABBAx and xBAx differ in length \(6 and 4 units\)"),
+    ({"rows": ["xBAx", "xABBAx"]}, r"rows xBAx and xABBAx differ in length \(4 and 6 units\)"),
+    ({"rows": ["xABBAx", "xBAABx", "xABx"]}, r"rows xABBAx and xABx differ in length \(6 and 4 units\)"),
+    ({"outer": "W", "ports": ["DA", "DB", "GA", "GB", "S", "B", "W"]}, "an nmosHV array sits in the substrate ring"),
     ({"units": {"A": "DA GA", "B": ["DB", "GB"]}}, r"units A must be \[drain, gate\]"),
     ({"units": {"A": ["DA", "B"], "B": ["DB", "GB"]}}, "units A uses the tie net B"),
     ({"units": {"A": ["DA", "GA"], "B": ["DB", "GB"], "C": ["DA", "GA"]}}, "units C is placed in no row"),
@@ -171,6 +177,103 @@ def test_spec_keys(changes, message):
         MosArray.from_spec(pair(**changes))
 
 
+@pytest.mark.parametrize("changes, message", [
+    ({"w": -2840}, "w = -2840 nm is not a positive size"),
+    ({"l": -1000}, "l = -1000 nm is not a positive size"),
+    ({"w": 0}, "w = 0 nm is not a positive size"),
+    ({"l": 1}, "l = 1 nm is below the kit's minimum of 450 nm; sizes are given in nm, so 1 um is l = 1000"),
+    ({"l": 10}, "so 10 um is l = 10000"),
+    ({"w": 3}, "w = 3 nm is below the kit's minimum of 300 nm; sizes are given in nm, so 3 um is w = 3000"),
+    ({"w": 2.84}, "w = 2.84 is not a whole number of nanometres; sizes are given in nm, so 2.84 um is w = 2840"),
+    ({"l": 0.45}, "so 0.45 um is l = 450"),
+])
+def test_size_refusals_name_the_size(changes, message):
+    with pytest.raises(LegridError, match=re.escape(message)):
+        MosArray.from_spec(pair(**changes)).netlist()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"l": 440}, "length 440 nm is below the kit's minimum of 450 nm"),
+    ({"l": 11}, "l = 11 nm is off the kit's 5 nm grid"),
+    ({"w": 580}, "finger width 290 nm is below the kit's minimum of 300 nm"),
+    ({"w": 3301.3}, "w = 3301.3 is not a whole number of nanometres"),
+])
+def test_no_micron_hint_where_um_would_not_fit(changes, message):
+    with pytest.raises(LegridError, match=re.escape(message)) as refusal:
+        MosArray.from_spec(pair(**changes)).netlist()
+    assert "um is" not in str(refusal.value)
+
+
+def test_outer_ring_on_pmos_only():
+    ports = ["DA", "DB", "GA", "GB", "S", "W", "B"]
+    assert MosArray.from_spec(pair(device="pmosHV", bulk="W", outer="B", ports=ports)).outer == "B"
+    with pytest.raises(LegridError, match="outer = B asks for a substrate ring around the well"):
+        MosArray.from_spec(pair(device="nmosHV", bulk="W", outer="B", ports=ports))
+
+
+def caps(**changes):
+    spec = {"name": "caps", "device": "cmim", "unit": 6000, "rows": ["A", "B", "x", "B", "A"], "columns": 3,
+            "ports": ["A", "B", "BOT"]}
+    spec.update(changes)
+    return {key: value for key, value in spec.items() if value is not None}
+
+
+def test_capacitor_spec():
+    array = primitives.from_spec(caps())
+    assert isinstance(array, CapArray) and array.rows == ("A", "B", "x", "B", "A")
+    assert array.ratio("A", "B") == 1 and array.units() == 12
+    plain = primitives.from_spec(caps(rows=["A", "A"], ports=["A", "BOT"], dummies=False, terminal=4000, line=0))
+    assert plain.units() == 6 and plain.terminal == 4000 and plain.line == 0
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"name": None}, "the key name is missing"),
+    ({"unit": None}, "the key unit is missing"),
+    ({"device": None}, "caps: the key device is missing; it is nmosHV, pmosHV, cmim"),
+    ({"device": ["cmim"]}, "device \\['cmim'\\] is not one that a spec can draw"),
+    ({"height": 3}, "the key height is unknown"),
+    ({"name": "2caps"}, "name '2caps' is not a cell name"),
+    ({"unit": True}, "unit = True is not a number of nanometres"),
+    ({"unit": 0}, "unit = 0 nm is not a positive size"),
+    ({"unit": 1130}, "cmim: 1130 by 1130 nm is below the kit's minimum of 1140 by 1140 nm"),
+    ({"unit": 6003}, "unit = 6003 nm is off the kit's 5 nm grid"),
+    ({"columns": 0}, "columns = 0 must be at least 1"),
+    ({"columns": 2.5}, "columns = 2.5 is not a whole number of columns"),
+    ({"columns": 1}, "1 columns can't carry 2 group lines"),
+    ({"rows": []}, "rows must be a list of group names"),
+    ({"rows": ["A", "B", "AB"]}, "rows holds 'AB', which is neither a group port nor x"),
+    ({"rows": ["A", "x", "A"]}, "the group B is placed in no row"),
+    ({"ports": "A B BOT"}, "ports must be a list of names"),
+    ({"ports": ["A", "B", "B", "BOT"]}, "ports names B twice"),
+    ({"ports": ["BOT"]}, "ports names no group besides BOT"),
+    ({"ports": ["A", "Bx", "BOT"], "rows": ["A", "Bx"]}, "the group Bx is not one letter other than x"),
+    ({"ports": ["A", "x", "BOT"], "rows": ["A", "x"]}, "the group x is not one letter other than x"),
+    ({"dummies": 1}, "dummies = 1 is not true or false"),
+    ({"dummies": False}, "an array without dummies holds exactly one group and no dummy row"),
+    ({"terminal": -1000}, "terminal = -1000 nm is not a positive size"),
+    ({"terminal": "1u"}, "terminal = '1u' is not a number of nanometres"),
+    ({"line": 3}, "the top-plate line in column 3 is outside the 3 columns"),
+    ({"line": -1}, "the top-plate line in column -1 is outside the 3 columns"),
+])
+def test_capacitor_spec_keys(changes, message):
+    with pytest.raises(LegridError, match=message):
+        primitives.from_spec(caps(**changes)).netlist()
+
+
+def test_capacitor_spec_sizes_at_the_edges():
+    assert primitives.from_spec(caps(unit=1140)).netlist()
+    largest = primitives.from_spec(caps(unit=72960))
+    assert largest.netlist()
+    with pytest.raises(LegridError, match="above the kit's maximum of 8000 fF"):
+        primitives.from_spec(caps(unit=72970)).netlist()
+
+
 def test_spec_must_be_an_object():
     with pytest.raises(LegridError, match="must be a JSON object"):
         MosArray.from_spec(["pair"])
+    with pytest.raises(LegridError, match="a spec must be a JSON object, not list"):
+        primitives.from_spec(["caps"])
+    with pytest.raises(LegridError, match="caps: the key w, l, ng, units is missing"):
+        MosArray.from_spec(caps())
+    with pytest.raises(LegridError, match="pair: device 'nmosHV' is not the capacitor template cmim"):
+        CapArray.from_spec(dict(caps(), name="pair", device="nmosHV"))

@@ -1,33 +1,12 @@
-import json
-import re
-
 from legrid import netlist
+from legrid.primitives.constants import DUMMY, SOURCE, TRACK, VIA_REACH
+from legrid.primitives.keys import cell_name, names, spec_label
 from legrid.tech import LegridError, check_size, whole
 
 MODELS = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
-DUMMY = "x"
-SOURCE = "S"
-TRACK = 500
-TAP_HEIGHT = 1000
-TAP_CLEARANCE = 1000
-SIDE = 1000
-BAR = 300
-VIA_REACH = 145
 REQUIRED = ("name", "device", "w", "l", "ng", "rows", "units", "ports")
 OPTIONAL = ("bulk", "outer", "wiring")
 WIRINGS = ("tracks", "straps")
-NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-
-
-def _names(cell, key, value):
-    if isinstance(value, str) or not isinstance(value, (list, tuple)) or not value:
-        raise LegridError(f"{cell}: {key} must be a list of names, not {value!r}")
-    for item in value:
-        if not isinstance(item, str) or not NAME.fullmatch(item):
-            raise LegridError(f"{cell}: {key} holds {item!r}, which is not a net name")
-    if len(set(value)) != len(value):
-        raise LegridError(f"{cell}: {key} names a net twice")
-    return tuple(value)
 
 
 def tracks(finger):
@@ -39,14 +18,13 @@ class MosArray:
     """Rows of equal unit transistors; each letter of a row is a unit, x a dummy tied to the source."""
 
     def __init__(self, name, device, w, l, ng, rows, units, ports, bulk="B", outer=None, wiring="tracks"):
-        if not isinstance(name, str) or not NAME.fullmatch(name):
-            raise LegridError(f"name {name!r} is not a cell name")
+        cell_name(name)
         if device not in MODELS:
             raise LegridError(f"{name}: device {device!r} is not a MOS template; the templates are {', '.join(MODELS)}")
         self.name, self.device = name, device
         self.w, self.l = whole(name, "w", w), whole(name, "l", l)
         self.ng = whole(name, "ng", ng, "fingers")
-        self.ports = _names(name, "ports", ports)
+        self.ports = names(name, "ports", ports)
         if wiring not in WIRINGS:
             raise LegridError(f"{name}: wiring {wiring!r} is not one of {', '.join(WIRINGS)}")
         self.wiring = wiring
@@ -61,6 +39,9 @@ class MosArray:
                 raise LegridError(f"{name}: {key} = {net} is the source net, which can't be a tie ring")
         if bulk == outer:
             raise LegridError(f"{name}: bulk and outer are both {bulk}")
+        if outer is not None and device != "pmosHV":
+            raise LegridError(f"{name}: outer = {outer} asks for a substrate ring around the well, "
+                              f"which only a pmosHV array has; an {device} array sits in the substrate ring itself")
         self.bulk, self.outer = bulk, outer
         if SOURCE not in self.ports:
             raise LegridError(f"{name}: ports has no {SOURCE}, the source net of every unit and dummy")
@@ -103,17 +84,16 @@ class MosArray:
     @classmethod
     def from_spec(cls, spec):
         """An array from a JSON object with exactly the constructor's keys."""
-        if not isinstance(spec, dict):
-            raise LegridError(f"a spec must be a JSON object, not {type(spec).__name__}")
-        label = spec.get("name") if isinstance(spec.get("name"), str) else "spec"
-        missing = [key for key in REQUIRED if key not in spec]
-        if missing:
-            raise LegridError(f"{label}: the key {', '.join(missing)} is missing")
-        unknown = sorted(key for key in spec if key not in REQUIRED + OPTIONAL)
-        if unknown:
-            raise LegridError(f"{label}: the key {', '.join(unknown)} is unknown; "
-                              f"the keys are {', '.join(REQUIRED + OPTIONAL)}")
-        return cls(**spec)
+        label = spec_label(spec, REQUIRED, OPTIONAL)
+        array = cls(**spec)
+
+        # a short row would be left-aligned, which moves the centroids of its units
+        first = array.rows[0]
+        for row in array.rows[1:]:
+            if len(row) != len(first):
+                raise LegridError(f"{label}: rows {first} and {row} differ in length ({len(first)} and {len(row)} "
+                                  f"units); every row of a spec must be as long as the first")
+        return array
 
     @property
     def params(self):
@@ -161,18 +141,7 @@ class MosArray:
         return letters.count(numerator) / letters.count(denominator)
 
     def layout(self):
+        # imported here because the layout modules need laygo2 and pya, which scripts/netlist.py runs without
         from legrid.primitives import mos_layout, strap_layout
         self.check()
         return (strap_layout if self.wiring == "straps" else mos_layout).build(self)
-
-
-def load_spec(path):
-    """A MosArray from a JSON spec file."""
-    try:
-        with open(path) as handle:
-            spec = json.load(handle)
-    except OSError as error:
-        raise LegridError(f"the spec {path} can't be read ({error.strerror})")
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise LegridError(f"the spec {path} is not valid JSON ({error})")
-    return MosArray.from_spec(spec)
