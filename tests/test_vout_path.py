@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies" / "ldo_layout"))
 import vout_path  # noqa: E402
 
 FINGER = "X{n} {drain} gate VIN VIN sg13_hv_pmos w=10u l=0.45u\n"

@@ -210,7 +210,7 @@ unpacks that commit with `git archive` into a folder of its own, so its patches 
 | studies/ldo_compensation | `studies/ldo_compensation/run.sh` | C_C units of 28 um, C_C at a quarter and C_M of 1 pF against the sizes of commit 13d22a9, each in a copy of that commit |
 | studies/ldo_step | `studies/ldo_step/run.sh` | the load step without a boost, with and without C_V, in copies of commit 6f85d4d |
 | studies/ldo_layout | `studies/ldo_layout/run.sh [FOLDER [STUDY ...]]` | the step bench on the extracted netlist of patched copies: C_OUT's top plate reached as first drawn, the blocks in their first order, both, and the PMOS load side by side (patches written by studies/ldo_layout/make_patches.py) |
-| studies/ldo_layout | `signoff extract signoff/ldo.toml ldo`, then `python3 studies/ldo_layout/vout_path.py build/extracted/ldo.spice` | the DC drop along VOUT from the pass drains to the VOUT port at 2 mA, over the extracted wire resistances (tests in studies/ldo_layout/test_vout_path.py) |
+| studies/ldo_layout | `signoff extract signoff/ldo.toml ldo`, then `python3 studies/ldo_layout/vout_path.py build/extracted/ldo.spice` | the DC drop along VOUT from the pass drains to the VOUT port at 2 mA, over the extracted wire resistances (tests in tests/test_vout_path.py) |
 | studies/ldo_boost | `studies/ldo_boost/run.sh` | the boost attempts and its variants (no ripple cancellation, uncascoded diode side, C_P, pass device and tail sizes, C_C alone at a quarter), each on a patched copy |
 | studies/ldo_load_cascode | `studies/ldo_load_cascode/run.sh` | the voltage across the output-side load and its cascode, the pass device's VSG and the loop gain at ff, 125 C |
 | studies/ldo_enable | `studies/ldo_enable/run.sh` | power-up with EN tied to VIN, the supply current and VCP with EN low, and a re-enable with C_F charged |
