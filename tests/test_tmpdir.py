@@ -1,7 +1,6 @@
 import os
 import re
 import subprocess
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,23 +8,29 @@ from conftest import ROOT, TMP, json_lines, kit_env, klayout
 
 WRAPPER = ROOT / "scripts" / "with_tmpdir.sh"
 
+# each run leaves a mark and waits, for at most 600 polls, until it sees the other's, so both are alive at once
 REPORT = """import json, os, time
 folder = os.environ.get("TMPDIR", "")
-started = time.time()
-time.sleep(1)
-print("JSON " + json.dumps({"tmpdir": folder, "exists": os.path.isdir(folder), "started": started,
-                            "ended": time.time()}))
+meeting = os.environ["MEETING"]
+open(os.path.join(meeting, str(os.getpid())), "w").close()
+for _ in range(600):
+    if len(os.listdir(meeting)) >= 2:
+        break
+    time.sleep(0.1)
+print("JSON " + json.dumps({"tmpdir": folder, "exists": os.path.isdir(folder), "met": len(os.listdir(meeting))}))
 """
 
 
 def test_parallel_klayout_runs_have_own_folders(tmp_path):
     script = tmp_path / "report.py"
     script.write_text(REPORT)
-    shared = kit_env()
+    meeting = tmp_path / "meeting"
+    meeting.mkdir()
+    shared = kit_env(MEETING=str(meeting))
     with ThreadPoolExecutor(2) as pool:
         first, second = pool.map(lambda env: json_lines(klayout(script, env=env))[0], [shared, shared])
 
-    assert first["started"] < second["ended"] and second["started"] < first["ended"], "the runs did not overlap"
+    assert first["met"] == second["met"] == 2, "the runs did not overlap"
     assert first["tmpdir"] != second["tmpdir"]
     assert shared["TMPDIR"] not in (first["tmpdir"], second["tmpdir"])
     for run in (first, second):
@@ -45,14 +50,18 @@ def wrapped(*command, name="case"):
     return subprocess.run([str(WRAPPER), name, *command], capture_output=True, text=True, timeout=60)
 
 
-def test_wrapper_folders_differ_and_go():
-    show = ["sh", "-c", 'test -d "$TMPDIR" && echo "$TMPDIR"']
-    started = time.time()
+def test_wrapper_folders_differ_and_go(tmp_path):
+    # as above, each run waits for the other's mark, so that both folders exist at once
+    meeting = tmp_path / "meeting"
+    meeting.mkdir()
+    show = ["sh", "-c", f'test -d "$TMPDIR" && touch {meeting}/$$ && i=0 && '
+            f'while [ $(ls {meeting} | wc -l) -lt 2 ] && [ $i -lt 600 ]; do sleep 0.1; i=$((i + 1)); done; '
+            f'echo "$TMPDIR $(ls {meeting} | wc -l)"']
     with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(lambda _: wrapped(*show[:2], show[2] + "; sleep 1"), range(2)))
-    assert time.time() - started < 1.9, "the wrapped runs did not overlap"
+        runs = list(pool.map(lambda _: wrapped(*show), range(2)))
 
-    folders = [run.stdout.strip() for run in runs]
+    assert all(run.stdout.split()[1:] == ["2"] for run in runs), "the wrapped runs did not overlap"
+    folders = [run.stdout.split()[0] for run in runs]
     assert all(run.returncode == 0 for run in runs), [run.stderr for run in runs]
     assert folders[0] != folders[1]
     for folder in folders:
