@@ -2,6 +2,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= $(firstword $(wildcard build/venv/bin/python) python3)
 PYLIB := build/pylib
+# pytest workers, one a core of the CI machine; each test file stays in one worker, so a file's fixtures run once
+TEST_JOBS ?= 2
 CELLS := diff_pair_small diff_pair_large mirror_small mirror_large cap_array_small cap_array_large res_string_small res_string_large guard_ring_small guard_ring_large power_switch
 RING_CELLS := guard_ring_small guard_ring_large
 
@@ -46,17 +48,19 @@ $(NETLISTS) &: scripts/netlist.py $(LIBRARY) Makefile
 # own layout checks on every generated cell
 check: layout
 	@mkdir -p build/checks
-	@status=0; for cell in $(CELLS) ldo; do \
-	    $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd out=build/checks/$$cell.txt \
-	        -rd rings=tests/cases/guard_rings.toml -r legrid/checks/run.py || status=1; \
-	done; \
+	@rm -f build/checks/batch.txt
+	@for cell in $(CELLS) ldo; do \
+	    echo "build/gds/$$cell.gds $$cell build/checks/$$cell.txt" >> build/checks/batch.txt; \
+	done
+	@status=0; $(KLAYOUT) -rd batch=build/checks/batch.txt -rd rings=tests/cases/guard_rings.toml \
+	    -r legrid/checks/run.py || status=1; \
 	for cell in $(RING_CELLS); do \
 	    $(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd well=W -rd substrate=B \
 	        -r legrid/checks/ring_ports.py || status=1; \
 	done; exit $$status
 
 test: all check
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 	$(MAKE) --no-print-directory signoff
 
 # both sign-off runs start together; each log is printed whole when both are done

@@ -52,10 +52,28 @@ def cases(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def reports(cases):
-    # every case is checked once, two at a time, because each KLayout start costs about two seconds
+    # every case is checked once, in WORKERS batch runs, because each KLayout start costs about two seconds. The
+    # exit status of a case is read from its verdict line; test_exit_status_follows_the_verdict checks that the two
+    # agree in a run of one cell.
     names = sorted(path.stem for path in cases.glob("*.gds"))
+    parts = [names[index::WORKERS] for index in range(WORKERS)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        return dict(zip(names, pool.map(lambda name: check(cases, name), names)))
+        runs = list(pool.map(lambda part: batch(cases, part, cases / "reports"), parts))
+    found = {}
+    for part, done in zip(parts, runs):
+        for name in part:
+            report = (cases / "reports" / f"{name}.txt").read_text()
+            status = 0 if report.endswith("checks: PASS\n") else 1
+            found[name] = (subprocess.CompletedProcess(done.args, status, done.stdout, done.stderr), report)
+    return found
+
+
+def batch(folder, names, reports):
+    listing = folder / "batches" / f"{names[0]}.txt"
+    listing.parent.mkdir(exist_ok=True)
+    listing.write_text("".join(f"{folder / (name + '.gds')} {name} {reports / (name + '.txt')}\n"
+                               for name in names))
+    return klayout(RUN, batch=listing, rings=folder / "rings.toml")
 
 
 @pytest.fixture(scope="session")
@@ -270,6 +288,46 @@ def test_garbled_gds(cases, tmp_path):
 def test_missing_cell(cases, tmp_path):
     done, report = check(cases, "lu_past", gds=cases / "lu_inside.gds", out=tmp_path / "report.txt")
     assert done.returncode != 0 and "has no cell lu_past" in done.stderr and report == ""
+
+
+@pytest.mark.parametrize("cell, status", [("lu_inside", 0), ("lu_past", 1)])
+def test_exit_status_follows_the_verdict(cases, tmp_path, cell, status):
+    done, report = check(cases, cell, out=tmp_path / "report.txt")
+    assert done.returncode == status
+    assert report.endswith("checks: PASS\n" if status == 0 else "checks: FAIL LU.b\n")
+
+
+@pytest.mark.parametrize("names", [["lu_inside", "lu_past"], ["lu_past", "lu_inside"]])
+def test_batch_status_is_the_worst(cases, tmp_path, names):
+    listing = tmp_path / "batch.txt"
+    listing.write_text("".join(f"{cases / (name + '.gds')} {name} {tmp_path / (name + '.txt')}\n" for name in names))
+    done = klayout(RUN, batch=listing, rings=cases / "rings.toml")
+    assert done.returncode == 1
+    assert (tmp_path / "lu_inside.txt").read_text().endswith("checks: PASS\n")
+    assert (tmp_path / "lu_past.txt").read_text().endswith("checks: FAIL LU.b\n")
+
+
+def test_batch_reads_on_past_a_missing_gds(cases, tmp_path):
+    listing = tmp_path / "batch.txt"
+    listing.write_text(f"{tmp_path / 'none.gds'} lu_past {tmp_path / 'none.txt'}\n"
+                       f"{cases / 'lu_inside.gds'} lu_inside {tmp_path / 'lu_inside.txt'}\n")
+    done = klayout(RUN, batch=listing, rings=cases / "rings.toml")
+    assert done.returncode == 2 and "does not exist" in done.stderr
+    assert not (tmp_path / "none.txt").exists()
+    assert (tmp_path / "lu_inside.txt").read_text().endswith("checks: PASS\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "names no cell"),
+    ("lu_past.gds lu_past\n", "expected GDS CELL REPORT"),
+    (None, "No such file"),
+])
+def test_bad_batch_file_fails(cases, tmp_path, text, message):
+    listing = tmp_path / "batch.txt"
+    if text is not None:
+        listing.write_text(text)
+    done = klayout(RUN, batch=listing, rings=cases / "rings.toml")
+    assert done.returncode != 0 and message in done.stderr
 
 
 def test_missing_option(cases):

@@ -14,11 +14,29 @@ def option(name, default=None):
 
 
 def main():
+    table = option("rings", os.path.join(root, "tests", "cases", "guard_rings.toml"))
+    if "batch" not in globals():
+        return check_cell(option("gds"), option("cell"), option("out"), table)
+
+    # one KLayout start for many cells, a line "GDS CELL REPORT" each; the status is the worst of them
+    path = option("batch")
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise SystemExit(f"checks: batch file {path}: {error.strerror}")
+    if not lines:
+        raise SystemExit(f"checks: batch file {path} names no cell")
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != 3:
+            raise SystemExit(f"checks: {path}:{number}: expected GDS CELL REPORT, got {' '.join(fields)!r}")
+    return max(check_cell(gds, cell, out, table) for gds, cell, out in lines)
+
+
+def check_cell(gds, cell, out, table):
     from legrid.checks import guard_ring, latchup, load, wide_space
     from legrid.tech import LegridError
 
-    gds, cell, out = option("gds"), option("cell"), option("out")
-    table = option("rings", os.path.join(root, "tests", "cases", "guard_rings.toml"))
     results, failures = [], []
     try:
         shapes = load(gds, cell)

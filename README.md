@@ -37,7 +37,7 @@ python3 is Debian's /usr/bin/python3 and refuses pip installs. It installs the f
 | What | Where | How |
 |---|---|---|
 | make, patch, git, python3-pip, python3-venv, where missing | the system | apt-get |
-| pytest and numpy at the versions in .ci/requirements.txt, klayout at the version of the `klayout` tool | build/venv | pip in a venv made by /usr/bin/python3 |
+| pytest, pytest-xdist and numpy at the versions in .ci/requirements.txt, klayout at the version of the `klayout` tool | build/venv | pip in a venv made by /usr/bin/python3 |
 | laygo2 0.6.9 and matplotlib | build/pylib | `make setup` |
 
 /usr/local/bin is put first on `PATH`. pytest and the netlist writer run with build/venv/bin/python (the Makefile
@@ -218,7 +218,7 @@ unpacks that commit with `git archive` into a folder of its own, so its patches 
 
 ## Tests
 
-`make test` runs the own layout checks, pytest (tests/) and then `make signoff`, which starts both sign-off runs.
+`make test` runs the own layout checks, pytest (tests/, in TEST_JOBS workers, default 2) and then `make signoff`, which starts both sign-off runs.
 The layouts and netlists are file targets that depend on the library, layout/build.py and scripts/netlist.py, so
 `make signoff` after `make` builds nothing again, while a changed source rebuilds them. The tests cover grid pitches
 and snapping, the template bounding boxes against the PCells drawn directly, the netlist of a 1:4 mirror against a
