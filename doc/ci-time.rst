@@ -2,10 +2,68 @@ CI time
 =======
 
 A CI run calls ``make test``, which builds the layouts and netlists, runs the own checks and the tests, and then
-starts both sign-off runs together. The whole run must end within 60 minutes on a two-core machine. Every ngspice
-run has one thread, so signoff spreads its runs over the cores one run per core. Since the layout exists, every row
-of the ldo specification is measured on the netlist that Magic extracts from build/gds/ldo.gds with wire
-resistance and capacitance, which has about 1000 nodes against about 50 on the schematic.
+starts both sign-off runs together. The whole run must end within 30 minutes on a two-core machine, so that the
+receiver's benches fit within 50. Every ngspice run has one thread, so signoff spreads its runs over the cores one
+run per core. Every row of the ldo specification is measured on the netlist that Magic extracts from
+build/gds/ldo.gds with wire resistance and capacitance, which has about 1000 nodes against about 50 on the
+schematic.
+
+Solver
+------
+
+signoff/ldo.toml selects ngspice's KLU solver for every run (``[spice] options = "klu"``). The benches that are an
+operating point and an AC or DC analysis (dc, quiescent, noise, filter, psrr and headroom) select the default
+solver again with ``.options sparse`` in the deck, for two reasons. ngspice-45 has no noise analysis under KLU, and
+in ``taskset -c 0,1 make signoff`` on commit 6d79d80, where these benches ran under KLU, the operating point of the
+headroom bench on the cascode_gate_vin fault's netlist failed gmin and source stepping and had not left the
+transient fallback after 21 minutes, when the run was stopped. With the default solver the same runs finish in the
+sign-off of commit f999e67. These benches gain little from KLU (0.63 against 0.73 CPU s for a dc run in
+studies/ldo_klu on commit 4fa3660). The loop, settle, step and duty benches run under KLU. The bench tests in tests/ run the decks on stand-ins without the configuration, so they use the default
+solver.
+
+studies/ldo_klu runs every bench at ss, 125 C, 2.7 V and the settle bench at ss, -40 C, 2.7 V twice on the extracted
+netlist, once with the configuration and once with the ``[spice]`` entry removed, and compares each figure. The
+figures below are from ``CORES=2,3 studies/ldo_klu/run.sh`` on commit a1f61cb.
+
+.. list-table:: KLU against the default solver at one corner
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Default, CPU s
+     - KLU, CPU s
+     - Largest difference of a figure
+   * - loop
+     - 4
+     - 18.4
+     - 8.5
+     - below 0.0001 percent
+   * - settle, 125 C
+     - 1
+     - 32.4
+     - 11.6
+     - 0.0012 percent (speedup)
+   * - settle, -40 C
+     - 1
+     - 70.6
+     - 20.2
+     - 0.052 percent (speedup), 0.048 percent (settling, 34.136 against 34.153 us)
+   * - step
+     - 1
+     - 26.2
+     - 10.4
+     - below 0.0001 percent (load_step 92.673 mV in both)
+   * - duty
+     - 1
+     - 9.5
+     - 5.0
+     - 0.0068 percent (duty_low)
+
+Every figure agrees within 0.1 percent except step_ripple, which reads 0.097 uV with the default solver and
+0.121 uV with KLU. That is the peak-to-peak of a quiet plateau, a numerical residue about 40,000 times below the
+row's 5 mV limit, so compare.py lists it without judging it (``--floor step_ripple=0.01``). The same study on commit
+4fa3660, where the operating-point benches also ran under KLU, gave the same figures for them within 0.0001
+percent.
 
 Method
 ------
@@ -14,8 +72,8 @@ The bench figures come from two commands in the project's root:
 
 .. code-block:: sh
 
-   taskset -c 0-3 signoff run signoff/ldo.toml
-   python3 scripts/ci_time.py build/signoff/ldo/spec --scratch build/ci_time --cores 4,5 --detail settle,step,duty
+   taskset -c 0,1 make signoff
+   python3 scripts/ci_time.py build/signoff/ldo/spec --scratch build/ci_time --cores 0,1 --detail settle,step,duty
 
 The first leaves each run's deck and extracted netlist under build/signoff/ldo/spec/BENCH/RUN. The second runs each
 of those decks again in ngspice, pinned to one of the given cores with one run per core at a time, and prints the
@@ -23,8 +81,9 @@ CPU time of every run (user plus system, read by /usr/bin/time), the sum for eac
 when the longest runs are placed first. A run that fails, prints no figure or passes its time limit stops the script
 with an error. Every table below is printed by scripts/ci_time.py.
 
-The figures were taken on commit 1220af0 (the spec folder of that run was copied aside and timed on cores 4 and 5
-while nothing else ran there). The machine has 8 cores (AMD EPYC). The tools were ngspice-45 and signoff 1.6c.
+The figures were taken on commit f999e67, whose benches, configuration and layout are those of the commits that
+follow up to this document. The spec folder was copied aside and timed on cores 0 and 1 while nothing else of this
+project ran there. The machine has 8 cores (AMD EPYC). The tools were ngspice-45 and signoff 1.6c.
 
 Runs
 ----
@@ -32,8 +91,7 @@ Runs
 Each settle run is an operating point and two transients, 100 us with FAST_SET pulsed (step at most 100 ns) and
 3 ms with FAST_SET held low (reltol 1e-4). Each step run is one transient of 102.2 us, and each duty run one
 transient of 3.01 ms. The operating-point benches start from a .nodeset near the EN-high solution, which spares the
-gmin stepping that ngspice otherwise falls back on with the extracted netlist (4 s for a dc run without it, against
-0.6 to 1.3 s with it).
+gmin stepping that ngspice otherwise falls back on with the extracted netlist.
 
 .. list-table:: Runs of the settle bench
    :header-rows: 1
@@ -41,29 +99,29 @@ gmin stepping that ngspice otherwise falls back on with the extracted netlist (4
    * - Run
      - CPU s
    * - ff_temp_-40_vdd_2.7
-     - 67.59
+     - 23.38
    * - ff_temp_-40_vdd_3.6
-     - 65.65
+     - 21.12
    * - ff_temp_125_vdd_2.7
-     - 35.76
+     - 11.45
    * - ff_temp_125_vdd_3.6
-     - 35.60
+     - 12.47
    * - ss_temp_-40_vdd_2.7
-     - 71.96
+     - 21.34
    * - ss_temp_-40_vdd_3.6
-     - 71.49
+     - 19.92
    * - ss_temp_125_vdd_2.7
-     - 29.79
+     - 11.29
    * - ss_temp_125_vdd_3.6
-     - 30.76
+     - 11.74
    * - tt_temp_-40_vdd_2.7
-     - 79.27
+     - 19.63
    * - tt_temp_-40_vdd_3.6
-     - 80.20
+     - 20.31
    * - tt_temp_125_vdd_2.7
-     - 33.56
+     - 10.78
    * - tt_temp_125_vdd_3.6
-     - 33.37
+     - 11.47
 
 .. list-table:: Runs of the step bench
    :header-rows: 1
@@ -71,41 +129,41 @@ gmin stepping that ngspice otherwise falls back on with the extracted netlist (4
    * - Run
      - CPU s
    * - ff_temp_-40_vdd_2.7
-     - 28.14
+     - 10.21
    * - ff_temp_-40_vdd_3.6
-     - 28.32
+     - 10.65
    * - ff_temp_125_vdd_2.7
-     - 28.71
+     - 8.61
    * - ff_temp_125_vdd_3.6
-     - 27.62
+     - 9.82
    * - ff_temp_27_vdd_2.7
-     - 28.30
+     - 10.39
    * - ff_temp_27_vdd_3.6
-     - 26.70
+     - 11.04
    * - ss_temp_-40_vdd_2.7
-     - 27.52
+     - 11.96
    * - ss_temp_-40_vdd_3.6
-     - 26.11
+     - 11.14
    * - ss_temp_125_vdd_2.7
-     - 27.13
+     - 9.55
    * - ss_temp_125_vdd_3.6
-     - 26.62
+     - 10.32
    * - ss_temp_27_vdd_2.7
-     - 26.47
+     - 11.58
    * - ss_temp_27_vdd_3.6
-     - 26.56
+     - 10.28
    * - tt_temp_-40_vdd_2.7
-     - 26.34
+     - 11.36
    * - tt_temp_-40_vdd_3.6
-     - 27.03
+     - 9.49
    * - tt_temp_125_vdd_2.7
-     - 26.90
+     - 10.23
    * - tt_temp_125_vdd_3.6
-     - 26.99
+     - 8.88
    * - tt_temp_27_vdd_2.7
-     - 26.28
+     - 10.55
    * - tt_temp_27_vdd_3.6
-     - 28.59
+     - 10.31
 
 .. list-table:: Runs of the duty bench
    :header-rows: 1
@@ -113,29 +171,29 @@ gmin stepping that ngspice otherwise falls back on with the extracted netlist (4
    * - Run
      - CPU s
    * - ff_temp_-40_vdd_2.7
-     - 9.99
+     - 3.61
    * - ff_temp_-40_vdd_3.6
-     - 8.74
+     - 3.39
    * - ff_temp_125_vdd_2.7
-     - 10.92
+     - 4.13
    * - ff_temp_125_vdd_3.6
-     - 10.39
+     - 3.26
    * - ss_temp_-40_vdd_2.7
-     - 9.65
+     - 4.75
    * - ss_temp_-40_vdd_3.6
-     - 9.73
+     - 3.72
    * - ss_temp_125_vdd_2.7
-     - 10.18
+     - 4.36
    * - ss_temp_125_vdd_3.6
-     - 8.72
+     - 3.39
    * - tt_temp_-40_vdd_2.7
-     - 10.82
+     - 3.43
    * - tt_temp_-40_vdd_3.6
-     - 9.81
+     - 3.13
    * - tt_temp_125_vdd_2.7
-     - 9.89
+     - 4.40
    * - tt_temp_125_vdd_3.6
-     - 8.76
+     - 3.12
 
 .. list-table:: CPU time by bench
    :header-rows: 1
@@ -146,68 +204,70 @@ gmin stepping that ngspice otherwise falls back on with the extracted netlist (4
      - Longest run, s
    * - dc
      - 401
-     - 342.7
-     - 1.28
+     - 315.0
+     - 1.16
    * - duty
      - 12
-     - 117.6
-     - 10.92
+     - 44.7
+     - 4.75
    * - filter
      - 18
-     - 34.9
-     - 2.45
+     - 32.5
+     - 1.95
    * - headroom
      - 18
-     - 19.0
+     - 18.0
      - 1.44
    * - loop
      - 72
-     - 374.6
-     - 6.68
+     - 142.7
+     - 2.89
    * - noise
      - 36
-     - 25.6
-     - 0.96
+     - 29.8
+     - 1.10
    * - psrr
      - 36
-     - 46.0
-     - 1.80
+     - 51.6
+     - 1.94
    * - quiescent
      - 27
-     - 22.4
-     - 1.06
+     - 21.0
+     - 1.09
    * - settle
      - 12
-     - 635.0
-     - 80.20
+     - 194.9
+     - 23.38
    * - step
      - 18
-     - 490.3
-     - 28.71
+     - 186.4
+     - 11.96
    * - sum
      - 650
-     - 2108.1
-     - 80.20
+     - 1036.6
+     - 23.38
 
-On two cores the 650 runs take 1054.1 s when the longest are placed first. The dc bench includes the 320 mismatch
-samples of the vout_mismatch row. The cold settle runs are the longest: the EN-low operating point at -40 C is
+On two cores the 650 runs take 518.3 s when the longest are placed first, against 1054.1 s on commit 1220af0 with
+the default solver throughout (2108.1 CPU s). The dc bench includes the 320 mismatch samples of the vout_mismatch
+row and is now the largest part. The cold settle runs are still the longest: the EN-low operating point at -40 C is
 reached only through ngspice's transient fallback, twice in each run.
 
 Faults
 ------
 
-The six faults of signoff/ldo.toml each rebuild the layout in a copy of the project and extract it again (about
-35 s), and five of them rerun one row: fast_set_open the 12 settle runs (635 s of CPU time above), tail_halved the
-18 step runs (490 s), comp_cap_quarter the 54 loop runs of phase_margin (about 280 s at the loop bench's 5.2 s a
-run), mirror_doubled the 27 quiescent runs (22 s) and cascode_gate_vin the 18 headroom runs (19 s). guard_ring_deleted
-runs ``make check`` only. That is about 1450 s of CPU time, or about 12 minutes on two cores, since the longest
-settle runs set the end.
+The six faults of signoff/ldo.toml each rebuild ldo.gds in a copy of the project and extract it again, and five of
+them rerun one row: fast_set_open the 12 settle runs (195 CPU s above), tail_halved the 18 step runs (186 s),
+comp_cap_quarter the 54 loop runs of phase_margin (about 107 s at the loop bench's 2 s a run), mirror_doubled the 27
+quiescent runs (21 s) and cascode_gate_vin the 18 headroom runs (18 s). guard_ring_deleted runs ``make check`` only,
+which checks every cell in one KLayout run since commit d5e7ead. The faults took 519 s on two cores in the
+sign-off of commit f999e67, and 412 s in the CI run below.
 
 Whole run
 ---------
 
-A clean clone of commit 1220af0 ran ``.ci/run`` with an empty HOME and CI=true under ``taskset -c 6,7``, with
-nothing else on those two cores. ``make test`` took 2720 s (45.3 minutes), inside the 60 minutes allowed. Of that,
-pytest took 400 s (457 passed, 4 xfailed), the primitives sign-off ended with SIGNOFF PASS, and the ldo sign-off ended
-with SIGNOFF OPEN after 1280 s of spec checks and 952 s of faults, with both sign-off runs sharing the two cores.
-/usr/bin/time gave 4874 s of user time for the whole run.
+A clean clone of commit d5e7ead ran ``.ci/run`` under ``env -i PATH=/usr/sbin:/usr/bin:/sbin:/bin HOME=$(mktemp -d)
+CI=true taskset -c 0,1 bash .ci/run``, with nothing else on those two cores. The whole run took 1387 s (23.1 minutes),
+of which ``make test`` took 1376 s. pytest took 280 s in two workers (722 passed, 4 xfailed), the primitives
+sign-off ended with SIGNOFF PASS, and the ldo sign-off ended with SIGNOFF OPEN after 623 s of spec checks and 412 s
+of faults, with both sign-off runs sharing the two cores. Commit 1220af0 took 2720 s (45.3 minutes) in the same way
+with the default solver, pytest on one core and a KLayout start for every checked cell.

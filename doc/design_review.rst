@@ -197,9 +197,9 @@ Design review of the plan
        the documentation.
      - Transient benches and layout part. The per-bench times in the CI log,
        summed under 50 minutes.
-     - open. The CI time document times every bench run on the extracted
-       netlist, and the six settle runs at -40 C there take longer than
-       40 s.
+     - closed. The transient and loop benches run with ngspice's KLU
+       solver, and the longest run on the extracted netlist, a settle run at
+       -40 C, takes 23.4 CPU s (CI time document, Runs).
 
 Second review of the plan
 -------------------------

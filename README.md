@@ -215,6 +215,7 @@ unpacks that commit with `git archive` into a folder of its own, so its patches 
 | studies/ldo_load_cascode | `studies/ldo_load_cascode/run.sh` | the voltage across the output-side load and its cascode, the pass device's VSG and the loop gain at ff, 125 C |
 | studies/ldo_enable | `studies/ldo_enable/run.sh` | power-up with EN tied to VIN, the supply current and VCP with EN low, and a re-enable with C_F charged |
 | studies/ldo_vref | `studies/ldo_vref/run.sh` | VREF to VOUT at 100 kHz on the schematic, on the extracted netlist and on a copy with the bias gates on a quiet source |
+| studies/ldo_klu | `CORES=0,1 studies/ldo_klu/run.sh` | every bench of the regulator at ss, 125 C, 2.7 V and the settle bench at ss, -40 C, 2.7 V on the extracted netlist, with the configuration's solvers and with the default solver alone: figures compared by studies/ldo_klu/compare.py and CPU time of each run by scripts/ci_time.py |
 
 ## Tests
 
