@@ -294,6 +294,13 @@ zero-load phase margin 57.8 deg, psrr 37.5 dB, speedup 44.5, noise budget 56.6 n
 257,279 um2, missed. duty_high keeps 5.6 mV to its limit, the least margin of any row that is met. headroom_top is
 missed as on the schematic and keeps its pending row (design review, Table 6, B2).
 
+The own row powerup_peak holds VOUT to the vout_peak limit while VIN rises from 0 to the corner's supply in 1 us,
+10 us and 1 ms with EN tied to VIN, FAST_SET pulsed for 20 us after the ramp or held low. ``signoff sim
+signoff/ldo.toml powerup`` on commit 54833dd gave 2.465 to 3.489 V on the extracted netlist, the highest at ff,
+-40 C with FAST_SET pulsed, so the row is missed at every point and stands in the pending list until the circuit
+has a VIN-good lockout. The same run reads settling into 1 percent 20.6 to 25.5 us after VIN reaches 2.7 V on the
+10 us ramp with FAST_SET pulsed.
+
 Extraction costs the load step most. The first version of this layout had C_OUT at the left of the upper row and
 the pass device at the left of the lower row, far from C_C, C_R and R_M, so GATE, D2 and P2 ran about 700 um along
 the channel, and it missed the row. ``studies/ldo_layout/run.sh`` on commit f4a4878 separates the causes with the
