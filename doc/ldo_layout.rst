@@ -301,6 +301,10 @@ signoff/ldo.toml powerup`` on commit 54833dd gave 2.465 to 3.489 V on the extrac
 has a VIN-good lockout. The same run reads settling into 1 percent 20.6 to 25.5 us after VIN reaches 2.7 V on the
 10 us ramp with FAST_SET pulsed.
 
+The own row off_current holds the current drawn from VIN with EN low to 100 nA, read as the mean over 10 us ending
+2 ms after EN falls, without load. ``signoff sim signoff/ldo.toml off`` on commit 64c512e gave 0.012 to 16.6 nA, the
+highest at ff, 125 C, so the row is met.
+
 Extraction costs the load step most. The first version of this layout had C_OUT at the left of the upper row and
 the pass device at the left of the lower row, far from C_C, C_R and R_M, so GATE, D2 and P2 ran about 700 um along
 the channel, and it missed the row. ``studies/ldo_layout/run.sh`` on commit f4a4878 separates the causes with the
