@@ -305,6 +305,10 @@ The own row off_current holds the current drawn from VIN with EN low to 100 nA, 
 2 ms after EN falls, without load. ``signoff sim signoff/ldo.toml off`` on commit 64c512e gave 0.012 to 16.6 nA, the
 highest at ff, 125 C, so the row is met.
 
+The own row psrr_held gives the specification's supply-rejection figure and limit (at least 30 dB at 100 kHz) a
+binding row, because the specification marks its psrr row as a stretch row and a fault that hurts only the supply
+rejection would otherwise fail no row. On commit 1220af0 the figure was 37.5 dB at worst, so the row is met.
+
 Extraction costs the load step most. The first version of this layout had C_OUT at the left of the upper row and
 the pass device at the left of the lower row, far from C_C, C_R and R_M, so GATE, D2 and P2 ran about 700 um along
 the channel, and it missed the row. ``studies/ldo_layout/run.sh`` on commit f4a4878 separates the causes with the
