@@ -247,6 +247,10 @@ gmin stepping that ngspice otherwise falls back on with the extracted netlist.
      - 1036.6
      - 23.38
 
+The powerup and off benches came later (commits 54833dd and 64c512e), six runs each. Their spec folders from
+``signoff sim signoff/ldo.toml powerup`` and ``signoff sim signoff/ldo.toml off`` on commit 64c512e, timed by
+scripts/ci_time.py in the same way, took 170.1 CPU s (longest run 30.5 s) and 73.9 CPU s (14.1 s).
+
 On two cores the 650 runs take 518.3 s when the longest are placed first, against 1054.1 s on commit 1220af0 with
 the default solver throughout (2108.1 CPU s). The dc bench includes the 320 mismatch samples of the vout_mismatch
 row and is now the largest part. The cold settle runs are still the longest: the EN-low operating point at -40 C is
@@ -271,3 +275,8 @@ of which ``make test`` took 1376 s. pytest took 280 s in two workers (722 passed
 sign-off ended with SIGNOFF PASS, and the ldo sign-off ended with SIGNOFF OPEN after 623 s of spec checks and 412 s
 of faults, with both sign-off runs sharing the two cores. Commit 1220af0 took 2720 s (45.3 minutes) in the same way
 with the default solver, pytest on one core and a KLayout start for every checked cell.
+
+The same command on a clean clone of commit ce30f10, which adds the powerup and off benches and the rows
+powerup_peak, off_current, psrr_held, zout and line_step, took 1581 s (26.4 minutes), of which ``make test`` took
+1568 s. pytest took 269 s (744 passed, 4 xfailed), the primitives sign-off ended with SIGNOFF PASS, and the ldo
+sign-off ended with SIGNOFF OPEN after 765 s of spec checks and 465 s of faults.
