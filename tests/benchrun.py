@@ -72,6 +72,16 @@ def bench_figures(folder, bench, standin, names, substitutions=(), edits=(), par
     return figures
 
 
+def garbled_figure_cases(name, value, other):
+    """(printed, message) pairs that stand in for a bench's print line of name: gone, printed with a unit, printed
+    as nan and printed twice, each with the message that bench_figures must fail with."""
+    return [("", re.escape(f"printed no single finite {name}: None")),
+            (f"echo {name} = {value}u\n", re.escape(f"printed {name} = {value}u, which is not a number")),
+            (f"echo {name} = nan\n", re.escape(f"printed no single finite {name}: nan")),
+            (f"echo {name} = {value}\necho {name} = {other}\n",
+             re.escape(f"printed no single finite {name}: [{float(value)}, {float(other)}]"))]
+
+
 def spec_row(config, row):
     """One row of signoff/CONFIG, the specification's own limits file or the project's configuration."""
     rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]

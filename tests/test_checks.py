@@ -299,9 +299,7 @@ def test_exit_status_follows_the_verdict(cases, tmp_path, cell, status):
 
 @pytest.mark.parametrize("names", [["lu_inside", "lu_past"], ["lu_past", "lu_inside"]])
 def test_batch_status_is_the_worst(cases, tmp_path, names):
-    listing = tmp_path / "batch.txt"
-    listing.write_text("".join(f"{cases / (name + '.gds')} {name} {tmp_path / (name + '.txt')}\n" for name in names))
-    done = klayout(RUN, batch=listing, rings=cases / "rings.toml")
+    done = batch(cases, names, tmp_path)
     assert done.returncode == 1
     assert (tmp_path / "lu_inside.txt").read_text().endswith("checks: PASS\n")
     assert (tmp_path / "lu_past.txt").read_text().endswith("checks: FAIL LU.b\n")

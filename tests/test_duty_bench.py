@@ -1,7 +1,6 @@
 import pytest
 
-from benchrun import BenchError, bench_figures, either_side, meets
-from conftest import ROOT
+from benchrun import BenchError, bench_figures, either_side, garbled_figure_cases, meets
 
 NAMES = ("vout_min_v", "vout_max_v")
 
@@ -50,17 +49,10 @@ def test_peak_just_either_side_of_the_limit(tmp_path, high, met):
     assert meets(value, "ldo.limits.toml", "duty_high") == met
 
 
-@pytest.mark.parametrize("printed, message", [
-    ("", r"printed no single finite vout_min_v: None"),
-    ("echo vout_min_v = 1.19V\n", r"printed vout_min_v = 1.19V, which is not a number"),
-    ("echo vout_min_v = nan\n", r"printed no single finite vout_min_v: nan"),
-    ("echo vout_min_v = 1.19\necho vout_min_v = 1.18\n", r"printed no single finite vout_min_v: \[1\.19, 1\.18\]"),
-])
+@pytest.mark.parametrize("printed, message", garbled_figure_cases("vout_min_v", 1.19, 1.18))
 def test_missing_or_garbled_figure_fails(tmp_path, printed, message):
-    line = "print vout_min_v\n"
-    assert line in (ROOT / "benches" / "duty.sp").read_text()
     with pytest.raises(BenchError, match=message):
-        duty(tmp_path, "shapes", [(line, printed)])
+        duty(tmp_path, "shapes", [("print vout_min_v\n", printed)])
 
 
 def test_maximum_step_leaves_the_schematic_figures_alone(tmp_path):

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from benchrun import BenchError, bench_figures, either_side, limit, meets
+from benchrun import BenchError, bench_figures, either_side, garbled_figure_cases, limit, meets
 
 NAMES = ("peak_pulsed_v", "peak_held_low_v", "vout_peak_v", "t_settle_us")
 VDD = 3.3
@@ -69,7 +69,9 @@ def test_output_that_never_leaves_the_band_reads_zero(tmp_path):
     assert powerup(tmp_path, "decay", step_v=0.005)["t_settle_us"] == 0
 
 
-@pytest.mark.parametrize("line", ["print vout_peak_v", "print t_settle_us"])
-def test_missing_figure_fails(tmp_path, line):
-    with pytest.raises(BenchError, match=line.split()[1]):
-        powerup(tmp_path, "bump", substitutions=[(line, "echo")])
+@pytest.mark.parametrize("name", ["vout_peak_v", "t_settle_us"])
+@pytest.mark.parametrize("case", range(4))
+def test_missing_or_garbled_figure_fails(tmp_path, name, case):
+    printed, message = garbled_figure_cases(name, 1.25, 1.3)[case]
+    with pytest.raises(BenchError, match=message):
+        powerup(tmp_path, "bump", substitutions=[(f"print {name}\n", printed)])

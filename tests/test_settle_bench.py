@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from benchrun import BenchError, bench_figures, either_side, meets
+from benchrun import BenchError, bench_figures, either_side, garbled_figure_cases, meets
 from conftest import ROOT
 from test_filter_corner import schematic
 
@@ -112,17 +112,10 @@ def test_peak_either_side_of_its_limit(tmp_path, offset):
     assert (figures["vout_peak_v"] <= PEAK_LIMIT_V) == (offset < 0)
 
 
-@pytest.mark.parametrize("printed, message", [
-    ("", r"printed no single finite t_settle_us: None"),
-    ("echo t_settle_us = 23us\n", r"printed t_settle_us = 23us, which is not a number"),
-    ("echo t_settle_us = nan\n", r"printed no single finite t_settle_us: nan"),
-    ("echo t_settle_us = 23\necho t_settle_us = 24\n", r"printed no single finite t_settle_us: \[23\.0, 24\.0\]"),
-])
+@pytest.mark.parametrize("printed, message", garbled_figure_cases("t_settle_us", 23, 24))
 def test_missing_or_garbled_figure_fails(tmp_path, printed, message):
-    line = "print t_settle_us\n"
-    assert line in (ROOT / "benches" / "settle.sp").read_text()
     with pytest.raises(BenchError, match=message):
-        settle(tmp_path, "rc", [(line, printed)])
+        settle(tmp_path, "rc", [("print t_settle_us\n", printed)])
 
 
 def test_held_low_follows_r_f_c_f_on_the_schematic(tmp_path):

@@ -3,8 +3,7 @@ import math
 import numpy
 import pytest
 
-from benchrun import BenchError, bench_figures, either_side, meets
-from conftest import ROOT
+from benchrun import BenchError, bench_figures, either_side, garbled_figure_cases, meets
 from test_filter_corner import schematic
 
 NAMES = ("rise_mv", "fall_mv", "deviation_mv", "ripple_high_mv", "ripple_low_mv", "ripple_mv")
@@ -64,17 +63,10 @@ def test_ringing_just_either_side_of_the_ripple_limit(tmp_path, plateau, mv, met
     assert meets(figures["ripple_mv"], "ldo.toml", "step_ripple") == met
 
 
-@pytest.mark.parametrize("printed, message", [
-    ("", r"printed no single finite deviation_mv: None"),
-    ("echo deviation_mv = 90mV\n", r"printed deviation_mv = 90mV, which is not a number"),
-    ("echo deviation_mv = nan\n", r"printed no single finite deviation_mv: nan"),
-    ("echo deviation_mv = 90\necho deviation_mv = 91\n", r"printed no single finite deviation_mv: \[90\.0, 91\.0\]"),
-])
+@pytest.mark.parametrize("printed, message", garbled_figure_cases("deviation_mv", 90, 91))
 def test_missing_or_garbled_figure_fails(tmp_path, printed, message):
-    line = "print deviation_mv\n"
-    assert line in (ROOT / "benches" / "step.sp").read_text()
     with pytest.raises(BenchError, match=message):
-        step(tmp_path, "dead_time", [(line, printed)])
+        step(tmp_path, "dead_time", [("print deviation_mv\n", printed)])
 
 
 def test_droop_on_the_schematic_matches_the_charge_on_c_out(tmp_path):
