@@ -14,7 +14,8 @@ Xdut vin 0 vout vout vref vin fast ldo
 .control
 set num_threads=1
 
-* the fast ramps with the step capped at 100 ns and 60 us after the ramp, the slow one at 2 us; the 10 us ramp with
+* the fast ramps with the step capped at 100 ns and 60 us after the ramp, the slow one at 500 ns, so that the
+* lockout's release is not taken in one step; the 10 us ramp with
 * FAST_SET pulsed runs 100 us past the ramp, for its settling
 alterparam ramp=1u
 reset
@@ -38,7 +39,7 @@ let t_settle_us = (t_settle_us + abs(t_settle_us)) / 2
 
 alterparam ramp=1m
 reset
-tran 1u 1.06m 0 2u
+tran 1u 1.06m 0 500n
 let peak_v = vecmax(v(vout))
 
 alterparam fast_on=0
@@ -54,7 +55,7 @@ let peak_v = vecmax(v(vout))
 
 alterparam ramp=1m
 reset
-tran 1u 1.06m 0 2u
+tran 1u 1.06m 0 500n
 let peak_v = vecmax(v(vout))
 
 let peak_pulsed_v = (tran1.peak_v + tran2.peak_v + abs(tran1.peak_v - tran2.peak_v)) / 2

@@ -4,11 +4,70 @@
 
 .subckt ldo VIN VSS VOUT FB VREF EN FAST_SET
 
-* enable and fast-set inverters
-XMie1 ENB EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
-XMie2 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* enable and fast-set inverters; the circuit runs from ENI, which is EN held low until VIN is good
+XMie1 ENX EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMie2 ENX EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMna1 ENB EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMna2 ENB UG VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMna3 ENB EN NA VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMna4 NA UG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMii1 ENI ENB VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMii2 ENI ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMif1 FSB FAST_SET VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 XMif2 FSB FAST_SET VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* VIN-good lockout. The divider current through XMud is mirrored into N1 and compared with XMuc, which is long
+* enough to sit near its zero-temperature-coefficient point at the threshold. XMuh shorts R_H while VIN is low, so
+* VIN must fall further than it rose before N1 returns high. C_U holds N1 at VIN while VIN ramps.
+XMud UT UT VIN VIN sg13_hv_pmos w=4u l=2u ng=1
+XMus UT ENX US VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XRu1 US RU1 VSS rhigh w=0.5u l=100u b=0
+XRu2 RU1 RU2 VSS rhigh w=0.5u l=100u b=0
+XRu3 RU2 RU3 VSS rhigh w=0.5u l=100u b=0
+XRu4 RU3 RU4 VSS rhigh w=0.5u l=100u b=0
+XRu5 RU4 RU5 VSS rhigh w=0.5u l=100u b=0
+XRu6 RU5 RU6 VSS rhigh w=0.5u l=100u b=0
+XRu7 RU6 RU7 VSS rhigh w=0.5u l=100u b=0
+XRu8 RU7 RU8 VSS rhigh w=0.5u l=100u b=0
+XRu9 RU8 RU9 VSS rhigh w=0.5u l=100u b=0
+XRu10 RU9 RU10 VSS rhigh w=0.5u l=100u b=0
+XRu11 RU10 RU11 VSS rhigh w=0.5u l=100u b=0
+XRu12 RU11 RU12 VSS rhigh w=0.5u l=100u b=0
+XRu13 RU12 DIV VSS rhigh w=0.5u l=100u b=0
+XRd1 DIV RD1 VSS rhigh w=0.5u l=100u b=0
+XRd2 RD1 RD2 VSS rhigh w=0.5u l=100u b=0
+XRd3 RD2 RD3 VSS rhigh w=0.5u l=100u b=0
+XRd4 RD3 RD4 VSS rhigh w=0.5u l=100u b=0
+XRd5 RD4 RD5 VSS rhigh w=0.5u l=100u b=0
+XRd6 RD5 RD6 VSS rhigh w=0.5u l=100u b=0
+XRd7 RD6 RD7 VSS rhigh w=0.5u l=100u b=0
+XRd8 RD7 RD8 VSS rhigh w=0.5u l=100u b=0
+XRd9 RD8 RD9 VSS rhigh w=0.5u l=100u b=0
+XRd10 RD9 RD10 VSS rhigh w=0.5u l=100u b=0
+XRd11 RD10 RD11 VSS rhigh w=0.5u l=100u b=0
+XRd12 RD11 RD12 VSS rhigh w=0.5u l=100u b=0
+XRd13 RD12 RD13 VSS rhigh w=0.5u l=100u b=0
+XRd14 RD13 RD14 VSS rhigh w=0.5u l=100u b=0
+XRd15 RD14 RD15 VSS rhigh w=0.5u l=100u b=0
+XRd16 RD15 RD16 VSS rhigh w=0.5u l=100u b=0
+XRd17 RD16 RD17 VSS rhigh w=0.5u l=100u b=0
+XRd18 RD17 RD18 VSS rhigh w=0.5u l=100u b=0
+XRd19 RD18 RD19 VSS rhigh w=0.5u l=100u b=0
+XRd20 RD19 UH VSS rhigh w=0.5u l=100u b=0
+XRh1 UH RH1 VSS rhigh w=0.5u l=100u b=0
+XRh2 RH1 RH2 VSS rhigh w=0.5u l=100u b=0
+XRh3 RH2 RH3 VSS rhigh w=0.5u l=100u b=0
+XRh4 RH3 VSS VSS rhigh w=0.5u l=100u b=0
+XMuh UH N1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMuc1 N1 DIV UC1 VSS sg13_hv_nmos w=1u l=10u ng=1
+XMuc2 UC1 DIV UC2 VSS sg13_hv_nmos w=1u l=10u ng=1
+XMuc3 UC2 DIV UC3 VSS sg13_hv_nmos w=1u l=10u ng=1
+XMuc4 UC3 DIV VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMul N1 UT VIN VIN sg13_hv_pmos w=4u l=2u ng=1
+XMup N1 EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XCu N1 VIN cap_cmim w=10u l=10u
+XMug1 UG N1 VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMug2 UG N1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * reference filter, R_F shorted by a transmission gate while FAST_SET is asserted
 XRf1 VREF RF1 VSS rhigh w=0.5u l=149u b=0
@@ -55,19 +114,21 @@ XRb3 RB2 RB3 VSS rhigh w=0.5u l=116u b=0
 XRb4 RB3 VSS VSS rhigh w=0.5u l=116u b=0
 XMp1 X PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
 XMb1 NB1 X BT VSS sg13_hv_nmos w=1u l=2u ng=1
-XMb2 PB VREF BT VSS sg13_hv_nmos w=1u l=2u ng=1
+XMb2 PB VF BT VSS sg13_hv_nmos w=1u l=2u ng=1
 XMb3 NB1 NB1 VIN VIN sg13_hv_pmos w=2.6u l=5u ng=1
 XMb4 PB NB1 VIN VIN sg13_hv_pmos w=2.6u l=5u ng=1
 XRbt1 BT RBT1 VSS rhigh w=0.5u l=96u b=0
 XRbt2 RBT1 RBT2 VSS rhigh w=0.5u l=96u b=0
 XRbt3 RBT2 RBT3 VSS rhigh w=0.5u l=96u b=0
 XRbt4 RBT3 BTE VSS rhigh w=0.5u l=96u b=0
-XMbe BTE EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMbo PB EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMbe BTE ENI VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMbo PB ENI VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMbp BTE ENI VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMbn NB1 ENI VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * start-up: pulls PB down while X sits below VREF, off once the loop holds X at VREF and while EN is low
 XMsu SU VREF X VSS sg13_hv_nmos w=1u l=2u ng=1
-XMse PB EN SU VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMse PB ENI SU VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * C_B makes PB the dominant pole of the bias loop, which rings at ss, -40 C without it
 XCb PB VIN cap_cmim w=58u l=58u
@@ -78,7 +139,9 @@ XMnb NB NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XMno NB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMp3 VC PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
 XMv1 VC VC VC1 VSS sg13_hv_nmos w=2.6u l=10u ng=1
-XMv2 VC1 VC1 VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMv2 VC1 VC1 VV VSS sg13_hv_nmos w=2.6u l=10u ng=1
+XMv3 VV ENI VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMvp VC ENI VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 XCv VC VSS cap_cmim w=51.5u l=51.5u
 
 * error amplifier: FB on the diode side, the filtered reference on the output side
@@ -96,10 +159,13 @@ XMl1 P1 O1 VIN VIN sg13_hv_pmos w=28.9u l=5u ng=5
 XMpc1 O1 VCP P1 P1 sg13_hv_pmos w=10u l=0.5u ng=2
 XMl2 P2 O1 VIN VIN sg13_hv_pmos w=28.9u l=5u ng=5
 XMpc2 GATE VCP P2 P2 sg13_hv_pmos w=10u l=0.5u ng=2
+XMlo O1 ENI VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMdo D2 ENI VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * load cascode gate, one master unit through a PMOS diode. C_P is kept small, so that VCP follows NB at power-up;
 * a load cascode held off while the tail starts turns into an overshoot of VOUT.
 XMpd VCP VCP VIN VIN sg13_hv_pmos w=2u l=2u ng=1
+XMpp VCP ENI VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 XMps VCP NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1
 XCp VCP VIN cap_cmim w=10u l=10u
 
@@ -150,7 +216,7 @@ XMpass2 VOUT GATE VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3
 XMpass3 VOUT GATE VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3
 XMpass4 VOUT GATE VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3
 XMpass5 VOUT GATE VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3
-XMoff GATE EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMoff GATE ENI VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 XMvo VOUT ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * minimum load, four master units
