@@ -27,10 +27,15 @@ Xdut vin 0 vout vout vref en fast ldo
 .control
 set num_threads=1
 
+* ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
+* operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
+optran 1 1 1 0 0 0
+
 * the source's corners are breakpoints, so the steps shrink at every edge and grow up to max_step between them.
 * The tolerances are tighter than the defaults, which read the release undershoot a few mV off.
 option reltol=1e-4 trtol=1
 tran $&max_step $&stop
+let op_vout_v = v(vout)[0]
 
 * each window runs from the start of a falling edge to the start of the next rising edge
 meas tran low1_v min v(vout) from=$&from1 to=$&to1
@@ -45,5 +50,6 @@ let high12 = (high1_v + high2_v + abs(high1_v - high2_v)) / 2
 let vout_max_v = (high12 + high3_v + abs(high12 - high3_v)) / 2
 print vout_min_v
 print vout_max_v
+print op_vout_v
 .endc
 .end

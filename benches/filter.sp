@@ -1,4 +1,4 @@
-reference filter corner of ldo
+reference filter corner and VREF rejection of ldo
 
 * the corner is read on VOUT, so it includes the loop, which is far faster than the filter
 Vin vin 0 {vdd}
@@ -24,10 +24,24 @@ Xdut vin 0 vout vout vref en fast ldo
 * from the nodeset the op would stop a few mV short at the pass gate under the default reltol
 option reltol=1e-5
 
-ac dec 40 1 100k
+* ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
+* operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
+optran 1 1 1 0 0 0
+
+op
+let op_vout_v = v(vout)
+print op_vout_v
+
+ac dec 40 1 1meg
 let response_db = db(v(vout))
 meas ac low_db find response_db at = 1
 let edge = low_db - 3
 meas ac corner_hz when response_db = edge fall = 1
+
+* VREF at 100 kHz on VOUT, against the share that passes the filter (VF). A path from VREF that bypasses the
+* filter, such as the bias loop, shows as the first above the second.
+let filter_db = db(v(xdut.vf))
+meas ac vref_rejection_db_100k find response_db at = 100k
+meas ac filter_db_100k find filter_db at = 100k
 .endc
 .end

@@ -19,12 +19,19 @@ Xdut vin 0 vout vout vref en fast ldo
 
 .control
 set num_threads=1
+
+* ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
+* operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
+optran 1 1 1 0 0 0
+
 tran 1u $&stop
+let op_vout_v = v(vout)[0]
 
 * the mean over the last 10 us, which a single sample of the step-to-step current noise would not give
 let from = stop - 10e-6
 meas tran supply_a avg i(Vin) from=$&from to=$&stop
 let off_na = -1e9 * supply_a
 print off_na
+print op_vout_v
 .endc
 .end

@@ -22,8 +22,14 @@ Xdut vin 0 vout vout vref en fast ldo
 * from the nodeset the op would stop a few mV short at the pass gate under the default reltol
 option reltol=1e-5
 
+* ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
+* operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
+optran 1 1 1 0 0 0
+
 op
+let op_vout_v = v(vout)
 let iq_ua = -i(Vin) * 1e6
 print iq_ua
+print op_vout_v
 .endc
 .end

@@ -16,10 +16,18 @@ Xdut vin 0 vout vout vref en fast ldo
 .control
 set num_threads=1
 
+* ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
+* operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
+optran 1 1 1 0 0 0
+
 * final value, EN high and FAST_SET low
 op
 let final_v = v(vout)
 let band_v = 0.01 * final_v
+
+* The cold start begins with EN low, where the amplifier and bias nodes have no DC path, and its operating point is
+* reached only by the fallback at -40 C and at some corners at 27 C. The transients get the fallback's default back.
+optran 1 1 1 100n 10u 0
 
 * start with FAST_SET pulsed, the step capped at 100 ns. A 200 ns cap reads the settling of a 1 us time constant
 * too early.
@@ -55,10 +63,12 @@ let t_settle_us = tran1.t_settle_us
 let speedup = t_held_low_us / t_settle_us
 let vout_peak_v = (peak_held_low_v + tran1.peak_pulsed_v + abs(peak_held_low_v - tran1.peak_pulsed_v)) / 2
 let final_v = op1.final_v
+let op_vout_v = final_v
 print final_v
 print t_settle_us
 print t_held_low_us
 print speedup
 print vout_peak_v
+print op_vout_v
 .endc
 .end

@@ -28,9 +28,14 @@ Xdut vin 0 vout vout vref en fast ldo
 .control
 set num_threads=1
 
+* ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
+* operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
+optran 1 1 1 0 0 0
+
 * tighter than the defaults, which move the droop by a few mV with the step size
 option reltol=1e-4 trtol=1
 tran 50n $&stop
+let op_vout_v = v(vout)[0]
 
 * excursion either way from the value at the start of each edge, up to the next edge or the end
 meas tran rise_from_v find v(vout) at=$&t_rise
@@ -60,5 +65,6 @@ print deviation_mv
 print ripple_high_mv
 print ripple_low_mv
 print ripple_mv
+print op_vout_v
 .endc
 .end

@@ -17,7 +17,8 @@ class BenchError(RuntimeError):
 
 def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="tt", temp=27, vdd=3.3, passives="typ",
               netlist_path=None):
-    """Run a bench deck on a generated schematic netlist in ngspice; returns the figures it prints."""
+    """Run a bench deck on a generated schematic netlist in ngspice; returns the figures it prints, and leaves what
+    ngspice wrote in run.log of the folder, as signoff does."""
     netlist = netlist_path or ROOT / "build" / "netlist" / f"{cell}.spice"
     if netlist_text is None:
         if not netlist.exists():
@@ -37,6 +38,7 @@ def run_bench(folder, bench, cell, substitutions=(), netlist_text=None, corner="
                                    f".lib {models}/cornerRES.lib res_{passives}\n.lib {models}/cornerCAP.lib cap_{passives}\n.temp {temp}\n"
                                    f".param vdd={vdd}\n.include dut.spice\n{body}\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
     figures = {}
     for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", done.stdout, re.M):
         try:

@@ -35,3 +35,13 @@ def test_corner_at_ff_125_matches_r_f_c_f(tmp_path):
 def test_corner_at_tt_is_below_480_hz(tmp_path):
     figures = run_bench(tmp_path, "filter", "ldo", netlist_path=LDO)
     assert 300 < figures["corner_hz"] <= 480
+
+
+def test_rejection_at_100k_on_vf_matches_r_f_c_f(tmp_path):
+    # the lumped RC at the typical corner and 27 C. R_F's own capacitance to the substrate, spread along it, takes
+    # about 0.6 dB more at 100 kHz, which the tolerance holds and a factor of 2 (6 dB) would not.
+    resistance = sum(1360 * length / (width - 0.08e-6) for width, length in schematic("XRf"))
+    capacitance = sum(1.5e-3 * width * length for width, length in schematic("XCf"))
+    hand = -10 * math.log10(1 + (2 * math.pi * 100e3 * resistance * capacitance) ** 2)
+    figures = run_bench(tmp_path, "filter", "ldo", netlist_path=LDO)
+    assert figures["filter_db_100k"] == pytest.approx(hand, abs=1)

@@ -20,7 +20,11 @@ SWITCHES = ("EN", "ENB")
 
 
 def headroom(tmp_path, netlist):
-    return run_bench(tmp_path, "headroom", "ldo", netlist_text=netlist)
+    figures = run_bench(tmp_path, "headroom", "ldo", netlist_text=netlist)
+    missing = [name for name in (*FLOORS, *CEILINGS) if name not in figures]
+    if missing:
+        raise BenchError(f"the headroom bench printed no {', '.join(missing)}")
+    return figures
 
 
 def test_figures_of_a_known_stand_in(tmp_path):
@@ -76,7 +80,7 @@ def test_figure_either_side_of_its_limit(tmp_path, figure, offset):
     STANDIN.replace(".subckt ldo", ".subckt nothing").replace(".ends ldo", ".ends nothing"),
 ])
 def test_missing_net_or_cell_voids_the_run(tmp_path, netlist):
-    with pytest.raises(BenchError, match="ngspice printed no figure"):
+    with pytest.raises(BenchError, match="ngspice printed no figure|the headroom bench printed no top_v"):
         headroom(tmp_path, netlist)
 
 

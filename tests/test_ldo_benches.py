@@ -8,6 +8,8 @@ from conftest import CASES
 STANDIN = (CASES / "ldo_passive.spice").read_text()
 RREF = 159.15494e3
 COUT = 1e-9
+FILTER_R = 1.5915494e6
+FILTER_C = 1e-9
 DIVIDER = 900e3 * 100e3 / 1000e3
 FOUR_KT = 4 * 1.380649e-23 * 300.15
 # the filter bench reads the corner 3 dB below the response at 1 Hz, a little short of the RC's own corner
@@ -23,8 +25,8 @@ def figures(tmp_path, bench, iload="0", changes=()):
     return run_bench(tmp_path, bench, "ldo", [] if fixed else [("iload=10u", f"iload={iload}")], text)
 
 
-def rolloff(frequency, capacitance=COUT):
-    return abs(1 + 2j * math.pi * frequency * RREF * capacitance)
+def rolloff(frequency, capacitance=COUT, resistance=RREF):
+    return abs(1 + 2j * math.pi * frequency * resistance * capacitance)
 
 
 def test_quiescent_reads_the_input_current(tmp_path):
@@ -60,6 +62,19 @@ def test_filter_reads_the_corner(tmp_path):
     # the 10 uA load and the ripple source shift only the operating point
     corner = 1 / (2 * math.pi * RREF * COUT)
     assert figures(tmp_path, "filter")["corner_hz"] == pytest.approx(corner * THREE_DB, rel=0.001)
+
+
+def test_filter_reads_vref_on_vout_and_on_vf(tmp_path):
+    # VOUT follows VREF through the 1 kHz RC and VF through the 100 Hz RC
+    found = figures(tmp_path, "filter")
+    assert found["vref_rejection_db_100k"] == pytest.approx(-20 * math.log10(rolloff(100e3)), abs=0.01)
+    assert found["filter_db_100k"] == pytest.approx(-20 * math.log10(rolloff(100e3, FILTER_C, FILTER_R)), abs=0.01)
+
+
+def test_filter_without_vf_prints_no_filter_figure(tmp_path):
+    found = figures(tmp_path, "filter", changes=[("Rf VREF VF 1.5915494Meg\n", ""), ("Cf VF VSS 1n\n", "")])
+    assert "vref_rejection_db_100k" in found
+    assert "filter_db_100k" not in found
 
 
 @pytest.mark.parametrize("corner_hz, met", either_side("ldo.limits.toml", "filter_corner", "max"))

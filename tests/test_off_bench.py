@@ -1,6 +1,6 @@
 import pytest
 
-from benchrun import BenchError, bench_figures, either_side, meets
+from benchrun import BenchError, bench_figures, either_side, garbled_figure_cases, meets
 
 
 def off(tmp_path, substitutions=(), **parameters):
@@ -18,6 +18,7 @@ def test_current_just_either_side_of_the_limit(tmp_path, current_na, met):
     assert meets(figures["off_na"], "ldo.toml", "off_current") == met
 
 
-def test_missing_figure_fails(tmp_path):
-    with pytest.raises(BenchError, match="printed no figure"):
-        off(tmp_path, substitutions=[("print off_na", "echo")])
+@pytest.mark.parametrize("printed, message", garbled_figure_cases("off_na", 50, 60))
+def test_missing_or_garbled_figure_fails(tmp_path, printed, message):
+    with pytest.raises(BenchError, match=message):
+        off(tmp_path, substitutions=[("print off_na\n", printed)])
