@@ -309,6 +309,14 @@ The own row psrr_held gives the specification's supply-rejection figure and limi
 binding row, because the specification marks its psrr row as a stretch row and a fault that hurts only the supply
 rejection would otherwise fail no row. On commit 1220af0 the figure was 37.5 dB at worst, so the row is met.
 
+The benches that start from an operating point fail a run whose operating point needs ngspice's transient
+fallback or leaves VOUT out of range (LDO schematic document, Operating points). ``signoff sim -j 1 --samples 0
+signoff/ldo.toml BENCH`` with the benches of commit 18e9cb4, at every corner, temperature, supply and load of the
+rows of dc, quiescent, noise, filter, loop, psrr and headroom, found every operating point without the fallback, with
+VOUT from 1.1997 to 1.2052 V after extraction and from 1.1996 to 1.2050 V on the schematic (288 runs each). The
+transient benches were not run whole at every point with the guard, and the mismatch samples of vout_mismatch not
+at all.
+
 Extraction costs the load step most. The first version of this layout had C_OUT at the left of the upper row and
 the pass device at the left of the lower row, far from C_C, C_R and R_M, so GATE, D2 and P2 ran about 700 um along
 the channel, and it missed the row. ``studies/ldo_layout/run.sh`` on commit f4a4878 separates the causes with the

@@ -189,6 +189,33 @@ headroom limits are the saturation voltages along each chain plus 0.1 V, read by
 this schematic, so the limits of headroom_top, headroom_bottom and headroom_pair rose to 0.59, 0.27 and 0.40 V with
 the boost. 8 of the 18 points of headroom_top are missed (``signoff sim signoff/ldo.toml headroom --schematic``).
 
+Operating points
+~~~~~~~~~~~~~~~~
+
+Every bench that starts from an operating point (dc, quiescent, noise, filter, loop, psrr, headroom, settle, step,
+duty and off) turns ngspice's transient fallback off before its first analysis, with ``optran 1 1 1 0 0 0``. When
+gmin and source stepping fail, ngspice-45 otherwise runs a 10 us transient from the sources' values at time zero and
+takes where it ends for the operating point. That point need not be a solution, and the run reports no error. With
+the fallback off, such a run has no operating point and signoff voids it. The powerup bench turns the fallback off
+as well, although its operating point, at VIN = 0 V, needs none.
+
+Each of these benches also prints op_vout_v, VOUT at its operating point (for step, duty and off, the first point
+of the transient). After each run signoff starts benches/op_check.py, which fails the run if its log shows the
+fallback, or if op_vout_v is missing, printed twice, not a number or outside 1.1 to 1.3 V. The range tells a
+regulating output from one at a rail, so it is wider than the vout row.
+
+With the minimum load (XMm1 to XMm4) removed, the quiescent bench now fails at tt, 27 C, 3.3 V and at ff, -40 C,
+3.6 V. With the fallback put back, the same bench prints a current within the quiescent row while VOUT sits above
+3.2 V. tests/test_op_check.py holds both cases, the quiescent bench with EN low at ff, -40 C, 3.6 V, and
+every guarded bench on a stand-in whose operating point only the fallback reaches (a node held by capacitors alone).
+
+The settle bench's own operating point, with EN high, is guarded like the others. Its cold start begins with EN
+low, where the amplifier and bias nodes have no DC path, and that operating point needs the fallback. The deck
+therefore gives its transients the fallback back, and signoff runs its check with ``--allow-fallback``, which still
+holds op_vout_v to the range. tests/test_op_check.py keeps the cold start without the fallback (tt, 27 C, default
+solver) as a strict xfail, so the suite fails once those nodes are held, and the settle bench can then be guarded
+whole.
+
 Phase margin and C_C
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -512,6 +539,86 @@ per square with its temperature coefficients and a width 0.08 um narrower than d
 fF/um2) R_F is 8.63 MOhm and C_F 22.5 pF, so 1/(2 pi R_F C_F) is 821 Hz. tests/test_filter_corner.py makes this
 comparison within 3 percent. At tt, 27 C the same bench gives 435 Hz (the run on commit 13d22a9), and the second
 case of the test holds it at or below 480 Hz.
+
+Reference rejection
+~~~~~~~~~~~~~~~~~~~
+
+The filter bench also prints VREF's share at 100 kHz on VOUT (vref_rejection_db_100k) and on VF
+(filter_db_100k), both in dB against VREF. The first is the figure that reaches the load, and it exceeds the second
+wherever a path from VREF bypasses the filter. Today the bias amplifier (XMb2) and the start-up device (XMsu) take
+VREF before R_F, and VOUT passes 6 to 16 dB more of VREF than VF does. The figures below come from
+``signoff sim signoff/ldo.toml filter --at temp=-40,27,125 --at vdd=2.7,3.6`` on commit 18e9cb4, with and without
+``--schematic``, at 2.7 V. At 3.6 V they differ by 0.11 dB at most.
+
+.. list-table:: VREF at 100 kHz, commit 18e9cb4
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - VOUT, schematic
+     - VF, schematic
+     - VOUT, extracted
+     - VF, extracted
+   * - tt
+     - -40 C
+     - -37.66 dB
+     - -49.17 dB
+     - -37.93 dB
+     - -49.39 dB
+   * - tt
+     - 27 C
+     - -36.18 dB
+     - -47.74 dB
+     - -36.47 dB
+     - -47.90 dB
+   * - tt
+     - 125 C
+     - -33.22 dB
+     - -45.66 dB
+     - -33.47 dB
+     - -45.75 dB
+   * - ss
+     - -40 C
+     - -36.91 dB
+     - -52.24 dB
+     - -37.32 dB
+     - -52.54 dB
+   * - ss
+     - 27 C
+     - -35.52 dB
+     - -50.75 dB
+     - -35.96 dB
+     - -50.96 dB
+   * - ss
+     - 125 C
+     - -32.95 dB
+     - -48.59 dB
+     - -33.35 dB
+     - -48.72 dB
+   * - ff
+     - -40 C
+     - -39.60 dB
+     - -45.51 dB
+     - -39.70 dB
+     - -45.66 dB
+   * - ff
+     - 27 C
+     - -37.89 dB
+     - -44.14 dB
+     - -38.01 dB
+     - -44.25 dB
+   * - ff
+     - 125 C
+     - -33.72 dB
+     - -42.11 dB
+     - -33.74 dB
+     - -42.18 dB
+
+At tt, 27 C R_F is 14.47 MOhm and C_F 24.96 pF (rhigh at 1360 Ohm per square and 0.08 um narrower than drawn,
+cap_cmim at 1.5 fF/um2), so the lumped RC passes -47.12 dB at 100 kHz, against -47.74 dB on VF. The rest is R_F's
+own capacitance to the substrate, spread along it, which the lumped figure leaves out. tests/test_filter_corner.py
+holds filter_db_100k to the lumped figure within 1 dB, and tests/test_ldo_benches.py reads both figures on a
+stand-in with a 1 kHz RC to VOUT and a 100 Hz RC to VF.
 
 Bias loop
 ~~~~~~~~~
