@@ -26,6 +26,10 @@ Xdut vin 0 vout vout vref en fast ldo
 .control
 set num_threads=1
 
+* ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
+* operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
+optran 1 1 1 0 0 0
+
 * final value, EN high and FAST_SET low. The operating point takes the default solver, on which it converges at
 * ff, -40 C, 3.6 V and ff, 125 C, 2.7 V where KLU's does not, and the transients go back to KLU
 option sparse
@@ -78,6 +82,7 @@ let fast_margin_us = tran1.fast_margin_us
 let speedup = t_held_low_us / t_settle_us
 let vout_peak_v = (peak_held_low_v + tran1.peak_pulsed_v + abs(peak_held_low_v - tran1.peak_pulsed_v)) / 2
 let final_v = op1.final_v
+let op_vout_v = final_v
 print final_v
 print t_settle_us
 print t90_us
@@ -85,5 +90,6 @@ print fast_margin_us
 print t_held_low_us
 print speedup
 print vout_peak_v
+print op_vout_v
 .endc
 .end
