@@ -74,6 +74,29 @@ make("cascode_gate_vin", [
 """Deliberate test bug: the gates of both NMOS cascodes of the error amplifier, XMc1 on the diode side and XMc2 on
 the output side, are tied to VIN instead of VC, in the layout generator and in the schematic alike. The
 headroom_bottom row must fail.""")
+make("rm_open", [
+ (L, '''        _caps("ldo_cm", 12000, 1, 1, "CM", "VOUT"),
+        _string("ldo_rm", 15500, 2, "CM", "GATE"),
+''', ''),
+ (S, '''XCm CM VOUT cap_cmim w=12u l=12u
+XRm1 CM RM1 VSS rhigh w=0.5u l=15.5u b=0
+XRm2 RM1 GATE VSS rhigh w=0.5u l=15.5u b=0
+''', '')],
+"""Deliberate test bug: C_M and R_M, the damping branch from VOUT to the pass gate, are left out of the layout
+generator and of the schematic alike. The zout row must fail.""")
+make("cx_open", [
+ (L, '''        _caps("ldo_cx", 29000, 2, 2, "CX", "VIN"),
+        _string("ldo_rx", 4000, 2, "CX", "D2"),
+''', ''),
+ (S, '''XCx1 CX VIN cap_cmim w=29u l=29u
+XCx2 CX VIN cap_cmim w=29u l=29u
+XCx3 CX VIN cap_cmim w=29u l=29u
+XCx4 CX VIN cap_cmim w=29u l=29u
+XRx1 CX RX1 VSS rhigh w=0.5u l=4u b=0
+XRx2 RX1 D2 VSS rhigh w=0.5u l=4u b=0
+''', '')],
+"""Deliberate test bug: C_X and R_X, which cancel the VIN ripple that C_R carries into the pass gate, are left out
+of the layout generator and of the schematic alike. The psrr_held row must fail.""")
 make("guard_ring_deleted_ldo", [
  ("legrid/primitives/mos_layout.py", '''    rings.tie_ring(design, library, tie, 0, taps[0], outer, top, array.bulk)
 ''', '''    ring = laygo2.object.database.Design(name="ring", libname="legrid")

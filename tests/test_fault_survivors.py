@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import pytest
@@ -16,6 +17,8 @@ POINTS = {
     "cc_quarter": [("loop", "pm_deg", "min", 45, corner, temp, vdd, passives, "10u")
                    for corner, passives in (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs")) for temp in (-40, 125)
                    for vdd in (2.7,)],
+    "supply_and_impedance": [("zout", "peak_ohm", "max", 300, "ss", -40, 2.7, "wcs", "200u"),
+                             ("psrr", "psrr_db_100k", "min", 30, "ss", -40, 2.7, "wcs", "10u")],
 }
 
 
@@ -40,7 +43,13 @@ def failures(folder, patch, points):
     for index, (bench, figure, side, limit, corner, temp, vdd, passives, load) in enumerate(points):
         run = folder / f"run{index}"
         run.mkdir()
-        changes = [(".param iload=10u", f".param iload={load}")] if load and load != "10u" else []
+        changes = []
+        if load:
+            default = re.search(r"^\.param iload=(\S+)", (ROOT / "benches" / f"{bench}.sp").read_text(), re.M)
+            if not default:
+                raise RuntimeError(f"the {bench} bench sets no iload")
+            if load != default[1]:
+                changes = [(default[0], f".param iload={load}")]
         value = run_bench(run, bench, "ldo", changes, netlist_text=text, corner=corner, temp=temp, vdd=vdd,
                           passives=passives)[figure]
         if (value > limit) if side == "max" else (value < limit):
@@ -65,6 +74,16 @@ def test_quartered_c_c_alone_fails_the_phase_margin(tmp_path):
 def test_quartered_cap_is_found(tmp_path):
     found = failures(tmp_path, FAULTS / "comp_cap_quarter.patch", POINTS["tail_halved"][:3])
     assert [line.split(" =")[0] for line in found] == ["loop.pm_deg"]
+
+
+def test_opened_r_m_fails_the_output_impedance_only(tmp_path):
+    found = failures(tmp_path, FAULTS / "rm_open.patch", POINTS["supply_and_impedance"])
+    assert [line.split(" =")[0] for line in found] == ["zout.peak_ohm"]
+
+
+def test_missing_c_x_fails_the_supply_rejection_only(tmp_path):
+    found = failures(tmp_path, FAULTS / "cx_open.patch", POINTS["supply_and_impedance"])
+    assert [line.split(" =")[0] for line in found] == ["psrr.psrr_db_100k"]
 
 
 def test_missing_patch_fails(tmp_path):

@@ -56,7 +56,7 @@ def test_fault_patches_follow_the_generator_and_apply(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     written = sorted(tmp_path.glob("*.patch"))
-    assert len(written) == 6
+    assert len(written) == 8
     for patch in written:
         assert patch.read_text() == (ROOT / "tests/faults" / patch.name).read_text(), patch.name
         check = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)

@@ -1,0 +1,40 @@
+output impedance of ldo, an AC current into VOUT from 1 kHz to 100 MHz
+
+* iload is the DC load. Iprobe carries the AC current alone, 1 A, so v(vout) reads Zout in Ohm.
+.param iload=200u
+
+Vin vin 0 {vdd}
+Vref vref 0 1.2
+Ven en 0 {vdd}
+Vfast fast 0 0
+Iload vout 0 {iload}
+Iprobe 0 vout dc 0 ac 1
+Xdut vin 0 vout vout vref en fast ldo
+
+* start the operating point near its EN-high solution, which spares the gmin stepping that ngspice falls back on.
+* The values are constants, taken at VIN = 2.7 V with the pass gate low, because ngspice-45 stops on a nodeset
+* expression for a node that is missing, as it is in the stand-ins of the bench tests.
+.nodeset v(vout)=1.2 v(xdut.vf)=1.2 v(xdut.x)=1.21 v(xdut.gate)=1.6 v(xdut.cm)=1.6
+.nodeset v(xdut.p1)=2.56 v(xdut.p2)=2.56 v(xdut.o1)=1.77 v(xdut.vcp)=1.79 v(xdut.pb)=1.76
+.nodeset v(xdut.su)=1.76 v(xdut.nb1)=1.86 v(xdut.fsb)=2.7 v(xdut.enb)=0 v(xdut.tf)=0 v(xdut.bte)=0
+.nodeset v(xdut.d1)=1.03 v(xdut.d2)=1.03 v(xdut.cx)=1.03 v(xdut.tail)=0.29
+.nodeset v(xdut.nb)=0.87 v(xdut.vc1)=0.87 v(xdut.vc)=1.96 v(xdut.bt)=0.4
+
+.control
+set num_threads=1
+
+* from the nodeset the op would stop a few mV short at the pass gate under the default reltol
+option reltol=1e-5
+
+* 200 points a decade put a point within 0.6 percent of any frequency, so a peak with a Q of 8 reads at most
+* 0.5 percent low
+ac dec 200 1k 100meg
+let zout_ohm = mag(v(vout))
+let peak_ohm = vecmax(zout_ohm)
+let peak_at = vecmax((zout_ohm ge peak_ohm) * vector(length(zout_ohm)))
+let peak_hz = real(frequency[peak_at])
+
+print peak_ohm
+print peak_hz
+.endc
+.end
