@@ -251,6 +251,12 @@ The powerup and off benches came later (commits 54833dd and 64c512e), six runs e
 ``signoff sim signoff/ldo.toml powerup`` and ``signoff sim signoff/ldo.toml off`` on commit 64c512e, timed by
 scripts/ci_time.py in the same way, took 170.1 CPU s (longest run 30.5 s) and 73.9 CPU s (14.1 s).
 
+The zout and line_step benches came with commit 23cb135, twelve runs each. Their spec folders from ``signoff sim
+signoff/ldo.toml zout`` on that commit and from ``studies/ldo_line_step/run.sh`` on commit b5092b2 (the row's points
+on the extracted netlist), timed by scripts/ci_time.py on cores 0 and 1 while other jobs ran on the machine, took
+19.1 CPU s (longest run 1.65 s) and 26.2 CPU s (2.79 s). Each line_step run is one transient of 23 us. The line_step
+bench is not entered in signoff/ldo.toml yet, so CI does not run it.
+
 On two cores the 650 runs take 518.3 s when the longest are placed first, against 1054.1 s on commit 1220af0 with
 the default solver throughout (2108.1 CPU s). The dc bench includes the 320 mismatch samples of the vout_mismatch
 row and is now the largest part. The cold settle runs are still the longest: the EN-low operating point at -40 C is
@@ -259,12 +265,14 @@ reached only through ngspice's transient fallback, twice in each run.
 Faults
 ------
 
-The six faults of signoff/ldo.toml each rebuild ldo.gds in a copy of the project and extract it again, and five of
-them rerun one row: fast_set_open the 12 settle runs (195 CPU s above), tail_halved the 18 step runs (186 s),
+The eight faults of signoff/ldo.toml each rebuild ldo.gds in a copy of the project and extract it again, and seven
+of them rerun one row: fast_set_open the 12 settle runs (195 CPU s above), tail_halved the 18 step runs (186 s),
 comp_cap_quarter the 54 loop runs of phase_margin (about 107 s at the loop bench's 2 s a run), mirror_doubled the 27
-quiescent runs (21 s) and cascode_gate_vin the 18 headroom runs (18 s). guard_ring_deleted runs ``make check`` only,
-which checks every cell in one KLayout run since commit d5e7ead. The faults took 519 s on two cores in the
-sign-off of commit f999e67, and 412 s in the CI run below.
+quiescent runs (21 s), cascode_gate_vin the 18 headroom runs (18 s), rm_open the 12 zout runs and cx_open the 36
+psrr runs of psrr_held. The runs of the last two took 17.6 and 37.3 CPU s on their netlists of commit 23cb135, and
+their layout builds and extractions were not timed. guard_ring_deleted runs ``make check`` only, which checks every
+cell in one KLayout run since commit d5e7ead. The first six faults took 519 s on two cores in the sign-off of commit
+f999e67, and 412 s in the CI run below.
 
 Whole run
 ---------

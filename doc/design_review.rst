@@ -792,3 +792,58 @@ the plan review's R1 to R10. The status gives what was changed on commit f4a4878
      - note
      - Correct the figure.
      - fixed. The layout document quotes the report of ``signoff run signoff/ldo.toml`` on commit 1220af0.
+
+Review of the fault draw and the line steps
+-------------------------------------------
+
+A review of commit 2a32714 drew four faults at random from twelve (seed 20261225), ran line steps on the extracted
+netlist and read the headroom rows. The failing case column of Table 8 gives that review's figures, which are not
+runs of the project. The table holds the cases of output impedance, line steps and supply rejection. The runs named
+in the other columns are benches of the project on commit 23cb135, and the study studies/ldo_line_step on commit
+b5092b2. The faults check of a whole ``signoff run signoff/ldo.toml`` has not been run on either commit.
+
+.. list-table:: Table 8. Output impedance, line steps and supply rejection in the review of commit 2a32714
+   :header-rows: 1
+   :widths: 6 28 24 30 12
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - D1
+     - R_M opened (C_M's branch gone) passed every binding row and improved the load step (70.0 mV against
+       83.3 mV on the schematic), while the peak output impedance rose from 186 to 504 Ohm at ss, 125 C, 2 mA,
+       and a 10 ns load step rang at about 23 MHz with a Q near 8. The loop bench opens only the regulation loop,
+       and the 100 ns edges of the step bench do not excite that mode.
+     - The zout bench (an AC current into VOUT from 1 kHz to 100 MHz at 200 uA and 2 mA) with the row zout
+       (at most 300 Ohm), and the fault rm_open, which leaves C_M and R_M out of the layout generator and the
+       schematic.
+     - ``signoff sim signoff/ldo.toml zout``: 128.1 to 219.4 Ohm on the extracted netlist, 148.7 to 254.6 Ohm on
+       the schematic. With rm_open on a copy, 416.4 Ohm (ss, -40 C, 200 uA) at 9 of 12 points over the limit
+       (LDO layout document, Faults). tests/test_fault_survivors.py
+       test_opened_r_m_fails_the_output_impedance_only on the schematic, tests/test_zout_bench.py.
+     - closed
+   * - D2
+     - A VIN step between 2.7 and 3.6 V in 1 us moved VOUT by 90 to 98 mV at ss, -40 C (1.122 to 1.298 V) at
+       every load, and by 33 to 41 mV at tt. 10 us edges gave 4 mV. A coin cell under a radio burst drops a few
+       hundred millivolts in about a microsecond.
+     - The line_step bench with the row line_step (VOUT within 36 mV of 1.2 V while VIN steps from 3.3 to 3.0 V
+       and back with 1 us edges, at 10 uA and 2 mA), and the full-range figures in the LDO schematic document.
+     - ``studies/ldo_line_step/run.sh``: the row's points read 4.88 to 13.94 mV on the extracted netlist and 7.26
+       to 16.46 mV on the schematic. Between 3.6 and 2.7 V on the schematic, up to 90.7 mV with 1 us edges
+       (ss, -40 C, 1.1102 to 1.2907 V), 7 of 12 points over 36 mV, and at most 5.9 mV with 10 us edges (LDO
+       schematic document, Line steps). tests/test_line_step_bench.py.
+     - open (pending row ldo:spec:line_step). The row needs a reason before signoff accepts its bench. The
+       full-range step is a study, not a row.
+   * - D3
+     - PSRR at 100 kHz was met with 37.5 dB at worst, but its row is a stretch row and gates nothing, so a fault
+       that hurts only the supply rejection survived. The cascode-gate fault dropped it to 13.4 dB, and C_X
+       missing gave 19.8 dB in an earlier study.
+     - The row psrr_held (the same figure, at least 30 dB, binding), and the fault cx_open, which leaves C_X and
+       R_X out of the layout generator and the schematic.
+     - ``signoff sim signoff/ldo.toml psrr`` at the row's points: 37.5 dB at worst on the extracted netlist. With
+       cx_open on a copy, 19.7 dB (ss, -40 C, 2.7 V, 2 mA), every one of 36 points under 30 dB (LDO layout
+       document, Faults). tests/test_fault_survivors.py test_missing_c_x_fails_the_supply_rejection_only on the
+       schematic.
+     - closed

@@ -307,7 +307,21 @@ highest at ff, 125 C, so the row is met.
 
 The own row psrr_held gives the specification's supply-rejection figure and limit (at least 30 dB at 100 kHz) a
 binding row, because the specification marks its psrr row as a stretch row and a fault that hurts only the supply
-rejection would otherwise fail no row. On commit 1220af0 the figure was 37.5 dB at worst, so the row is met.
+rejection would otherwise fail no row. On commit 1220af0 the figure was 37.5 dB at worst, so the row is met, and
+``signoff sim signoff/ldo.toml psrr --at temp=-40,27,125 --at vdd=2.7,3.6 --at iload=10u,2m`` on commit 23cb135
+gives the same 37.5 dB (ss, -40 C, 2.7 V, 10 uA).
+
+The own row zout holds the highest output impedance from 1 kHz to 100 MHz to 300 Ohm at 200 uA and 2 mA.
+``signoff sim signoff/ldo.toml zout`` on commit 23cb135 gave 128.1 to 219.4 Ohm on the extracted netlist, the highest
+at ss, -40 C, 200 uA, so the row is met. On the schematic the same points read 148.7 to 254.6 Ohm, the highest at
+ss, -40 C, 2 mA (LDO schematic document, Output impedance). Extraction lowers the peak most at 2 mA, where ss, -40 C
+falls from 254.6 to 181.0 Ohm. Every peak lies between 11.6 and 36.7 MHz.
+
+The own row line_step holds VOUT within 36 mV of 1.2 V while VIN steps from 3.3 to 3.0 V and back with 1 us edges,
+at 10 uA and 2 mA. Its bench is not entered in signoff/ldo.toml yet (LDO schematic document, Line steps), so
+``studies/ldo_line_step/run.sh`` measures the row's points through the study's own configuration. On commit b5092b2
+it gives 4.88 to 13.94 mV on the extracted netlist, the highest at ss, -40 C, 10 uA, against 7.26 to 16.46 mV on the
+schematic. The row is met, and stands in the pending list until its bench is entered.
 
 Extraction costs the load step most. The first version of this layout had C_OUT at the left of the upper row and
 the pass device at the left of the lower row, far from C_C, C_R and R_M, so GATE, D2 and P2 ran about 700 um along
@@ -337,7 +351,10 @@ Faults
 ------
 
 Each fault is a patch under tests/faults, written by scripts/fault_patches.py, that signoff applies to a copy of the
-project before it rebuilds the layout. The figures are from ``signoff run signoff/ldo.toml`` on commit 1220af0.
+project before it rebuilds the layout. The figures are from ``signoff run signoff/ldo.toml`` on commit 1220af0,
+except those of rm_open and cx_open. For these two the patch was applied to a copy of commit 23cb135, ``make layout``
+was run there, and the figure is that of ``signoff sim signoff/ldo.toml zout`` and ``signoff sim signoff/ldo.toml
+psrr --at temp=-40,27,125 --at vdd=2.7,3.6 --at iload=10u,2m`` in the copy, on the extracted netlist.
 
 .. list-table:: Faults on the layout
    :header-rows: 1
@@ -360,9 +377,19 @@ project before it rebuilds the layout. The figures are from ``signoff run signof
    * - cascode_gate_vin
      - the gates of both amplifier cascodes (XMc1 on the diode side, XMc2 on the output side) on VIN, in both
      - headroom_bottom, 3.4 mV (ss, -40 C, 2 mA)
+   * - rm_open
+     - C_M and R_M left out, in both
+     - zout, 416.4 Ohm (ss, -40 C, 200 uA), 9 of 12 points over 300 Ohm
+   * - cx_open
+     - C_X and R_X left out, in both
+     - psrr_held, 19.7 dB (ss, -40 C, 2.7 V, 2 mA), every one of 36 points under 30 dB
    * - guard_ring_deleted
      - the input pair's substrate ring left out by the generator, its label kept
      - the own guard-ring check, 16 substrate rings of 17, 24 NMOS gates outside a ring
+
+Without C_M and R_M the zout row is missed by less than on the schematic, where every point is over 300 Ohm and the
+highest reads 738.3 Ohm (LDO schematic document, Output impedance). The three points that stay within the row are
+at ff, 125 C, 200 uA and at ff, both temperatures, 2 mA (267.6 to 291.7 Ohm).
 
 comp_cap_quarter quarters C_R as well as C_C, because C_C alone at a quarter leaves a phase margin above 45 degrees
 (legrid:miss:cc_quarter_alone). fast_set_open is planted in the generator only, so its layout no longer matches the

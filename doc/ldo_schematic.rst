@@ -318,6 +318,100 @@ On commit 13d22a9, PSRR at 100 kHz is 37.1 to 42.5 dB over every row point. It i
 to VOUT while the gate must follow VIN. With C_M at 1 pF (studies/ldo_compensation/cm_1pf.patch) the least PSRR is
 31.4 dB, which is why C_M is held at 0.49 pF. The smaller C_M keeps the gain margin at 10.3 dB.
 
+Output impedance
+~~~~~~~~~~~~~~~~
+
+The zout bench drives VOUT with a small-signal current of 1 A from 1 kHz to 100 MHz, 200 points a decade, on top of
+a DC load of 200 uA or 2 mA, with EN high, FAST_SET low and FB on VOUT. It prints the highest magnitude of Zout in
+the band (peak_ohm) and the frequency of that point (peak_hz). With 200 points a decade a peak with a Q of 8 reads
+at most 0.5 percent low. The peak lies between 12 and 40 MHz, far above the crossover of the regulation loop, so the
+loop bench, which opens FB only, cannot see it. ``signoff sim signoff/ldo.toml zout --schematic`` on commit 23cb135
+gives:
+
+.. list-table:: Peak output impedance on the schematic, commit 23cb135 (Ohm)
+   :header-rows: 1
+
+   * - Corner, temperature
+     - 200 uA
+     - 2 mA
+   * - tt, -40 C
+     - 210.4
+     - 229.3
+   * - tt, 125 C
+     - 197.1
+     - 169.9
+   * - ss, -40 C
+     - 231.3
+     - 254.6
+   * - ss, 125 C
+     - 208.8
+     - 186.1
+   * - ff, -40 C
+     - 186.5
+     - 194.8
+   * - ff, 125 C
+     - 183.8
+     - 148.7
+
+The zout row allows 300 Ohm. C_M with R_M damps this peak. With both left out, the same command on a copy of that
+commit with tests/faults/rm_open.patch applied gives 311.4 to 738.3 Ohm, highest at ss, -40 C, 2 mA.
+tests/test_zout_bench.py checks the figure against a second simulation of the schematic at tt, 27 C, 2 mA: a
+transient with a 10 uA sine at peak_hz, whose peak-to-peak VOUT must give the same impedance within 1 percent.
+
+Line steps
+~~~~~~~~~~
+
+The line_step bench starts from the operating point at VIN = 3.3 V, takes VIN to 3.0 V and back with 1 us edges and
+10 us plateaus, and prints the largest distance of VOUT from 1.2 V over the 23 us run (excursion_mv). VIN takes
+these levels at every corner, whatever the corner's supply, and EN is tied to VIN. signoff refuses a deck that never
+uses the corner's supply under a row without a reason, and the line_step row of signoff/ldo.toml has none yet, so
+the bench is not entered there and the row stands in the pending list. ``studies/ldo_line_step/run.sh`` runs the
+bench through a configuration of its own, which repeats the row with a reason. On commit b5092b2 it gives 7.26 to
+16.46 mV on the schematic, highest at ss, 125 C, 10 uA, against the row's 36 mV. tests/test_line_step_bench.py
+checks the figure at tt, 27 C, 10 uA against a second simulation: the .ac transfer from VIN to VOUT, applied to the
+bench's VIN waveform by FFT, must give the same excursion within 10 percent.
+
+The specification's supply range is wider than the row's step. The same script runs the bench between 3.6 and 2.7 V
+on the schematic, with 1 us and with 10 us edges:
+
+.. list-table:: VIN stepped from 3.6 to 2.7 V and back, schematic, commit b5092b2, worst of 10 uA and 2 mA
+   :header-rows: 1
+
+   * - Corner, temperature
+     - 1 us edges
+     - VOUT, 1 us edges
+     - 10 us edges
+   * - tt, -40 C
+     - 55.2 mV
+     - 1.1448 to 1.2386 V
+     - 3.9 mV
+   * - tt, 125 C
+     - 38.7 mV
+     - 1.1624 to 1.2387 V
+     - 4.9 mV
+   * - ss, -40 C
+     - 90.7 mV
+     - 1.1102 to 1.2907 V
+     - 5.2 mV
+   * - ss, 125 C
+     - 54.4 mV
+     - 1.1456 to 1.2492 V
+     - 5.9 mV
+   * - ff, -40 C
+     - 33.1 mV
+     - 1.1669 to 1.2277 V
+     - 2.9 mV
+   * - ff, 125 C
+     - 29.5 mV
+     - 1.1755 to 1.2295 V
+     - 4.8 mV
+
+With 1 us edges 7 of the 12 points are more than 36 mV from 1.2 V, and the 10 uA load is the worse one at every
+corner and temperature. With 10 us edges every point stays within 5.9 mV. The full-range step is three times the
+row's, but at ss, -40 C, 10 uA it moves VOUT 5.6 times as far (90.7 against 16.2 mV), so the response to fast steps
+over the whole range is far from linear. The row's 0.3 V step therefore understates what a drop of several hundred
+millivolts within a microsecond does to VOUT. The cause has not been studied.
+
 Load step and VC decoupling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
