@@ -219,6 +219,7 @@ unpacks that commit with `git archive` into a folder of its own, so its patches 
 | studies/ldo_enable | `studies/ldo_enable/run.sh` | power-up with EN tied to VIN, the supply current and VCP with EN low, and a re-enable with C_F charged |
 | studies/ldo_vref | `studies/ldo_vref/run.sh` | VREF to VOUT at 100 kHz on the schematic, on the extracted netlist and on a copy with the bias gates on a quiet source |
 | studies/ldo_klu | `CORES=0,1 studies/ldo_klu/run.sh` | every bench of the regulator at ss, 125 C, 2.7 V and the settle bench at ss, -40 C, 2.7 V on the extracted netlist, with the configuration's solvers and with the default solver alone: figures compared by studies/ldo_klu/compare.py and CPU time of each run by scripts/ci_time.py |
+| studies/crossings | `studies/crossings/run.sh primitives` or `studies/crossings/run.sh ldo` | the pair, mirror, caps and string benches, or the regulator's headroom bench, on the extracted layouts at the crossings that the specification's corners leave out: sf and fs at -40 and 125 C, ss with bcs passives at -40 C and ff with wcs passives at 125 C, each at 2.7 V. The script exits 1 when a row is missed at a crossing |
 
 ## Tests
 
