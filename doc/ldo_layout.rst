@@ -333,6 +333,84 @@ The order of the blocks, and with it the length of the pass gate's and the boost
 output capacitor's terminal adds less than 2 mV. The study side_load draws the PMOS load as the two side-by-side
 devices that the interdigitated units replaced (finding L7 of the design review).
 
+Crossings
+---------
+
+The specification's corners pair slow MOS with wcs passives and fast MOS with bcs passives. The crossings that they
+leave out are run once outside CI with the regulator's shortest bench, headroom (18 runs in 18.0 CPU s, CI time
+document, section Runs): sf and fs with typical passives at -40 and 125 C, ss with bcs passives at -40 C and ff with
+wcs passives at 125 C, each at the three loads of the headroom rows. The bench sweeps VIN from 2.7 to 3.6 V itself,
+so the corner's supply (2.7 V) sets only its starting point. The crossings are from ``studies/crossings/run.sh ldo``
+on commit a96e6f9, whose layout and benches are those of commit 3e263b0, and the specification's corners from
+``signoff sim signoff/ldo.toml headroom`` on commit 3e263b0. The circuit is still changing, so the run is to be
+repeated on the final layout, and legrid:crossings:ldo stays in the pending list until then.
+
+.. list-table:: Headroom rows at the crossings, least over the three loads (greatest for headroom_vout_high)
+   :header-rows: 1
+
+   * - Corner
+     - headroom_top
+     - headroom_bottom
+     - headroom_pair
+     - headroom_vout_low
+     - headroom_vout_high
+   * - Limit
+     - at least 0.59 V
+     - at least 0.27 V
+     - at least 0.40 V
+     - at least 1.164 V
+     - at most 1.236 V
+   * - tt, ss and ff at -40 and 125 C
+     - 0.331 V, missed
+     - 0.356 V
+     - 0.705 V
+     - 1.1997 V
+     - 1.2052 V
+   * - sf, -40 C
+     - 0.564 V, missed
+     - 0.461 V
+     - 0.772 V
+     - 1.1999 V
+     - 1.2002 V
+   * - sf, 125 C
+     - 0.345 V, missed
+     - 0.442 V
+     - 0.790 V
+     - 1.1998 V
+     - 1.2025 V
+   * - fs, -40 C
+     - 0.627 V
+     - 0.439 V
+     - 0.674 V
+     - 1.1999 V
+     - 1.2002 V
+   * - fs, 125 C
+     - 0.406 V, missed
+     - 0.421 V
+     - 0.690 V
+     - 1.1997 V
+     - 1.2016 V
+   * - ss, bcs, -40 C
+     - 0.668 V
+     - 0.256 V, missed
+     - 0.902 V
+     - 1.1998 V
+     - 1.2003 V
+   * - ff, wcs, 125 C
+     - 0.302 V, missed
+     - 0.632 V
+     - 0.553 V
+     - 1.1998 V
+     - 1.2029 V
+
+Two rows are missed. headroom_bottom falls to 0.256 V at ss with bcs passives, -40 C and 2 mA, against 0.357 V at
+the same point with the specification's wcs passives. The schematic gives 0.261 V at the crossing (``signoff sim
+studies/crossings/ldo.toml headroom --corner ss_cold --at temp=-40 --schematic`` on commit a96e6f9), so the loss
+lies in the circuit and not in the wiring. headroom_top, missed at the specification's corners and pending, is
+missed at four of the six crossings, and ff with wcs passives at 125 C and zero load gives 0.302 V, 29 mV below its
+least value at the specification's corners. VOUT stays within 1.1997 to 1.2029 V over the sweep at every crossing.
+Both misses are listed under legrid:crossings:ldo.
+
 Faults
 ------
 

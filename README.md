@@ -113,6 +113,9 @@ cap_array_large. `studies/cap_dummy_row/run.sh` repeats it, and on a checkout wh
 | A B x B A | -0.084 to 0.102 percent |
 | A B B A | 0.518 to 0.722 percent, outside the specification's limit of 0.5 percent |
 
+The primitives document in doc/ gives the rows of the four matched cells at the specification's corners and at
+the crossings that those corners leave out (sf and fs, and the MOS corners with the opposite passive corners).
+
 ## New cells from a spec
 
 A MOS array or a capacitor array that is not among the primitives is described in a JSON file and built by the
@@ -197,7 +200,7 @@ The rows zout and line_step are written with their limits ahead of their benches
 signoff/pending. It plants the
 layout faults comp_cap_quarter, mirror_doubled, cascode_gate_vin, fast_set_open, tail_halved and guard_ring_deleted,
 whose patches scripts/fault_patches.py writes. The LDO layout document in doc/ gives the floorplan, the area and the
-rows after extraction, the LDO schematic document the circuit and its rows on the schematic, and the CI time
+rows after extraction and at the crossings, the LDO schematic document the circuit and its rows on the schematic, and the CI time
 document the time of every bench run.
 
 ## Studies
