@@ -113,6 +113,9 @@ cap_array_large. `studies/cap_dummy_row/run.sh` repeats it, and on a checkout wh
 | A B x B A | -0.084 to 0.102 percent |
 | A B B A | 0.518 to 0.722 percent, outside the specification's limit of 0.5 percent |
 
+The primitives document in doc/ gives the rows of the four matched cells at the specification's corners and at
+the crossings that those corners leave out (sf and fs, and the MOS corners with the opposite passive corners).
+
 ## New cells from a spec
 
 A MOS array or a capacitor array that is not among the primitives is described in a JSON file and built by the
@@ -197,7 +200,7 @@ The rows zout and line_step are written with their limits ahead of their benches
 signoff/pending. It plants the
 layout faults comp_cap_quarter, mirror_doubled, cascode_gate_vin, fast_set_open, tail_halved and guard_ring_deleted,
 whose patches scripts/fault_patches.py writes. The LDO layout document in doc/ gives the floorplan, the area and the
-rows after extraction, the LDO schematic document the circuit and its rows on the schematic, and the CI time
+rows after extraction and at the crossings, the LDO schematic document the circuit and its rows on the schematic, and the CI time
 document the time of every bench run.
 
 ## Studies
@@ -219,6 +222,7 @@ unpacks that commit with `git archive` into a folder of its own, so its patches 
 | studies/ldo_enable | `studies/ldo_enable/run.sh` | power-up with EN tied to VIN, the supply current and VCP with EN low, and a re-enable with C_F charged |
 | studies/ldo_vref | `studies/ldo_vref/run.sh` | VREF to VOUT at 100 kHz on the schematic, on the extracted netlist and on a copy with the bias gates on a quiet source |
 | studies/ldo_klu | `CORES=0,1 studies/ldo_klu/run.sh` | every bench of the regulator at ss, 125 C, 2.7 V and the settle bench at ss, -40 C, 2.7 V on the extracted netlist, with the configuration's solvers and with the default solver alone: figures compared by studies/ldo_klu/compare.py and CPU time of each run by scripts/ci_time.py |
+| studies/crossings | `studies/crossings/run.sh primitives` or `studies/crossings/run.sh ldo` | the pair, mirror, caps and string benches, or the regulator's headroom bench, on the extracted layouts at the crossings that the specification's corners leave out: sf and fs at -40 and 125 C, ss with bcs passives at -40 C and ff with wcs passives at 125 C, each at 2.7 V. The script exits 1 when a row is missed at a crossing |
 
 ## Tests
 
