@@ -21,14 +21,19 @@ Xdut vin 0 vout vout vref vin fast ldo
 .nodeset v(xdut.p1)=2.56 v(xdut.p2)=2.56 v(xdut.o1)=1.77 v(xdut.vcp)=1.79 v(xdut.pb)=1.76
 .nodeset v(xdut.su)=1.76 v(xdut.nb1)=1.86 v(xdut.fsb)=2.7 v(xdut.enb)=0 v(xdut.tf)=0 v(xdut.bte)=0
 .nodeset v(xdut.d1)=1.03 v(xdut.d2)=1.03 v(xdut.cx)=1.03 v(xdut.tail)=0.29
-.nodeset v(xdut.nb)=0.87 v(xdut.vc1)=0.87 v(xdut.vc)=1.96 v(xdut.bt)=0.4
+.nodeset v(xdut.nb)=0.87 v(xdut.vc1)=0.87 v(xdut.vc)=1.96 v(xdut.bt)=0.4 v(xdut.n1)=0.05
 
 .control
 set num_threads=1
 
+* ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
+* operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
+optran 1 1 1 0 0 0
+
 * steps of at most 50 ns, a twentieth of an edge
 option reltol=1e-4 trtol=1
 tran 20n $&stop 0 50n
+let op_vout_v = v(vout)[0]
 
 * distance of VOUT from 1.2 V either way, over the whole run
 let vout_min_v = vecmin(v(vout))
@@ -40,5 +45,6 @@ let excursion_mv = (below_mv + above_mv + abs(below_mv - above_mv)) / 2
 print vout_min_v
 print vout_max_v
 print excursion_mv
+print op_vout_v
 .endc
 .end

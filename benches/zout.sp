@@ -18,16 +18,22 @@ Xdut vin 0 vout vout vref en fast ldo
 .nodeset v(xdut.p1)=2.56 v(xdut.p2)=2.56 v(xdut.o1)=1.77 v(xdut.vcp)=1.79 v(xdut.pb)=1.76
 .nodeset v(xdut.su)=1.76 v(xdut.nb1)=1.86 v(xdut.fsb)=2.7 v(xdut.enb)=0 v(xdut.tf)=0 v(xdut.bte)=0
 .nodeset v(xdut.d1)=1.03 v(xdut.d2)=1.03 v(xdut.cx)=1.03 v(xdut.tail)=0.29
-.nodeset v(xdut.nb)=0.87 v(xdut.vc1)=0.87 v(xdut.vc)=1.96 v(xdut.bt)=0.4
+.nodeset v(xdut.nb)=0.87 v(xdut.vc1)=0.87 v(xdut.vc)=1.96 v(xdut.bt)=0.4 v(xdut.n1)=0.05
 
 .control
 set num_threads=1
+
+* ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
+* operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
+optran 1 1 1 0 0 0
 
 * from the nodeset the op would stop a few mV short at the pass gate under the default reltol
 option reltol=1e-5
 
 * 200 points a decade put a point within 0.6 percent of any frequency, so a peak with a Q of 8 reads at most
 * 0.5 percent low
+op
+let op_vout_v = v(vout)
 ac dec 200 1k 100meg
 let zout_ohm = mag(v(vout))
 let peak_ohm = vecmax(zout_ohm)
@@ -36,5 +42,7 @@ let peak_hz = real(frequency[peak_at])
 
 print peak_ohm
 print peak_hz
+let op_vout_v = op1.op_vout_v
+print op_vout_v
 .endc
 .end

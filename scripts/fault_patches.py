@@ -62,7 +62,7 @@ make("fast_set_open", [
 own instead of VF, so the gate no longer reaches C_F and R_F is never shorted. The schematic keeps it on VF.
 The settling row must fail.""")
 make("tail_halved", [
- (L, '''("xTTMTITMTTx", "xTTMPTVTMTTx")''', '''("xxTMxITMTxx", "xxTMPTVxMTxx")'''),
+ (L, '''("xTTMTITMTTx", "xTTMPTTMTTx")''', '''("xxTMxITMTxx", "xxTMPxTMTxx")'''),
 ] + [(S, f"XMt{i} TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1\n", "") for i in range(7, 13)],
 """Deliberate test bug: the error amplifier keeps six of its twelve tail units; the other six are drawn as dummies.
 The load_step row must fail.""")

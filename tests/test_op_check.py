@@ -39,8 +39,8 @@ def check(env_changes, *arguments):
 
 
 def test_every_operating_point_bench_is_guarded():
-    assert GUARDED == ["dc", "duty", "filter", "headroom", "loop", "noise", "off", "psrr", "quiescent", "settle",
-                       "step"]
+    assert GUARDED == ["dc", "duty", "filter", "headroom", "line_step", "loop", "noise", "off", "psrr", "quiescent",
+                       "settle", "step", "zout"]
 
 
 @pytest.mark.parametrize("bench", GUARDED + ["powerup"])
