@@ -45,5 +45,5 @@ substrate = 1
 well = 0
 
 [ldo]
-substrate = 17
-well = 9
+substrate = 28
+well = 13
