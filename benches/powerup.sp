@@ -14,16 +14,12 @@ Xdut vin 0 vout vout vref vin fast ldo
 .control
 set num_threads=1
 
-<<<<<<< HEAD
-* the fast ramps with the step capped at 100 ns and 60 us after the ramp, the slow one at 500 ns, so that the
-* lockout's release is not taken in one step; the 10 us ramp with
-=======
 * ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
 * operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
 optran 1 1 1 0 0 0
 
-* the fast ramps with the step capped at 100 ns and 60 us after the ramp, the slow one at 2 us; the 10 us ramp with
->>>>>>> opguard
+* the fast ramps with the step capped at 100 ns and 60 us after the ramp, the slow one at 500 ns, so that the
+* lockout's release is not taken in one step; the 10 us ramp with
 * FAST_SET pulsed runs 100 us past the ramp, for its settling
 alterparam ramp=1u
 reset
