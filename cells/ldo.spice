@@ -29,11 +29,7 @@ XRu5 RU4 RU5 VSS rhigh w=0.5u l=100u b=0
 XRu6 RU5 RU6 VSS rhigh w=0.5u l=100u b=0
 XRu7 RU6 RU7 VSS rhigh w=0.5u l=100u b=0
 XRu8 RU7 RU8 VSS rhigh w=0.5u l=100u b=0
-XRu9 RU8 RU9 VSS rhigh w=0.5u l=100u b=0
-XRu10 RU9 RU10 VSS rhigh w=0.5u l=100u b=0
-XRu11 RU10 RU11 VSS rhigh w=0.5u l=100u b=0
-XRu12 RU11 RU12 VSS rhigh w=0.5u l=100u b=0
-XRu13 RU12 DIV VSS rhigh w=0.5u l=100u b=0
+XRu9 RU8 DIV VSS rhigh w=0.5u l=100u b=0
 XRd1 DIV RD1 VSS rhigh w=0.5u l=100u b=0
 XRd2 RD1 RD2 VSS rhigh w=0.5u l=100u b=0
 XRd3 RD2 RD3 VSS rhigh w=0.5u l=100u b=0
@@ -127,11 +123,12 @@ XMbp BTE ENI VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 XMbn NB1 ENI VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * start-up: pulls PB down while X sits below VREF, off once the loop holds X at VREF and while EN is low
-XMsu SU VREF X VSS sg13_hv_nmos w=1u l=2u ng=1
+XMsu SU VREF X VSS sg13_hv_nmos w=4u l=1u ng=1
 XMse PB ENI SU VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * C_B makes PB the dominant pole of the bias loop, which rings at ss, -40 C without it
 XCb PB VIN cap_cmim w=58u l=58u
+XCk PB ENB cap_cmim w=40u l=40u
 
 * NMOS bias line and cascode gate
 XMp2 NB PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
