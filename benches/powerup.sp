@@ -16,6 +16,8 @@ set num_threads=1
 
 * ngspice-45 falls back on a 10 us transient when gmin and source stepping fail, and takes where it ends for the
 * operating point. A step of zero turns that off, so the analysis fails instead; the first three keep the usual steps.
+* The transients start from every node at 0 V with uic, which is the state at VIN = 0 V, where no device conducts
+* and the operating point has no solution to find.
 optran 1 1 1 0 0 0
 
 * the fast ramps with the step capped at 100 ns and 60 us after the ramp, the slow one at 500 ns, so that the
@@ -23,12 +25,12 @@ optran 1 1 1 0 0 0
 * FAST_SET pulsed runs 100 us past the ramp, for its settling
 alterparam ramp=1u
 reset
-tran 10n 61u 0 100n
+tran 10n 61u 0 100n uic
 let peak_v = vecmax(v(vout))
 
 alterparam ramp=10u
 reset
-tran 10n 110u 0 100n
+tran 10n 110u 0 100n uic
 let peak_v = vecmax(v(vout))
 
 * settling from VIN reaching 2.7 V into 1 percent of the value at the end of the run
@@ -43,23 +45,23 @@ let t_settle_us = (t_settle_us + abs(t_settle_us)) / 2
 
 alterparam ramp=1m
 reset
-tran 1u 1.06m 0 500n
+tran 1u 1.06m 0 500n uic
 let peak_v = vecmax(v(vout))
 
 alterparam fast_on=0
 alterparam ramp=1u
 reset
-tran 10n 61u 0 100n
+tran 10n 61u 0 100n uic
 let peak_v = vecmax(v(vout))
 
 alterparam ramp=10u
 reset
-tran 10n 70u 0 100n
+tran 10n 70u 0 100n uic
 let peak_v = vecmax(v(vout))
 
 alterparam ramp=1m
 reset
-tran 1u 1.06m 0 500n
+tran 1u 1.06m 0 500n uic
 let peak_v = vecmax(v(vout))
 
 let peak_pulsed_v = (tran1.peak_v + tran2.peak_v + abs(tran1.peak_v - tran2.peak_v)) / 2

@@ -37,7 +37,7 @@ option sparse
 option reltol=1e-5
 op
 option klu
-option reltol=1e-3
+option reltol=1e-4
 let final_v = v(vout)
 let band_v = 0.01 * final_v
 
