@@ -31,24 +31,52 @@ PASS_WIDTH, PASS_UNITS = 150e-6, 5
 # mos_layout draws no finger narrower than this with a drain track
 FINGER_MIN = 1e-6
 # rhigh segments in series, as the top cell's res_string arrays draw them
-SEGMENTS = {"XRf": 30, "XRb": 4, "XRbt": 4, "XRm": 2, "XRx": 2}
+SEGMENTS = {"XRf": 30, "XRb": 4, "XRbt": 4, "XRm": 2, "XRx": 2, "XRu": 9, "XRd": 20, "XRh": 4}
 PAIR = {"w": 2.84e-6, "l": 5e-6, "units": 4}
+VIN_TYPICAL, VIN_MAX = 3.3, 3.6
+# VIN-good lockout: divider segments, mirror and comparator
+LOCKOUT_SEGMENT = 100e-6
+MIRROR = {"w": 4e-6, "l": 2}
+COMPARATOR = {"w": 1e-6, "l": 10, "stack": 4}
 
 # switches and inverters at the narrowest drawn finger, the PMOS ones at the NMOS length to share one array
 SWITCH = {"w": "1u", "l": "0.45u", "ng": 1}
+PARKED = "parks {} at VIN while ENI is low; carries no current when on"
 FIXED = [
-    ("XMie1", "EN inverter PMOS, drives only gates", SWITCH),
-    ("XMie2", "EN inverter NMOS, as wide as the PMOS at the narrowest drawn finger", SWITCH),
-    ("XMif1", "FAST_SET inverter, as the EN inverter", SWITCH),
-    ("XMif2", "FAST_SET inverter, as the EN inverter", SWITCH),
+    ("XMie1", "ENX inverter PMOS, drives only gates", SWITCH),
+    ("XMie2", "ENX inverter NMOS, as wide as the PMOS at the narrowest drawn finger", SWITCH),
+    ("XMna1", "NAND of EN and UG into ENB, PMOS at the narrowest drawn finger", SWITCH),
+    ("XMna2", "NAND of EN and UG into ENB, PMOS at the narrowest drawn finger", SWITCH),
+    ("XMna3", "NAND of EN and UG into ENB, NMOS as the PMOS", SWITCH),
+    ("XMna4", "NAND of EN and UG into ENB, NMOS as the PMOS", SWITCH),
+    ("XMii1", "ENI inverter, as the ENX inverter", SWITCH),
+    ("XMii2", "ENI inverter, as the ENX inverter", SWITCH),
+    ("XMug1", "UG inverter, as the ENX inverter", SWITCH),
+    ("XMug2", "UG inverter, as the ENX inverter", SWITCH),
+    ("XMif1", "FAST_SET inverter, as the ENX inverter", SWITCH),
+    ("XMif2", "FAST_SET inverter, as the ENX inverter", SWITCH),
+    ("XMus", "opens the lockout divider while EN is low, so that the lockout draws nothing then (the specification's "
+     "off current)", SWITCH),
+    ("XMuh", "shorts R_H while N1 is high, which lowers the falling threshold below the rising one", SWITCH),
+    ("XMup", "holds N1 at VIN while EN is low", SWITCH),
     ("XMbe", "bias amplifier tail switch in series with R_BT", SWITCH),
-    ("XMbo", "pulls PB to VIN while EN is low; carries no current when on", SWITCH),
-    ("XMno", "pulls NB to VSS while EN is low; carries no current when on", SWITCH),
+    ("XMbo", "pulls PB to VIN while ENI is low; carries no current when on", SWITCH),
+    ("XMbp", PARKED.format("BTE"), SWITCH),
+    ("XMbn", PARKED.format("NB1"), SWITCH),
+    ("XMvp", PARKED.format("VC"), SWITCH),
+    ("XMlo", PARKED.format("O1"), SWITCH),
+    ("XMdo", PARKED.format("D2"), SWITCH),
+    ("XMpp", PARKED.format("VCP"), SWITCH),
+    ("XMv3", "opens the cascode gate diodes under XMv2 while VC is parked at VIN, so that they draw nothing then",
+     {"w": "4u", "l": "0.45u", "ng": 1}),
+    ("XMno", "pulls NB to VSS while ENB is high; carries no current when on", SWITCH),
     ("XMtf", "fast-set tail switch in series with the fifteen fast-set units", {"w": "4u", "l": "0.45u", "ng": 1}),
-    ("XMsu", "start-up, off once X reaches VREF; long, so it leaks little at ff, 125 C", {"w": "1u", "l": "2u", "ng": 1}),
-    ("XMse", "opens the start-up path while EN is low", SWITCH),
-    ("XMoff", "pulls the pass gate to VIN while EN is low; carries no current when on", SWITCH),
-    ("XMvo", "discharges VOUT while EN is low", SWITCH),
+    ("XMsu", "start-up, off once X reaches VREF. Its own current into R_B lifts X and cuts its VGS, which throttled "
+     "the start at ss, -40 C at 1u/2u; wide and short, so that it pulls PB down faster",
+     {"w": "4u", "l": "1u", "ng": 1}),
+    ("XMse", "opens the start-up path while ENI is low", SWITCH),
+    ("XMoff", "pulls the pass gate to VIN while ENI is low; carries no current when on", SWITCH),
+    ("XMvo", "discharges VOUT while ENB is high", SWITCH),
 ]
 
 
@@ -99,6 +127,59 @@ def vgs_at(device, current_per_width, length_um, corner="tt", temp=27):
         if d0 <= current_per_width <= d1:
             return v0 + (v1 - v0) * (math.log(current_per_width) - math.log(d0)) / (math.log(d1) - math.log(d0))
     raise ValueError(f"{current_per_width} A/m is outside the table at l={length_um}u")
+
+
+def solve(device, length_um, excess, corner="tt", temp=27):
+    """|VGS| where excess(vgs, current density) rises through zero, by bisection within the table."""
+    points = curve(device, length_um, corner, temp)
+    low, high = points[0][0], points[-1][0]
+    if not excess(low, at_vgs(device, low, length_um, corner, temp)[0]) < 0 < \
+            excess(high, at_vgs(device, high, length_um, corner, temp)[0]):
+        raise ValueError(f"no solution within the table at l={length_um}u, |VGS| {low:g} to {high:g} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if excess(middle, at_vgs(device, middle, length_um, corner, temp)[0]) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def crossover(cold, hot):
+    """First |VGS| where two curves of (vgs, id_per_w) cross, by log-linear steps: the zero-temperature-coefficient
+    point of a cold and a hot table."""
+    if [point[0] for point in cold] != [point[0] for point in hot]:
+        raise ValueError("the two curves are not on the same VGS points")
+    gaps = [(vgs, math.log(h / c)) for (vgs, c), (_, h) in zip(cold, hot)]
+    for (v0, g0), (v1, g1) in zip(gaps, gaps[1:]):
+        if g0 != 0 and g0 * g1 <= 0:
+            return v0 + (v1 - v0) * g0 / (g0 - g1)
+    raise ValueError("the curves do not cross within the table")
+
+
+def lockout(corner="tt", temp=27):
+    """Divider current at VIN_MAX and the rising and falling thresholds of the VIN-good lockout. The comparator stack
+    is taken as one device of its whole length, and its current as the table's at l=10u scaled by length."""
+    segment = LOCKOUT_SEGMENT * RHIGH_SHEET / (0.5e-6 - RHIGH_NARROWING)
+    upper, lower, hysteresis = (SEGMENTS[name] * segment for name in ("XRu", "XRd", "XRh"))
+    total = upper + lower + hysteresis
+    scale = COMPARATOR["w"] / COMPARATOR["stack"]
+
+    def divider(vsg, density):
+        return density * MIRROR["w"] - (VIN_MAX - vsg) / total
+
+    vsg = solve("pmos", MIRROR["l"], divider, corner, temp)
+    figures = {"segment": segment, "upper": upper, "lower": lower, "hysteresis": hysteresis,
+               "divider": (VIN_MAX - vsg) / total, "vsg": vsg}
+    for edge, below in (("rising", lower), ("falling", lower + hysteresis)):
+        vgs = solve("nmos", COMPARATOR["l"], lambda v, density: density * scale - v / below, corner, temp)
+        current = vgs / below
+        figures[edge] = vgs_at("pmos", current / MIRROR["w"], MIRROR["l"], corner, temp) + current * (upper + below)
+        figures[f"{edge}_current"], figures[f"{edge}_vgs"] = current, vgs
+    cold, hot = (curve("nmos", COMPARATOR["l"], corner, t) for t in (-40, 125))
+    figures["ztc_vgs"] = crossover([(v, d) for v, d, _ in cold], [(v, d) for v, d, _ in hot])
+    figures["ztc_current"] = at_vgs("nmos", figures["ztc_vgs"], COMPARATOR["l"], corner, temp)[0] * scale
+    return figures
 
 
 def up(value, step):
@@ -315,6 +396,38 @@ def main():
         side = 0.5e-6 * math.floor(math.sqrt(total / count / MIM_DENSITY) * 2e6 + 1e-9)
         for index in range(1, count + 1):
             report.size(f"{prefix}{index}", f"{total * 1e12:g} pF in {count} units", w=um(side), l=um(side))
+
+    # VIN-good lockout
+    lock = lockout()
+    report.note(f"lockout at tt, 27 C from the tables: rising threshold {lock['rising']:.2f} V at "
+                f"{lock['rising_current'] * 1e6:.2f} uA, falling {lock['falling']:.2f} V; the corners are simulated "
+                "in studies/ldo_lockout")
+    for name in ("XMud", "XMul"):
+        report.size(name, f"lockout mirror, 1:1 from the divider into N1: at the divider's "
+                    f"{lock['divider'] * 1e6:.2f} uA at {VIN_MAX:g} V it needs VSG {lock['vsg']:.2f} V "
+                    f"(gm/ID {gm_id_at('pmos', lock['divider'] / MIRROR['w'], MIRROR['l']):.1f}), which leaves the "
+                    "divider its headroom", w=um(MIRROR["w"]), l=f"{MIRROR['l']}u", ng=1)
+    strings = (("XRu", "R_U", "upper"), ("XRd", "R_D", "lower"), ("XRh", "R_H", "hysteresis"))
+    for prefix, label, key in strings:
+        segments(report, prefix, f"{label} {lock[key] / 1e6:.2f} MOhm of the lockout divider, which draws "
+                 f"{lock['divider'] * 1e6:.2f} uA at {VIN_MAX:g} V", SEGMENTS[prefix] * LOCKOUT_SEGMENT)
+    stack_length = COMPARATOR["l"] * COMPARATOR["stack"]
+    for index in range(1, COMPARATOR["stack"] + 1):
+        report.size(f"XMuc{index}", f"lockout comparator, {index} of {COMPARATOR['stack']} in series at the kit's "
+                    f"longest finger, 1u/{stack_length}u in all: it trips at {lock['rising_current'] * 1e6:.2f} uA "
+                    f"and VGS {lock['rising_vgs']:.2f} V, below its zero-temperature-coefficient point at "
+                    f"{lock['ztc_current'] * 1e6:.2f} uA and {lock['ztc_vgs']:.2f} V",
+                    w=um(COMPARATOR["w"]), l=f"{COMPARATOR['l']}u", ng=1)
+    hold_side = 10e-6
+    report.size("XCu", f"C_U {MIM_DENSITY * (hold_side * 1e6) ** 2:.2f} pF from N1 to VIN holds N1 at VIN while VIN "
+                "ramps", w=um(hold_side), l=um(hold_side))
+    kick_side = 40e-6
+    kick = MIM_DENSITY * (kick_side * 1e6) ** 2
+    share = kick / (kick + MIM_DENSITY * (bias_side * 1e6) ** 2)
+    report.size("XCk", f"C_K {kick:.2f} pF from PB to ENB: when ENB falls at enable, C_K against C_B kicks PB down by "
+                f"{share:.2f} of VIN ({share * VIN_TYPICAL:.2f} V at {VIN_TYPICAL:g} V, less what the gates on PB "
+                "take), so that the bias starts within the FAST_SET window. It draws no static current",
+                w=um(kick_side), l=um(kick_side))
 
     # logic and switches, sized by hand
     for name, reason, params in FIXED:

@@ -13,7 +13,8 @@ def cases(pylib):
 
 def test_every_block_is_placed_and_every_port_labelled_on_metal4(cases):
     whole = cases["whole"]
-    assert whole["blocks"] == 35
+    # 33 transistor arrays and 19 passive arrays
+    assert whole["blocks"] == 52
     assert sorted(whole["labels"]) == sorted(["VIN", "VSS", "VOUT", "FB", "VREF", "EN", "FAST_SET"])
     assert {tuple(layer) for layer in whole["labels"].values()} == {(50, 25)}
 
