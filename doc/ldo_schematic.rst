@@ -23,7 +23,11 @@ to D2, the source of the output-side cascode, so the gate carries no Miller capa
 loop's crossover. C_M (0.49 pF) in series with R_M (100 kOhm of rhigh) runs from VOUT to GATE and damps the local
 loop of C_C, D2 and the pass device at high load. C_V (3.98 pF) holds VC to VSS. Both PMOS loads have a PMOS
 cascode, and C_R (5.05 pF) runs from VOUT to P2, the source of the output-side load cascode, which is the load-step
-boost described below. When EN is low the pass gate and PB are pulled to VIN, and NB and VOUT to VSS.
+boost described below.
+
+The circuit runs from an internal enable ENI, which is EN held low until a VIN-good lockout releases it. While ENI
+is low the pass gate, PB, BTE, NB1, VC, VCP, O1 and D2 are pulled to VIN, and NB and VOUT to VSS (Lockout and the
+disabled state, below). The bias loop takes the filtered reference VF, not VREF.
 
 The schematic lists the devices that the layout draws, so that LVS compares two independent descriptions. Every
 resistor is a string of equal rhigh segments (w=0.5u) in series, as res_string draws it, with the internal nodes
@@ -563,10 +567,62 @@ margin at 58.5 degrees or more at every point of the binding row, and only the z
 44.9 degrees. tests/faults/comp_cap_quarter.patch therefore quarters C_C and C_R together, and is caught at
 28.7 degrees (ff, 125 C, 2.7 V, 10 uA). A fault that shrinks C_C alone is not caught by any binding row.
 
+Lockout and the disabled state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A divider of rhigh (R_U, R_D and R_H, 33 segments of 100 um) runs from XMud, a PMOS diode at VIN, through the switch
+XMus, which EN opens. XMul mirrors the divider current into N1, and four NMOS of 1u/10u in series (XMuc1 to XMuc4)
+compare the tap DIV against it. Their length puts the comparison near the devices' zero-temperature-coefficient
+point, which keeps the threshold within 0.22 V over the corners and temperatures. XMuh shorts R_H while N1 is high,
+so VIN must fall about 0.2 V below the rising threshold before the lockout returns. C_U holds N1 at VIN while VIN
+ramps. UG, the inverse of N1, and EN form ENB through a NAND gate, and ENI is the inverse of ENB. The lockout draws
+0.3 to 0.5 uA at 3.6 V and nothing while EN is low.
+
+.. list-table:: Lockout thresholds on the schematic, VIN swept up and down in 4 ms with EN tied to VIN
+   :header-rows: 1
+
+   * - Corner
+     - Rising, V
+     - Falling, V
+   * - tt, -40 / 27 / 125 C
+     - 2.162 / 2.096 / 2.023
+     - 1.977 / 1.901 / 1.814
+   * - ss, -40 / 27 / 125 C
+     - 2.239 / 2.159 / 2.057
+     - 2.052 / 1.963 / 1.842
+   * - ff, -40 / 27 / 125 C
+     - 2.103 / 2.058 / 2.031
+     - 1.923 / 1.866 / 1.848
+
+The thresholds come from ``studies/ldo_lockout/run.sh`` on commit a29a659 (the corners' passives, each corner at its
+own supply for the sweep's top). The rising threshold lies 0.46 V below the lowest supply at ss, -40 C.
+
+While ENI is low every node that has no other DC path is parked at VIN: BTE (so BT follows through R_BT), NB1, VC,
+VCP, O1 and D2, and TAIL follows D2 through the pair. XMv3 opens VC's diode stack, so VC sits at VIN without current,
+and the cascodes start at full drive when ENI rises. With these parks the operating point with EN low converges at
+every corner and temperature without ngspice's transient fallback (``studies/ldo_enable/run.sh``, case
+enable_low_op; before them it failed at ff, -40 C, 3.6 V and ss, -40 C, 2.7 V). VCP and D2 were the nodes that kept it
+from converging: each is otherwise reached only through a device in weak inversion. P1 and P2 are not parked. They
+sit between PMOS devices that are off, and the operating point converges without them. The off bench reads the
+current from VIN 2 ms after EN falls.
+
+XMb2, the bias amplifier's reference input, is driven from VF. The master current then follows the filtered
+reference, and VREF reaches VOUT only through R_F and C_F (Reference rejection, below).
+
+Pre-charge window
+~~~~~~~~~~~~~~~~~
+
+The settle bench prints t90_us, the time from EN to VOUT at 90 percent of its final value with FAST_SET pulsed, and
+fast_margin_us, the time by which that precedes the fall of FAST_SET (20 us after EN). With C_K from ENB to PB the
+falling ENB kicks PB from VIN to near its operating point (C_K, 2.4 pF, against C_B, 5 pF), and XMsu is 4u/1u, so
+the bias runs within a few microseconds of ENI. Before these, PB slewed at about 65 mV/us on C_B at ss, -40 C,
+because the start-up current flows into R_B and lifts X, which throttles XMsu; VOUT then reached 90 percent 6 us
+after FAST_SET had fallen. The LDO layout document gives the figures on the extracted netlist.
+
 Bias start-up
 ~~~~~~~~~~~~~
 
-XMsu (gate at VREF, source at X) pulls PB down while X sits below VREF, and XMse in series opens its path while EN
+XMsu (gate at VREF, source at X) pulls PB down while X sits below VREF, and XMse in series opens its path while ENI
 is low. With the loop opened at the gate of XMb1 and driven at 0 V, X returns above VREF at the slow and fast corners
 and both temperature ends, so the bias loop has no operating point at X = 0. The zero-current state of the first
 review was the unsettled end of ngspice's transient operating point. In ``signoff run signoff/ldo.toml`` on commit
@@ -724,7 +780,14 @@ where ``python3 studies/miller/run.py bias_kick_no_cb``, on the frozen copy of t
 Power-up and FAST_SET
 ---------------------
 
-The plan's cold start has VIN present while EN and VREF rise. With VIN and VREF present and EN raised in 100 ns,
+The powerup bench ties EN to VIN and ramps VIN from 0 to the corner's supply in 1 us, 10 us and 1 ms, with FAST_SET
+pulsed for 20 us after the ramp or held low, and the row powerup_peak holds VOUT to the vout_peak limit of 1.32 V. The
+lockout holds the pass gate at VIN and VOUT at VSS until VIN is good, so the regulator starts as from an EN step at a
+supply of about 2.1 V. Its figures on the extracted netlist are in the LDO layout document. Before the lockout VOUT
+followed VIN to 3.29 V at ff, -40 C (1 us ramp, schematic), because the pass device is in dropout while VIN is low
+and its gate cannot follow a fast VIN.
+
+The paragraph below describes an earlier schematic. The plan's cold start has VIN present while EN and VREF rise. With VIN and VREF present and EN raised in 100 ns,
 VOUT peaks at 1.2016 V at tt, 27 C with a 10 uA load. If EN is instead tied to VIN while VIN ramps from 0 to 3.3 V
 in 10 us, VOUT overshoots to 2.70 V, with FAST_SET asserted or not, because the bias line (NB) reaches 0.5 V only at
 15 us, 5 us after VIN reaches 3.3 V, and neither tail carries current before then. If VREF is present before VIN,
