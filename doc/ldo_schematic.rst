@@ -205,8 +205,9 @@ fallback, or if op_vout_v is missing, printed twice, not a number or outside 1.1
 regulating output from one at a rail, so it is wider than the vout row.
 
 With the minimum load (XMm1 to XMm4) removed, the quiescent bench now fails at tt, 27 C, 3.3 V and at ff, -40 C,
-3.6 V. With the fallback put back, the same bench prints a current within the quiescent row while VOUT sits above
-3.2 V. tests/test_op_check.py holds both cases, the quiescent bench with EN low at ff, -40 C, 3.6 V, and
+3.6 V. With the fallback put back, the same bench prints a current within the quiescent row (4.05 uA at tt) while
+VOUT sits at 0.144 V, out of range, on the schematic of commit 6fc18c1. Before the VIN-good lockout VOUT sat above
+3.2 V there. tests/test_op_check.py holds both cases, the quiescent bench with EN low at ff, -40 C, 3.6 V, and
 every guarded bench on a stand-in whose operating point only the fallback reaches (a node held by capacitors alone).
 
 The settle bench's own operating point, with EN high, is guarded like the others, and its transients start cold
@@ -582,13 +583,24 @@ tests/test_startup.py holds the start-up to these cases at ss and ff, -40 and 12
      - Requirement
    * - operating point from X = 0, NB = 0.03 V, VOUT = 0.81 V (.nodeset), 2 mA
      - X within 30 mV of VREF, NB above 0.3 V, VOUT within 36 mV of 1.2 V
-   * - EN rising with X and NB at 0 V and PB at VIN
+   * - loop opened at the gate of XMb1 and driven at 0 V
+     - X above VREF
+   * - EN rising with X and NB at 0 V, PB at VIN and VF pre-charged to VREF
      - X at 90 percent of VREF within 20 us of EN
    * - EN low, ff, 125 C, 3.6 V, bcs
      - at most 1 nA through the start-up path
 
-Without XMsu and XMse, X is later than 20 us at ss, -40 C, 2.7 V, and with XMse removed the start-up draws well over
-1 nA while EN is low. Both cases are in the test and must fail.
+Every operating point is taken without ngspice's transient fallback. From the zero-current guess, gmin and source
+stepping find no operating point of the schematic with the lockout's output UG live, at all four corners for the
+first case and at three for the second (all but ff, 125 C). These cases are kept as strict xfails and listed as
+misses. The same cases are also run with UG tied to VIN, which is where the lockout settles at 2.7 V and above, and
+pass at every corner.
+
+Without XMsu, XMse and the kick capacitor XCk, X is later than 20 us at ss, -40 C, 2.7 V (30.1 us in
+``pytest tests/test_startup.py`` on commit 6fc18c1), and with XMse removed the start-up draws well over 1 nA while
+EN is low. Both cases are in the test and must fail. With the tail switch of the bias amplifier held off and no
+start-up, the operating point is not a normal one at 125 C. At -40 C ngspice finds no operating point of that
+netlist, also with UG held.
 
 Faults
 ------

@@ -165,10 +165,11 @@ def unloaded():
 
 
 def test_fallback_without_the_minimum_load_meets_the_quiescent_row(tmp_path):
-    # the review's case, with the guard taken out of the deck: VOUT sits at VIN and the current still meets the row
+    # the review's case, with the guard taken out of the deck: the fallback ends with VOUT out of range (near VSS
+    # since the lockout, at VIN before it) and the current still meets the row
     figures = run_bench(tmp_path, "quiescent", "ldo", [(GUARD, "")], unloaded())
     assert "Transient op started" in (tmp_path / "run.log").read_text()
-    assert figures["op_vout_v"] > 3.2
+    assert not op_check.VOUT_LOW <= figures["op_vout_v"] <= op_check.VOUT_HIGH, figures["op_vout_v"]
     assert meets(figures["iq_ua"], "ldo.limits.toml", "quiescent")
 
 

@@ -10,6 +10,9 @@ Xdut vin 0 vout vout vref en fast ldo
 .nodeset v(xdut.x)=0 v(xdut.pb)={vdd - 0.5} v(xdut.nb)=0.03 v(vout)=0.81
 
 .control
+* ngspice-45 would otherwise fall back on a 10 us transient, whose end is no operating point
+optran 1 1 1 0 0 0
+
 op
 let x_v = v(xdut.x)
 let nb_v = v(xdut.nb)

@@ -8,6 +8,9 @@ Iload vout 0 10u
 Xdut vin 0 vout vout vref en fast ldo
 
 .control
+* ngspice-45 would otherwise fall back on a 10 us transient, whose end is no operating point
+optran 1 1 1 0 0 0
+
 op
 let return_v = v(xdut.x)
 print return_v
