@@ -834,8 +834,8 @@ b5092b2. The faults check of a whole ``signoff run signoff/ldo.toml`` has not be
        to 16.46 mV on the schematic. Between 3.6 and 2.7 V on the schematic, up to 90.7 mV with 1 us edges
        (ss, -40 C, 1.1102 to 1.2907 V), 7 of 12 points over 36 mV, and at most 5.9 mV with 10 us edges (LDO
        schematic document, Line steps). tests/test_line_step_bench.py.
-     - open (pending row ldo:spec:line_step). The row needs a reason before signoff accepts its bench. The
-       full-range step is a study, not a row.
+     - closed. The row carries a reason for ignoring the corner's supply, and its bench runs in the sign-off
+       (@LINESTEP@). The full-range step is a study, not a row.
    * - D3
      - PSRR at 100 kHz was met with 37.5 dB at worst, but its row is a stretch row and gates nothing, so a fault
        that hurts only the supply rejection survived. The cascode-gate fault dropped it to 13.4 dB, and C_X
@@ -846,4 +846,85 @@ b5092b2. The faults check of a whole ``signoff run signoff/ldo.toml`` has not be
        cx_open on a copy, 19.7 dB (ss, -40 C, 2.7 V, 2 mA), every one of 36 points under 30 dB (LDO layout
        document, Faults). tests/test_fault_survivors.py test_missing_c_x_fails_the_supply_rejection_only on the
        schematic.
+     - closed
+   * - D4
+     - headroom_top was missed at 8 of 18 points (0.331 V against 0.59 V at ff, 125 C, zero load). Each decade of pass
+       current adds only about 90 mV of VSG at 125 C.
+     - Attempts on the schematic (studies/ldo_headroom_top): a minimum load of six master units (0.354 V), four
+       pass units (0.343 V), one pass unit (0.431 V), a level shift of VREF / 4 between the amplifier output and the
+       pass gate alone (0.627 V, headroom_bottom falls to 0.067 V), and the level shift with a lower VC and a sixth
+       pass unit (0.617 V, every other row met on the schematic of commit 3e263b0).
+     - ``studies/ldo_headroom_top/run.sh`` on commit 3e263b0. The level shift is not yet in the layout, and its
+       load step keeps 8.7 mV to the limit on the schematic, less than extraction added before.
+     - open (pending row ldo:spec:headroom_top). An attempt meets the row on the schematic, so the row is not
+       marked out of reach; the level shift must be drawn and run after extraction first.
+   * - D5
+     - The crossings that the ranges allow had never been run.
+     - Each block's shortest bench at sf and fs at -40 and 125 C, ss with bcs passives at -40 C and ff with wcs
+       passives at 125 C (studies/crossings).
+     - ``studies/crossings/run.sh primitives`` on commit a96e6f9 (every row met) and ``studies/crossings/run.sh ldo``
+       on commit @CROSS@ (@CROSSRESULT@). Primitives document and LDO layout document, Crossings.
+     - @CROSSSTATUS@
+
+Review of the power-up, the disabled state, the reference path and the pre-charge window
+-----------------------------------------------------------------------------------------
+
+The same review of commit 2a32714 ran the extracted netlist through a power-up with EN tied to VIN, a disabled state
+and a re-enable, and read the schematic. The failing case column of Table 9 gives that review's figures, which are
+not runs of the project. The runs in the other columns are ``signoff run signoff/ldo.toml`` on commit @RUN@, the
+studies named in each row on the commits they name, and the tests named there.
+
+.. list-table:: Table 9. Power-up, disabled state, reference path and pre-charge window in the review of commit 2a32714
+   :header-rows: 1
+   :widths: 6 28 24 30 12
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - E1
+     - With EN tied to VIN and VIN ramped from 0 to 3.3 V in 10 us or 1 us, VOUT peaked at 3.11 to 3.16 V on the
+       extracted netlist and stayed above 1.236 V for 15 to 24 us. With FAST_SET held low it peaked at 2.81 V. A
+       100 us ramp peaked at 1.32 V on the schematic at ff, 125 C.
+     - A VIN-good lockout (a divider of rhigh, a comparator of HV devices and hysteresis) that holds ENI low, so the
+       pass gate sits at VIN and VOUT at VSS until VIN passes 2.02 to 2.24 V. The row powerup_peak (VOUT at most
+       1.32 V with VIN ramps of 1 us, 10 us and 1 ms, EN tied to VIN, FAST_SET pulsed and held low).
+     - The powerup bench: @POWERUP@ The powerup bench also prints the settling from VIN reaching 2.7 V.
+       ``studies/ldo_lockout/run.sh``: thresholds (LDO schematic document, Lockout and the disabled state).
+       tests/test_powerup_bench.py.
+     - @E1STATUS@
+   * - E2
+     - With EN low the operating point did not converge at ff, -40 C, 3.6 V or ss, -40 C, because many nodes float,
+       and ngspice's transient fallback reported -10 uA. VC floated on C_V and the re-enable peak followed it
+       (1.245 V after 1 ms off and 1.254 V after 10 ms at ff, 125 C).
+     - VC, VCP, NB1, BTE, O1 and D2 are parked at VIN while ENI is low, and XMv3 opens VC's diode stack. The row
+       off_current (at most 100 nA, 2 ms after EN falls).
+     - ``studies/ldo_enable/run.sh`` on commit @ENABLE@: the operating point with EN low converges at ff, -40 and 125 C,
+       3.6 V and ss, -40 C, 2.7 V without the fallback, drawing 0.3 pA to 20 nA, and the re-enable after 1 ms off
+       peaks at 1.1997 V (ss, -40 C, 2.7 V, schematic). The off bench: @OFF@
+     - closed
+   * - E3
+     - With the minimum load removed the quiescent bench printed -0.43 uA and met its row, and the settle bench's
+       operating point came from ngspice's transient fallback.
+     - Every bench that starts from an operating point turns the fallback off (``optran 1 1 1 0 0 0``) and fails
+       when VOUT at its operating point is outside 1.1 to 1.3 V (benches/op_check.py). The settle bench starts
+       its transients cold with ``uic`` and needs no operating point with EN low.
+     - tests/test_op_check.py: the quiescent bench without the minimum load fails at tt, 27 C and ff, -40 C,
+       every guarded bench fails on a stand-in that only the fallback solves, and the settle bench passes on the
+       schematic. In the run on commit @RUN@ no run of a guarded bench was voided.
+     - closed
+   * - E4
+     - The bias loop took VREF before the filter, so VREF reached VOUT at 100 kHz at -36.2 dB (tt), -32.9 dB (ss)
+       and -39.6 dB (ff), against -47.7 to -48.6 dB through VF.
+     - XMb2 is gated from VF. The filter bench prints vref_rejection_db_100k (VOUT/VREF) next to filter_db_100k
+       (VF/VREF). tests/test_startup.py sets the initial voltage of C_F's internal nodes.
+     - The filter bench in the run on commit @RUN@: @FILTER@
+     - closed
+   * - E5
+     - At ss, -40 C, 2.7 V VOUT reached 10 percent 22.2 us after EN, after FAST_SET had fallen at 21 us, because PB
+       slewed at about 64 mV/us on C_B while the bias started.
+     - C_K from ENB to PB kicks PB down when ENB falls, and XMsu is 4u/1u. The settle bench prints t90_us and
+       fast_margin_us, the time by which VOUT reaches 90 percent before FAST_SET falls.
+     - The settle bench in the run on commit @RUN@: @SETTLE@
      - closed

@@ -573,11 +573,12 @@ Lockout and the disabled state
 
 A divider of rhigh (R_U, R_D and R_H, 33 segments of 100 um) runs from XMud, a PMOS diode at VIN, through the switch
 XMus, which EN opens. XMul mirrors the divider current into N1, and four NMOS of 1u/10u in series (XMuc1 to XMuc4)
-compare the tap DIV against it. Their length puts the comparison near the devices' zero-temperature-coefficient
-point, which keeps the threshold within 0.22 V over the corners and temperatures. XMuh shorts R_H while N1 is high,
+compare the tap DIV against it. Their length puts the comparison below, but not far from, the devices'
+zero-temperature-coefficient point (scripts/sizing.py), and the threshold moves by 0.22 V over the corners and
+temperatures. XMuh shorts R_H while N1 is high,
 so VIN must fall about 0.2 V below the rising threshold before the lockout returns. C_U holds N1 at VIN while VIN
-ramps. UG, the inverse of N1, and EN form ENB through a NAND gate, and ENI is the inverse of ENB. The lockout draws
-0.3 to 0.5 uA at 3.6 V and nothing while EN is low.
+ramps. UG, the inverse of N1, and EN form ENB through a NAND gate, and ENI is the inverse of ENB. The divider
+carries 0.18 to 0.47 uA at 3.6 V (studies/ldo_lockout_sizing) and nothing while EN is low.
 
 .. list-table:: Lockout thresholds on the schematic, VIN swept up and down in 4 ms with EN tied to VIN
    :header-rows: 1

@@ -32,8 +32,9 @@ def test_bias_loop_is_stable(tmp_path, corner, temp, vdd, passives):
     assert margin(tmp_path, probed(LDO), corner, temp, vdd, passives) >= 45
 
 
-def test_bias_loop_without_its_capacitor_fails(tmp_path):
-    bare = "\n".join(line for line in LDO.splitlines() if not line.startswith("XCb "))
+def test_bias_loop_without_its_capacitors_fails(tmp_path):
+    # C_K runs from PB to ENB, which is held at VSS while the regulator runs, so it loads PB as C_B does
+    bare = "\n".join(line for line in LDO.splitlines() if not line.startswith(("XCb ", "XCk ")))
     assert margin(tmp_path, probed(bare), "ss", -40, 2.7, "wcs") < 45
 
 
