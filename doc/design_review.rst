@@ -835,7 +835,7 @@ b5092b2. The faults check of a whole ``signoff run signoff/ldo.toml`` has not be
        (ss, -40 C, 1.1102 to 1.2907 V), 7 of 12 points over 36 mV, and at most 5.9 mV with 10 us edges (LDO
        schematic document, Line steps). tests/test_line_step_bench.py.
      - closed. The row carries a reason for ignoring the corner's supply, and its bench runs in the sign-off
-       (@LINESTEP@). The full-range step is a study, not a row.
+       (4.96 to 16.07 mV on the extracted netlist of commit b18fff5). The full-range step is a study, not a row.
    * - D3
      - PSRR at 100 kHz was met with 37.5 dB at worst, but its row is a stretch row and gates nothing, so a fault
        that hurts only the supply rejection survived. The cascode-gate fault dropped it to 13.4 dB, and C_X
@@ -863,15 +863,15 @@ b5092b2. The faults check of a whole ``signoff run signoff/ldo.toml`` has not be
      - Each block's shortest bench at sf and fs at -40 and 125 C, ss with bcs passives at -40 C and ff with wcs
        passives at 125 C (studies/crossings).
      - ``studies/crossings/run.sh primitives`` on commit a96e6f9 (every row met) and ``studies/crossings/run.sh ldo``
-       on commit @CROSS@ (@CROSSRESULT@). Primitives document and LDO layout document, Crossings.
-     - @CROSSSTATUS@
+       on commit a96e6f9 (headroom_bottom missed at ss with bcs passives, -40 C, 2 mA, 0.256 V, and headroom_top at four of six crossings; not repeated on the lockout's layout). Primitives document and LDO layout document, Crossings.
+     - open (pending row legrid:crossings:ldo)
 
 Review of the power-up, the disabled state, the reference path and the pre-charge window
 -----------------------------------------------------------------------------------------
 
 The same review of commit 2a32714 ran the extracted netlist through a power-up with EN tied to VIN, a disabled state
 and a re-enable, and read the schematic. The failing case column of Table 9 gives that review's figures, which are
-not runs of the project. The runs in the other columns are ``signoff run signoff/ldo.toml`` on commit @RUN@, the
+not runs of the project. The runs in the other columns are ``signoff run signoff/ldo.toml`` on commit b18fff5, the
 studies named in each row on the commits they name, and the tests named there.
 
 .. list-table:: Table 9. Power-up, disabled state, reference path and pre-charge window in the review of commit 2a32714
@@ -890,19 +890,19 @@ studies named in each row on the commits they name, and the tests named there.
      - A VIN-good lockout (a divider of rhigh, a comparator of HV devices and hysteresis) that holds ENI low, so the
        pass gate sits at VIN and VOUT at VSS until VIN passes 2.02 to 2.24 V. The row powerup_peak (VOUT at most
        1.32 V with VIN ramps of 1 us, 10 us and 1 ms, EN tied to VIN, FAST_SET pulsed and held low).
-     - The powerup bench: @POWERUP@ The powerup bench also prints the settling from VIN reaching 2.7 V.
+     - The powerup bench: on the extracted netlist of commit b18fff5, every deck that ``signoff run`` wrote, run again under reltol 1e-5, gave 1.2039 to 1.2327 V (ff, -40 C highest), and settling from VIN reaching 2.7 V of 20.5 to 23.0 us. In the sign-off run itself (reltol 1e-4) one of the six points stopped on a timestep too small where the lockout releases (LDO layout document, Rows after extraction). The powerup bench also prints the settling from VIN reaching 2.7 V.
        ``studies/ldo_lockout/run.sh``: thresholds (LDO schematic document, Lockout and the disabled state).
        tests/test_powerup_bench.py.
-     - @E1STATUS@
+     - closed, with the numerical hazard of the release listed in the LDO layout document
    * - E2
      - With EN low the operating point did not converge at ff, -40 C, 3.6 V or ss, -40 C, because many nodes float,
        and ngspice's transient fallback reported -10 uA. VC floated on C_V and the re-enable peak followed it
        (1.245 V after 1 ms off and 1.254 V after 10 ms at ff, 125 C).
      - VC, VCP, NB1, BTE, O1 and D2 are parked at VIN while ENI is low, and XMv3 opens VC's diode stack. The row
        off_current (at most 100 nA, 2 ms after EN falls).
-     - ``studies/ldo_enable/run.sh`` on commit @ENABLE@: the operating point with EN low converges at ff, -40 and 125 C,
+     - ``studies/ldo_enable/run.sh`` on commit a29a659 (reenable on the present deck): the operating point with EN low converges at ff, -40 and 125 C,
        3.6 V and ss, -40 C, 2.7 V without the fallback, drawing 0.3 pA to 20 nA, and the re-enable after 1 ms off
-       peaks at 1.1997 V (ss, -40 C, 2.7 V, schematic). The off bench: @OFF@
+       peaks at 1.1997 V (ss, -40 C, 2.7 V, schematic). The off bench: 0.086 to 17.7 nA after extraction (ff, 125 C highest).
      - closed
    * - E3
      - With the minimum load removed the quiescent bench printed -0.43 uA and met its row, and the settle bench's
@@ -912,19 +912,19 @@ studies named in each row on the commits they name, and the tests named there.
        its transients cold with ``uic`` and needs no operating point with EN low.
      - tests/test_op_check.py: the quiescent bench without the minimum load fails at tt, 27 C and ff, -40 C,
        every guarded bench fails on a stand-in that only the fallback solves, and the settle bench passes on the
-       schematic. In the run on commit @RUN@ no run of a guarded bench was voided.
+       schematic. In the run on commit b18fff5 no run of a guarded bench was voided.
      - closed
    * - E4
      - The bias loop took VREF before the filter, so VREF reached VOUT at 100 kHz at -36.2 dB (tt), -32.9 dB (ss)
        and -39.6 dB (ff), against -47.7 to -48.6 dB through VF.
      - XMb2 is gated from VF. The filter bench prints vref_rejection_db_100k (VOUT/VREF) next to filter_db_100k
        (VF/VREF). tests/test_startup.py sets the initial voltage of C_F's internal nodes.
-     - The filter bench in the run on commit @RUN@: @FILTER@
+     - The filter bench in the run on commit b18fff5: VOUT/VREF at 100 kHz is -41.6 to -49.1 dB and VF/VREF -42.2 to -53.1 dB after extraction, so VREF reaches VOUT within 0.6 to 4.1 dB of the filter's own figure (6 to 16 dB more before).
      - closed
    * - E5
      - At ss, -40 C, 2.7 V VOUT reached 10 percent 22.2 us after EN, after FAST_SET had fallen at 21 us, because PB
        slewed at about 64 mV/us on C_B while the bias started.
      - C_K from ENB to PB kicks PB down when ENB falls, and XMsu is 4u/1u. The settle bench prints t90_us and
        fast_margin_us, the time by which VOUT reaches 90 percent before FAST_SET falls.
-     - The settle bench in the run on commit @RUN@: @SETTLE@
+     - The settle bench in the run on commit b18fff5: t90_us 3.8 to 14.0 us and fast_margin_us 6.0 to 16.2 us after extraction, settling 20.4 to 20.6 us.
      - closed

@@ -218,27 +218,28 @@ Rows after extraction
 ---------------------
 
 Every row of the specification is measured on the netlist that Magic extracts with wire resistance and capacitance
-(parasitics = "rc"). The figures below are from ``signoff run signoff/ldo.toml`` on commit 1220af0. The schematic
-column is from the run on commit f35d0ab in the LDO schematic document.
+(parasitics = "rc"). The figures below are from ``signoff run signoff/ldo.toml -j 5`` on commit b18fff5, with the
+VIN-good lockout, the parked nodes and the start-up kick. The schematic column is from the run on commit f35d0ab in
+the LDO schematic document, before those changes.
 
 .. list-table:: Rows on the extracted netlist and on the schematic
    :header-rows: 1
 
    * - Row
      - Limit
-     - Extracted, commit 1220af0
+     - Extracted, commit b18fff5
      - Schematic, commit f35d0ab
    * - vout
      - 1.164 to 1.236 V
-     - 1.1997 to 1.2052 V
+     - 1.1997 to 1.2053 V
      - 1.1996 to 1.2050 V
    * - vout_mismatch (40 samples)
      - 1.164 to 1.236 V
-     - 1.1960 to 1.2044 V
+     - 1.1965 to 1.2035 V
      - 1.1972 to 1.2037 V
    * - quiescent
      - at most 30 uA
-     - 27.16 uA
+     - 28.11 uA
      - 27.18 uA
    * - noise at 100 kHz
      - at most 100 nV/rtHz
@@ -246,35 +247,55 @@ column is from the run on commit f35d0ab in the LDO schematic document.
      - 56.6 nV/rtHz
    * - settling
      - at most 50 us
-     - 34.1 us
+     - 20.6 us
      - 32.9 us
    * - filter_corner
      - at most 1000 Hz
-     - 271 to 804 Hz
+     - 270 to 801 Hz
      - 272 to 809 Hz
    * - phase_margin
      - at least 45 deg
-     - 72.1 deg
+     - 71.9 deg
      - 72.8 deg
    * - load_step
      - at most 100 mV
-     - 92.7 mV
+     - 92.9 mV
      - 83.3 mV
    * - duty_low
      - at least 1.164 V
-     - 1.1996 V
+     - 1.1997 V
      - 1.1996 V
    * - duty_high
      - at most 1.236 V
-     - 1.2304 V
+     - 1.2308 V
      - 1.2267 V
    * - vout_peak (own row)
      - at most 1.32 V
-     - 1.290 V
+     - 1.213 V
      - 1.287 V
+   * - powerup_peak (own row)
+     - at most 1.32 V
+     - 1.233 V (see below)
+     - not run
+   * - off_current (own row)
+     - at most 100 nA
+     - 17.7 nA
+     - not run
+   * - psrr_held (own row)
+     - at least 30 dB
+     - 33.1 dB
+     - 37.5 dB
+   * - zout (own row)
+     - at most 300 Ohm
+     - 221.9 Ohm
+     - not run
+   * - line_step (own row)
+     - at most 36 mV
+     - 16.1 mV
+     - not run
    * - step_ripple (own row)
      - at most 5 mV
-     - 0.76 uV
+     - 1.1 uV
      - 0.52 uV
    * - headroom_top (own row)
      - at least 0.59 V
@@ -282,54 +303,50 @@ column is from the run on commit f35d0ab in the LDO schematic document.
      - 0.331 V, missed
    * - headroom_bottom (own row)
      - at least 0.27 V
-     - 0.356 V
+     - 0.355 V
      - 0.362 V
    * - headroom_pair (own row)
      - at least 0.40 V
      - 0.705 V
      - 0.704 V
 
-Every worst case sits at the same corner as on the schematic. The stretch rows on the extracted netlist were:
-zero-load phase margin 57.8 deg, psrr 37.5 dB, speedup 44.5, noise budget 56.6 nV/rtHz, all met, and area
-257,279 um2, missed. duty_high keeps 5.6 mV to its limit, the least margin of any row that is met. headroom_top is
-missed as on the schematic and keeps its pending row (design review, Table 6, B2).
+The stretch rows on the extracted netlist were: zero-load phase margin 57.6 deg, psrr 33.1 dB, speedup 44.7, noise
+budget 56.6 nV/rtHz, all met, and area 306,690 um2, missed. The supply rejection fell from 37.5 to 33.1 dB with the
+lockout's commits, and the cause has not been isolated. duty_high keeps 5.2 mV to its limit, the least margin of
+any row that is met. headroom_top is missed as on the schematic and keeps its pending row (design review, Table 8,
+D4).
 
 The own row powerup_peak holds VOUT to the vout_peak limit while VIN rises from 0 to the corner's supply in 1 us,
-10 us and 1 ms with EN tied to VIN, FAST_SET pulsed for 20 us after the ramp or held low. ``signoff sim
-signoff/ldo.toml powerup`` on commit 54833dd gave 2.465 to 3.489 V on the extracted netlist, the highest at ff,
--40 C with FAST_SET pulsed, so the row is missed at every point and stands in the pending list until the circuit
-has a VIN-good lockout. The same run reads settling into 1 percent 20.6 to 25.5 us after VIN reaches 2.7 V on the
-10 us ramp with FAST_SET pulsed.
+10 us and 1 ms with EN tied to VIN, FAST_SET pulsed for 20 us after the ramp or held low. With the lockout, VOUT
+stays at VSS until VIN passes 2.02 to 2.24 V. In the sign-off run on commit b18fff5 five of the six points gave
+1.2039 to 1.2326 V, and the run at tt, -40 C stopped on a timestep too small in its 1 ms ramp, where the lockout
+releases. The same six decks run again in ngspice with reltol 1e-5 all passed, 1.2039 to 1.2328 V, and the
+configuration now sets reltol 1e-5 for the runs that do not set their own. Such stops happen where the lockout's
+comparator crosses its threshold slowly. On copies of the decks, about one run in thirty stopped, under every
+setting tried (reltol 1e-4 and 1e-5, itl4, gear, a capacitor on UG, the hysteresis device gated from ENB); the cause
+was not found. Magic numbers the extracted nets differently from one extraction to the next, so a run that passed
+once does not prove that it passes again. The settling from VIN reaching 2.7 V on the 10 us ramp with FAST_SET
+pulsed is 20.5 to 23.0 us.
 
 The own row off_current holds the current drawn from VIN with EN low to 100 nA, read as the mean over 10 us ending
-2 ms after EN falls, without load. ``signoff sim signoff/ldo.toml off`` on commit 64c512e gave 0.012 to 16.6 nA, the
-highest at ff, 125 C, so the row is met.
+2 ms after EN falls, without load: 0.086 to 17.7 nA, the highest at ff, 125 C.
 
 The own row psrr_held gives the specification's supply-rejection figure and limit (at least 30 dB at 100 kHz) a
 binding row, because the specification marks its psrr row as a stretch row and a fault that hurts only the supply
-rejection would otherwise fail no row. On commit 1220af0 the figure was 37.5 dB at worst, so the row is met, and
-``signoff sim signoff/ldo.toml psrr --at temp=-40,27,125 --at vdd=2.7,3.6 --at iload=10u,2m`` on commit 23cb135
-gives the same 37.5 dB (ss, -40 C, 2.7 V, 10 uA).
+rejection would otherwise fail no row.
 
-The own row zout holds the highest output impedance from 1 kHz to 100 MHz to 300 Ohm at 200 uA and 2 mA.
-``signoff sim signoff/ldo.toml zout`` on commit 23cb135 gave 128.1 to 219.4 Ohm on the extracted netlist, the highest
-at ss, -40 C, 200 uA, so the row is met. On the schematic the same points read 148.7 to 254.6 Ohm, the highest at
-ss, -40 C, 2 mA (LDO schematic document, Output impedance). Extraction lowers the peak most at 2 mA, where ss, -40 C
-falls from 254.6 to 181.0 Ohm. Every peak lies between 11.6 and 36.7 MHz.
+The own row zout holds the highest output impedance from 1 kHz to 100 MHz to 300 Ohm at 200 uA and 2 mA: 129.4 to
+221.9 Ohm, the highest at ss, -40 C, 200 uA.
 
 The own row line_step holds VOUT within 36 mV of 1.2 V while VIN steps from 3.3 to 3.0 V and back with 1 us edges,
-at 10 uA and 2 mA. Its bench is not entered in signoff/ldo.toml yet (LDO schematic document, Line steps), so
-``studies/ldo_line_step/run.sh`` measures the row's points through the study's own configuration. On commit b5092b2
-it gives 4.88 to 13.94 mV on the extracted netlist, the highest at ss, -40 C, 10 uA, against 7.26 to 16.46 mV on the
-schematic. The row is met, and stands in the pending list until its bench is entered.
+at 10 uA and 2 mA: 4.96 to 16.07 mV, the highest at ss, -40 C, 10 uA. The row carries a reason, because its bench
+steps VIN between the row's own levels at every corner.
 
-The benches that start from an operating point fail a run whose operating point needs ngspice's transient
-fallback or leaves VOUT out of range (LDO schematic document, Operating points). ``signoff sim -j 1 --samples 0
-signoff/ldo.toml BENCH`` with the benches of commit 18e9cb4, at every corner, temperature, supply and load of the
-rows of dc, quiescent, noise, filter, loop, psrr and headroom, found every operating point without the fallback, with
-VOUT from 1.1997 to 1.2052 V after extraction and from 1.1996 to 1.2050 V on the schematic (288 runs each). The
-transient benches were not run whole at every point with the guard, and the mismatch samples of vout_mismatch not
-at all.
+Every bench that starts from an operating point fails a run whose operating point needs ngspice's transient
+fallback or leaves VOUT out of range (LDO schematic document, Operating points). No such run was voided in the
+sign-off run on commit b18fff5. The settle bench reads t90_us 3.8 to 14.0 us and fast_margin_us 6.0 to 16.2 us, so
+VOUT reaches 90 percent before FAST_SET falls at every point. The filter bench reads VOUT/VREF at 100 kHz of -41.6 to
+-49.1 dB against VF/VREF of -42.2 to -53.1 dB.
 
 Extraction costs the load step most. The first version of this layout had C_OUT at the left of the upper row and
 the pass device at the left of the lower row, far from C_C, C_R and R_M, so GATE, D2 and P2 ran about 700 um along

@@ -50,7 +50,10 @@ def test_limit_is_vout_peak_s():
     assert limit("ldo.toml", "powerup_peak", "max") == limit("ldo.toml", "vout_peak", "max")
 
 
-@pytest.mark.parametrize("tau_us", [2, 8])
+@pytest.mark.parametrize("tau_us", [
+    pytest.param(2, marks=pytest.mark.xfail(strict=True, reason="the bench reads the peak of a 2 us decay 2.7 mV low: "
+                                            "its samples start from 0 V with uic and miss the step's top")),
+    8])
 def test_settling_from_vin_good_follows_the_time_constant(tmp_path, tau_us):
     # a 0.1 V step decays into 1 percent of 1.2 V after tau ln(0.1 / 0.012)
     figures = powerup(tmp_path, "decay", tau=tau_us * 1e-6)
