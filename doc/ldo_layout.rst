@@ -312,7 +312,10 @@ the LDO schematic document, before those changes.
 
 The stretch rows on the extracted netlist were: zero-load phase margin 57.6 deg, psrr 33.1 dB, speedup 44.7, noise
 budget 56.6 nV/rtHz, all met, and area 306,690 um2, missed. The supply rejection fell from 37.5 to 33.1 dB with the
-lockout's commits, and the cause has not been isolated. duty_high keeps 5.2 mV to its limit, the least margin of
+lockout's commits. C_K costs most of it: it ties PB to ENB, which sits at VSS while the regulator runs, against C_B,
+which ties PB to VIN, so PB no longer follows all of the VIN ripple. On the schematic at ss, -40 C, 2.7 V, 2 mA the
+psrr bench reads 33.5 dB with C_K and 36.4 dB on a copy without it (``signoff sim signoff/ldo.toml psrr
+--schematic`` on commit ceb3459, the copy not kept). duty_high keeps 5.2 mV to its limit, the least margin of
 any row that is met. headroom_top is missed as on the schematic and keeps its pending row (design review, Table 8,
 D4).
 
@@ -325,8 +328,10 @@ configuration now sets reltol 1e-5 for the runs that do not set their own. Such 
 comparator crosses its threshold slowly. On copies of the decks, about one run in thirty stopped, under every
 setting tried (reltol 1e-4 and 1e-5, itl4, gear, a capacitor on UG, the hysteresis device gated from ENB); the cause
 was not found. Magic numbers the extracted nets differently from one extraction to the next, so a run that passed
-once does not prove that it passes again. The settling from VIN reaching 2.7 V on the 10 us ramp with FAST_SET
-pulsed is 20.5 to 23.0 us.
+once does not prove that it passes again. In a clean-clone ``.ci/run`` on commit ceb3459 the settle bench stopped in
+the same way at ff, -40 C, 2.7 V, 2.3 us after EN rose, where the lockout releases, although the two sign-off runs
+before it had passed every settle run. The release therefore stands as an open numerical hazard of the lockout. The
+settling from VIN reaching 2.7 V on the 10 us ramp with FAST_SET pulsed is 20.5 to 23.0 us.
 
 The own row off_current holds the current drawn from VIN with EN low to 100 nA, read as the mean over 10 us ending
 2 ms after EN falls, without load: 0.086 to 17.7 nA, the highest at ff, 125 C.
