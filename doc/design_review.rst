@@ -893,7 +893,9 @@ studies named in each row on the commits they name, and the tests named there.
      - The powerup bench: on the extracted netlist of commit b18fff5, every deck that ``signoff run`` wrote, run again under reltol 1e-5, gave 1.2039 to 1.2327 V (ff, -40 C highest), and settling from VIN reaching 2.7 V of 20.5 to 23.0 us. In the sign-off run itself (reltol 1e-4) one of the six points stopped on a timestep too small where the lockout releases (LDO layout document, Rows after extraction). The powerup bench also prints the settling from VIN reaching 2.7 V.
        ``studies/ldo_lockout/run.sh``: thresholds (LDO schematic document, Lockout and the disabled state).
        tests/test_powerup_bench.py.
-     - closed, with the numerical hazard of the release listed in the LDO layout document
+     - open. The row is met where its runs finish, but runs that cross the lockout's threshold stop now and then
+       on a timestep too small (LDO layout document, Rows after extraction), and a clean-clone .ci/run on
+       commit ceb3459 failed on one such stop in the settle bench.
    * - E2
      - With EN low the operating point did not converge at ff, -40 C, 3.6 V or ss, -40 C, because many nodes float,
        and ngspice's transient fallback reported -10 uA. VC floated on C_V and the re-enable peak followed it
