@@ -32,11 +32,12 @@ set num_threads=1
 optran 1 1 1 0 0 0
 
 * final value, EN high and FAST_SET low. The operating point takes the default solver, on which it converges at
-* ff, -40 C, 3.6 V and ff, 125 C, 2.7 V where KLU's does not, and the transients go back to KLU
+* ff, -40 C, 3.6 V and ff, 125 C, 2.7 V where KLU's does not. The transients keep it: under KLU the cold start
+* stopped on a timestep too small in 1 of 24 pulsed runs on the extracted netlist at ff, -40 C, 2.7 V, under the
+* default solver in none (studies/ldo_release_hazard)
 option sparse
 option reltol=1e-5
 op
-option klu
 option reltol=1e-4
 let final_v = v(vout)
 let band_v = 0.01 * final_v
@@ -56,9 +57,17 @@ let crossing = time[before] + (time[before + 1] - time[before]) * error[before] 
 let t_settle_us = (never * time[length(time) - 1] + (1 - never) * crossing - t0) * 1e6
 let peak_pulsed_v = vecmax(v(vout))
 
-* the pre-charge must bring VOUT to 90 percent before FAST_SET falls; a positive margin says it did
+* the pre-charge must bring VOUT to 90 percent before FAST_SET falls; a positive margin says it did. The first
+* sample at or above the level is found by vector arithmetic, because a meas that finds no crossing voids the run:
+* a run that never reaches the level gives its own length, and the margin turns negative
 let level_v = 0.9 * op1.final_v
-meas tran t_ninety when v(vout)=$&level_v rise=1
+let above = v(vout) ge level_v
+let first = vecmin(above * vector(length(time)) + (1 - above) * length(time))
+let reached = first lt length(time)
+let hi = reached * first + (1 - reached) * (length(time) - 1)
+let lo = hi - (hi gt 0)
+let step_v = v(vout)[hi] - v(vout)[lo]
+let t_ninety = reached * (time[lo] + (time[hi] - time[lo]) * (level_v - v(vout)[lo]) / (step_v + (step_v eq 0))) + (1 - reached) * time[length(time) - 1]
 let t90_us = (t_ninety - t0) * 1e6
 let fast_margin_us = (fast_end - t_ninety) * 1e6
 

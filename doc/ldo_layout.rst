@@ -330,7 +330,13 @@ setting tried (reltol 1e-4 and 1e-5, itl4, gear, a capacitor on UG, the hysteres
 was not found. Magic numbers the extracted nets differently from one extraction to the next, so a run that passed
 once does not prove that it passes again. In a clean-clone ``.ci/run`` on commit ceb3459 the settle bench stopped in
 the same way at ff, -40 C, 2.7 V, 2.3 us after EN rose, where the lockout releases, although the two sign-off runs
-before it had passed every settle run. The release therefore stands as an open numerical hazard of the lockout. The
+before it had passed every settle run. The release therefore stands as an open numerical hazard of the lockout.
+studies/ldo_release_hazard counts the stops in 24 runs a case. They need the regulator held off while the comparator
+turns, or a fast start of the regulator itself (an EN step at VIN = 2.06 V stopped too), and none of the solver
+settings, model switches or circuit edits tried there removed them. Under ngspice's default solver the settle bench's
+cold start stopped in none of 24 runs on the extracted netlist where KLU stopped in one, the run that had stopped in
+CI, so the settle bench now runs its transients under the default solver. The powerup bench stays on KLU, because a
+1 ms ramp takes about five minutes under the default solver, and its stops remain an open hazard for CI. The
 settling from VIN reaching 2.7 V on the 10 us ramp with FAST_SET pulsed is 20.5 to 23.0 us.
 
 The own row off_current holds the current drawn from VIN with EN low to 100 nA, read as the mean over 10 us ending
@@ -477,8 +483,8 @@ psrr --at temp=-40,27,125 --at vdd=2.7,3.6 --at iload=10u,2m`` in the copy, on t
      - a second unit on the NB and VC outputs of the master mirror, in both
      - quiescent, 47.6 uA (ff, 125 C, 3.6 V)
    * - fast_set_open
-     - the far side of the fast-set gate on a net of its own (VFS) instead of VF, in the generator only
-     - settling, 100 us at every point, the length of the run
+     - the gates of the fast-set transmission gate tied to their off levels (VSS and VIN), in both
+     - settling, 100 us at every point, the length of the run (run of the earlier form, see below)
    * - tail_halved
      - six of the twelve tail units drawn as dummies, in both
      - load_step, 122.6 mV (ss, 125 C, 2.7 V)
@@ -500,6 +506,12 @@ highest reads 738.3 Ohm (LDO schematic document, Output impedance). The three po
 at ff, 125 C, 200 uA and at ff, both temperatures, 2 mA (267.6 to 291.7 Ohm).
 
 comp_cap_quarter quarters C_R as well as C_C, because C_C alone at a quarter leaves a phase margin above 45 degrees
-(legrid:miss:cc_quarter_alone). fast_set_open is planted in the generator only, so its layout no longer matches the
-schematic. signoff judges only the settling row in a fault run, and extraction cannot see the missing ring of
-guard_ring_deleted, which is why that fault is a command fault on ``make check``.
+(legrid:miss:cc_quarter_alone). fast_set_open was first planted in the generator only, with the far side of the gate
+on a net of its own. Its layout then no longer matched the schematic, so the extracted nets kept no names, the
+benches' nodesets found no node, and the settle bench's operating point failed at every point: the CI run of commit
+6e2c61d could not judge the fault. It is now planted in both, with the gate held open, and the settle bench reads the
+time to 90 percent without a meas, which voided the whole run when VOUT never got there. ``signoff sim
+signoff/ldo.toml settle`` on a patched copy of the working tree that followed commit 6e2c61d gave settling 100 us
+(missed) at tt, -40 C, 2.7 V on the extracted netlist; the other eleven points run only in the fault runs of signoff.
+signoff judges only the settling row in a fault run, and extraction cannot see the missing ring of guard_ring_deleted,
+which is why that fault is a command fault on ``make check``.

@@ -56,11 +56,13 @@ XMp3b VC PB VIN VIN sg13_hv_pmos w=4.3u l=5u ng=1
 and in the schematic alike, so the NMOS bias line, the cascode gate and every branch that the bias line feeds
 carry twice their current. The quiescent row must fail.""")
 make("fast_set_open", [
- (L, '''_single("ldo_pfs", P, 1000, 450, 1, "VF", "FSB", "VREF", "VIN")''', '''_single("ldo_pfs", P, 1000, 450, 1, "VFS", "FSB", "VREF", "VIN")'''),
- (L, '''_single("ldo_nfs", N, 1000, 450, 1, "VF", "FAST_SET", "VREF", "VSS")''', '''_single("ldo_nfs", N, 1000, 450, 1, "VFS", "FAST_SET", "VREF", "VSS")''')],
-"""Deliberate test bug: the layout generator joins the far side of the fast-set transmission gate to a net of its
-own instead of VF, so the gate no longer reaches C_F and R_F is never shorted. The schematic keeps it on VF.
-The settling row must fail.""")
+ (L, '''_single("ldo_pfs", P, 1000, 450, 1, "VF", "FSB", "VREF", "VIN")''', '''_single("ldo_pfs", P, 1000, 450, 1, "VF", "VIN", "VREF", "VIN")'''),
+ (L, '''_single("ldo_nfs", N, 1000, 450, 1, "VF", "FAST_SET", "VREF", "VSS")''', '''_single("ldo_nfs", N, 1000, 450, 1, "VF", "VSS", "VREF", "VSS")'''),
+ (S, "XMfs1 VREF FAST_SET VF VSS", "XMfs1 VREF VSS VF VSS"),
+ (S, "XMfs2 VREF FSB VF VIN", "XMfs2 VREF VIN VF VIN")],
+"""Deliberate test bug: the gates of the fast-set transmission gate are tied to their off levels, the NMOS gate to
+VSS and the PMOS gate to VIN, in the layout generator and in the schematic alike, so the gate never closes and R_F
+is never shorted. The settling row must fail.""")
 make("tail_halved", [
  (L, '''("xTTMTITMTTx", "xTTMPTTMTTx")''', '''("xxTMxITMTxx", "xxTMPxTMTxx")'''),
 ] + [(S, f"XMt{i} TAIL NB VSS VSS sg13_hv_nmos w=2.6u l=10u ng=1\n", "") for i in range(7, 13)],

@@ -15,8 +15,8 @@ ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "ldo.toml"
 PEAK_LIMIT_V = ROWS["vout_peak"]["max"]
 
 
-def settle(tmp_path, standin, substitutions=(), edits=(), **options):
-    return bench_figures(tmp_path, "settle", standin, NAMES, substitutions, edits, **options)
+def settle(tmp_path, standin, substitutions=(), edits=(), names=NAMES, **options):
+    return bench_figures(tmp_path, "settle", standin, names, substitutions, edits, **options)
 
 
 def ramp_settling_us(tau, error_v=1.2, band_v=0.012):
@@ -125,3 +125,38 @@ def test_held_low_follows_r_f_c_f_on_the_schematic(tmp_path):
     capacitance = sum(1.5e-3 * width * length for width, length in schematic("XCf"))
     figures = settle(tmp_path, "ldo")
     assert figures["t_held_low_us"] == pytest.approx(ramp_settling_us(resistance * capacitance), rel=0.03)
+
+
+def test_ninety_percent_time_matches_the_fast_time_constant(tmp_path):
+    # the 2 us time constant of the rc stand-in, from the start of the 100 ns ramp to 10 percent short of 1.2 V
+    fast = 1 / (1 / 200e3 + 1 / (2.020202e3 + 1e-3)) * 1e-9
+    figures = settle(tmp_path, "rc", names=("t90_us", "fast_margin_us"))
+    assert figures["t90_us"] == pytest.approx(ramp_settling_us(fast, band_v=0.12), rel=0.002)
+    assert figures["fast_margin_us"] == pytest.approx(20 - figures["t90_us"], abs=1e-6)
+
+
+def test_output_that_never_reaches_ninety_percent_prints_the_run_length(tmp_path):
+    # a meas that finds no crossing would void every figure of the run; the bench gives the run's length instead
+    figures = settle(tmp_path, "never", names=("t90_us", "fast_margin_us", "t_settle_us"))
+    assert figures["t90_us"] == pytest.approx(PULSED_US, abs=1e-3)
+    assert figures["fast_margin_us"] == pytest.approx(20 - PULSED_US, abs=1e-3)
+
+
+@pytest.mark.parametrize("t90_us", [19.9, 20.1])
+def test_margin_changes_sign_where_ninety_percent_passes_the_fall_of_fast_set(tmp_path, t90_us):
+    # the switch is held closed by VIN, so VOUT follows one time constant chosen to reach 90 percent at t90_us
+    low, high = 1e-9, 1e-3
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if ramp_settling_us(middle, band_v=0.12) < t90_us else (low, middle)
+    fast = beside(math.sqrt(low * high) / 1e-9, 200e3) - 1e-3
+    edits = [("Sfast S N FAST_SET VSS", "Sfast S N VIN VSS"), ("Rfast VREF S 2.020202k", f"Rfast VREF S {fast:.9g}")]
+    figures = settle(tmp_path, "rc", edits=edits, names=("t90_us", "fast_margin_us"))
+    assert figures["t90_us"] == pytest.approx(t90_us, rel=0.002)
+    assert (figures["fast_margin_us"] > 0) == (t90_us < 20)
+
+
+@pytest.mark.parametrize("printed, message", garbled_figure_cases("t90_us", 13, 14))
+def test_missing_or_garbled_ninety_percent_time_fails(tmp_path, printed, message):
+    with pytest.raises(BenchError, match=message):
+        settle(tmp_path, "rc", [("print t90_us\n", printed)], names=("t90_us",))
