@@ -4,7 +4,8 @@ reference filter corner and VREF rejection of ldo
 Vin vin 0 {vdd}
 Vref vref 0 dc 1.2 ac 1
 Ven en 0 {vdd}
-Vfast fast 0 0
+Vfast fast 0 {fast_on * vdd}
+.param fast_on=0
 Iload vout 0 10u
 Xdut vin 0 vout vout vref en fast ldo
 
@@ -44,5 +45,16 @@ meas ac corner_hz when response_db = edge fall = 1
 let filter_db = db(v(xdut.vf))
 meas ac vref_rejection_db_100k find response_db at = 100k
 meas ac filter_db_100k find filter_db at = 100k
+
+* the pre-charge path: FAST_SET high closes the transmission gate across R_F, and VF's corner moves up from that of
+* R_F C_F to that of the gate's resistance on C_F
+alterparam fast_on=1
+reset
+op
+ac dec 100 1 100meg
+let fast_db = db(v(xdut.vf))
+meas ac fast_low_db find fast_db at = 1
+let fast_edge = fast_low_db - 3
+meas ac fast_corner_hz when fast_db = fast_edge fall = 1
 .endc
 .end

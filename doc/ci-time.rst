@@ -269,7 +269,8 @@ Faults
 ------
 
 The eight faults of signoff/ldo.toml each rebuild ldo.gds in a copy of the project and extract it again, and seven
-of them rerun one row: fast_set_open the 12 settle runs (195 CPU s above), tail_halved the 18 step runs (186 s),
+of them rerun one row: fast_set_open the 18 filter runs of fast_corner (until commit 1481b47 the 12 settle runs,
+195 CPU s above), tail_halved the 18 step runs (186 s),
 comp_cap_quarter the 54 loop runs of phase_margin (about 107 s at the loop bench's 2 s a run), mirror_doubled the 27
 quiescent runs (21 s), cascode_gate_vin the 18 headroom runs (18 s), rm_open the 12 zout runs and cx_open the 36
 psrr runs of psrr_held. The runs of the last two took 17.6 and 37.3 CPU s on their netlists of commit 23cb135, and

@@ -253,6 +253,10 @@ the LDO schematic document, before those changes.
      - at most 1000 Hz
      - 270 to 801 Hz
      - 272 to 809 Hz
+   * - fast_corner (own row)
+     - at least 100 kHz
+     - 0.84 to 4.46 MHz (see below)
+     - 0.86 to 4.91 MHz (see below)
    * - phase_margin
      - at least 45 deg
      - 71.9 deg
@@ -345,6 +349,13 @@ The own row off_current holds the current drawn from VIN with EN low to 100 nA, 
 The own row psrr_held gives the specification's supply-rejection figure and limit (at least 30 dB at 100 kHz) a
 binding row, because the specification marks its psrr row as a stretch row and a fault that hurts only the supply
 rejection would otherwise fail no row.
+
+The own row fast_corner holds the -3 dB corner of VF against VREF with FAST_SET high, where the transmission gate
+shorts R_F, to at least 100 kHz: the pre-charge must bring C_F to within 1 percent of VREF in half the 20 us window.
+``signoff sim signoff/ldo.toml filter`` on the working tree that followed commit 1481b47 gave 0.84 to 4.46 MHz on
+the extracted netlist, the lowest at ss, 125 C, 2.7 V, and 0.86 to 4.91 MHz with ``--schematic``. The figure is
+read 3 dB down on a first-order response, 0.24 percent below its 3.01 dB corner, which tests/test_fast_corner.py
+checks on a stand-in of known resistance and capacitance.
 
 The own row zout holds the highest output impedance from 1 kHz to 100 MHz to 300 Ohm at 200 uA and 2 mA: 129.4 to
 221.9 Ohm, the highest at ss, -40 C, 200 uA.
@@ -484,7 +495,7 @@ psrr --at temp=-40,27,125 --at vdd=2.7,3.6 --at iload=10u,2m`` in the copy, on t
      - quiescent, 47.6 uA (ff, 125 C, 3.6 V)
    * - fast_set_open
      - the gates of the fast-set transmission gate tied to their off levels (VSS and VIN), in both
-     - settling, 100 us at every point, the length of the run (run of the earlier form, see below)
+     - fast_corner, 270 to 800 Hz at every point, the corner of R_F and C_F (see below)
    * - tail_halved
      - six of the twelve tail units drawn as dummies, in both
      - load_step, 122.6 mV (ss, 125 C, 2.7 V)
@@ -509,9 +520,10 @@ comp_cap_quarter quarters C_R as well as C_C, because C_C alone at a quarter lea
 (legrid:miss:cc_quarter_alone). fast_set_open was first planted in the generator only, with the far side of the gate
 on a net of its own. Its layout then no longer matched the schematic, so the extracted nets kept no names, the
 benches' nodesets found no node, and the settle bench's operating point failed at every point: the CI run of commit
-6e2c61d could not judge the fault. It is now planted in both, with the gate held open, and the settle bench reads the
-time to 90 percent without a meas, which voided the whole run when VOUT never got there. ``signoff sim
-signoff/ldo.toml settle`` on a patched copy of the working tree that followed commit 6e2c61d gave settling 100 us
-(missed) at tt, -40 C, 2.7 V on the extracted netlist; the other eleven points run only in the fault runs of signoff.
-signoff judges only the settling row in a fault run, and extraction cannot see the missing ring of guard_ring_deleted,
-which is why that fault is a command fault on ``make check``.
+6e2c61d could not judge the fault. It is now planted in both, with the gate held open, and it must fail the own row
+fast_corner, which the filter bench measures in 18 short AC runs, instead of the settling row, whose 12 cold starts
+each cross the release hazard and take about 80 CPU s under the default solver. On a patched copy of the working tree
+that followed commit 1481b47, ``signoff sim signoff/ldo.toml filter`` gave fast_corner 270 to 800 Hz on the extracted
+netlist, every point under the row's 100 kHz, and an earlier ``signoff sim signoff/ldo.toml settle`` at tt, -40 C, 2.7
+V gave settling 100 us (missed). signoff judges only the named row in a fault run, and extraction cannot see the
+missing ring of guard_ring_deleted, which is why that fault is a command fault on ``make check``.

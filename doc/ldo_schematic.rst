@@ -621,6 +621,11 @@ the bias runs within a few microseconds of ENI. Before these, PB slewed at about
 because the start-up current flows into R_B and lifts X, which throttles XMsu; VOUT then reached 90 percent 6 us
 after FAST_SET had fallen. The LDO layout document gives the figures on the extracted netlist.
 
+The filter bench also prints fast_corner_hz, the corner of VF against VREF with FAST_SET high, for the own row
+fast_corner (at least 100 kHz, so that C_F comes within 1 percent of VREF in half the window). With ``--schematic``
+on the working tree that followed commit 1481b47 it reads 0.86 MHz at ss, 125 C, 2.7 V and up to 4.91 MHz at ff,
+-40 C, 3.6 V, where the transmission gate is at its strongest.
+
 Bias start-up
 ~~~~~~~~~~~~~
 

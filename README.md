@@ -195,7 +195,8 @@ in doc/ldo_layout.png.
 signoff/ldo.toml names that layout with parasitics = "rc", so every row is measured on Magic's extracted netlist. It
 holds the benches dc, quiescent, noise, filter, loop, psrr, settle, step and duty, headroom for the pass-gate
 range, powerup for VIN rising with EN tied to it and off for the supply current with EN low, with the project's own
-rows headroom_*, vout_peak, step_ripple, powerup_peak, off_current and psrr_held beside the specification's.
+rows headroom_*, vout_peak, step_ripple, powerup_peak, off_current, psrr_held and fast_corner beside the
+specification's.
 The rows zout and line_step are written with their limits ahead of their benches, so they fail and stand in
 signoff/pending. It plants the
 layout faults comp_cap_quarter, mirror_doubled, cascode_gate_vin, fast_set_open, tail_halved and guard_ring_deleted,
