@@ -32,12 +32,13 @@ set num_threads=1
 optran 1 1 1 0 0 0
 
 * final value, EN high and FAST_SET low. The operating point takes the default solver, on which it converges at
-* ff, -40 C, 3.6 V and ff, 125 C, 2.7 V where KLU's does not. The transients keep it: under KLU the cold start
-* stopped on a timestep too small in 1 of 24 pulsed runs on the extracted netlist at ff, -40 C, 2.7 V, under the
-* default solver in none (studies/ldo_release_hazard)
+* ff, -40 C, 3.6 V and ff, 125 C, 2.7 V where KLU's does not, and the transients go back to KLU. The default solver
+* does not spare the cold start its stops on a timestep too small: 1 of 72 pulsed runs on the extracted netlist at
+* ff, -40 C, 2.7 V stopped under it and 2 of 72 under KLU, which is 2.4 times faster (studies/ldo_release_hazard)
 option sparse
 option reltol=1e-5
 op
+option klu
 option reltol=1e-4
 let final_v = v(vout)
 let band_v = 0.01 * final_v

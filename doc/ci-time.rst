@@ -18,11 +18,11 @@ in ``taskset -c 0,1 make signoff`` on commit 6d79d80, where these benches ran un
 headroom bench on the cascode_gate_vin fault's netlist failed gmin and source stepping and had not left the
 transient fallback after 21 minutes, when the run was stopped. With the default solver the same runs finish in the
 sign-off of commit f999e67. These benches gain little from KLU (0.63 against 0.73 CPU s for a dc run in
-studies/ldo_klu on commit 4fa3660). The loop, step and duty benches run under KLU. The settle bench ran under KLU too until its cold start stopped on a
-timestep too small in CI; it now keeps the default solver for its transients as well, at about 80 against 33 CPU s
-for a run at tt, -40 C, 3.6 V on the extracted netlist (both decks run once on this machine, not timed under CI), so
-CI grows by about 24 times 47 CPU s, spec and the fast_set_open fault together (studies/ldo_release_hazard). The
-bench tests in tests/ run the decks on stand-ins without the configuration, so they use the default solver.
+studies/ldo_klu on commit 4fa3660). The loop, settle, step and duty benches run under KLU. Under the default solver a settle run at tt, -40 C, 3.6 V on
+the extracted netlist took 80 against 33 CPU s (both decks run once on this machine, not under CI), and its cold
+start still stopped now and then on a timestep too small (studies/ldo_release_hazard), so the settle transients stay
+on KLU. The bench tests in tests/ run the decks on stand-ins without the configuration, so they use the default
+solver.
 
 studies/ldo_klu runs every bench at ss, 125 C, 2.7 V and the settle bench at ss, -40 C, 2.7 V twice on the extracted
 netlist, once with the configuration and once with the ``[spice]`` entry removed, and compares each figure. The

@@ -863,8 +863,8 @@ b5092b2. The faults check of a whole ``signoff run signoff/ldo.toml`` has not be
      - Each block's shortest bench at sf and fs at -40 and 125 C, ss with bcs passives at -40 C and ff with wcs
        passives at 125 C (studies/crossings).
      - ``studies/crossings/run.sh primitives`` on commit a96e6f9 (every row met) and ``studies/crossings/run.sh ldo``
-       on commit a96e6f9 (headroom_bottom missed at ss with bcs passives, -40 C, 2 mA, 0.256 V, and headroom_top at four of six crossings; not repeated on the lockout's layout). Primitives document and LDO layout document, Crossings.
-     - open (pending row legrid:crossings:ldo)
+       on commit a96e6f9, repeated on the working tree that followed commit 77601b7 with the lockout's layout (headroom_bottom missed at ss with bcs passives, -40 C, 2 mA, 0.255 V, and headroom_top at four of six crossings). Primitives document and LDO layout document, Crossings.
+     - closed: recorded; the two misses stand as legrid:miss:ldo_crossings, not mended
 
 Review of the power-up, the disabled state, the reference path and the pre-charge window
 -----------------------------------------------------------------------------------------
@@ -893,9 +893,11 @@ studies named in each row on the commits they name, and the tests named there.
      - The powerup bench: on the extracted netlist of commit b18fff5, every deck that ``signoff run`` wrote, run again under reltol 1e-5, gave 1.2039 to 1.2327 V (ff, -40 C highest), and settling from VIN reaching 2.7 V of 20.5 to 23.0 us. In the sign-off run itself (reltol 1e-4) one of the six points stopped on a timestep too small where the lockout releases (LDO layout document, Rows after extraction). The powerup bench also prints the settling from VIN reaching 2.7 V.
        ``studies/ldo_lockout/run.sh``: thresholds (LDO schematic document, Lockout and the disabled state).
        tests/test_powerup_bench.py.
-     - open. The row is met where its runs finish, but runs that cross the lockout's threshold stop now and then
-       on a timestep too small (LDO layout document, Rows after extraction), and a clean-clone .ci/run on
-       commit ceb3459 failed on one such stop in the settle bench.
+     - open. The row is met where its runs finish, but runs where the regulator starts (the lockout's release or an
+       EN start) stop now and then on a timestep too small (LDO layout document, Rows after extraction), and a
+       clean-clone .ci/run on commit ceb3459 failed on one such stop in the settle bench. studies/ldo_release_hazard:
+       2 of 72 pulsed settle starts on the extracted netlist at ff, -40 C, 2.7 V stopped under KLU and 1 of 72
+       under the default solver, and no solver setting, model switch or circuit edit tried there removed the stops.
    * - E2
      - With EN low the operating point did not converge at ff, -40 C, 3.6 V or ss, -40 C, because many nodes float,
        and ngspice's transient fallback reported -10 uA. VC floated on C_V and the re-enable peak followed it

@@ -337,10 +337,10 @@ the same way at ff, -40 C, 2.7 V, 2.3 us after EN rose, where the lockout releas
 before it had passed every settle run. The release therefore stands as an open numerical hazard of the lockout.
 studies/ldo_release_hazard counts the stops in 24 runs a case. They need the regulator held off while the comparator
 turns, or a fast start of the regulator itself (an EN step at VIN = 2.06 V stopped too), and none of the solver
-settings, model switches or circuit edits tried there removed them. Under ngspice's default solver the settle bench's
-cold start stopped in none of 24 runs on the extracted netlist where KLU stopped in one, the run that had stopped in
-CI, so the settle bench now runs its transients under the default solver. The powerup bench stays on KLU, because a
-1 ms ramp takes about five minutes under the default solver, and its stops remain an open hazard for CI. The
+settings, model switches or circuit edits tried there removed them. The pulsed cold start of the settle bench at ff,
+-40 C, 2.7 V on the extracted netlist, with EN's rise moved in 72 steps of 37 ns, stopped in 2 runs under KLU (one of
+them the unmoved run that had stopped in CI) and in 1 under the default solver, so the benches stay on KLU and the
+stops remain an open hazard for CI. The
 settling from VIN reaching 2.7 V on the 10 us ramp with FAST_SET pulsed is 20.5 to 23.0 us.
 
 The own row off_current holds the current drawn from VIN with EN low to 100 nA, read as the mean over 10 us ending
@@ -402,9 +402,9 @@ leave out are run once outside CI with the regulator's shortest bench, headroom 
 document, section Runs): sf and fs with typical passives at -40 and 125 C, ss with bcs passives at -40 C and ff with
 wcs passives at 125 C, each at the three loads of the headroom rows. The bench sweeps VIN from 2.7 to 3.6 V itself,
 so the corner's supply (2.7 V) sets only its starting point. The crossings are from ``studies/crossings/run.sh ldo``
-on commit a96e6f9, whose layout and benches are those of commit 3e263b0, and the specification's corners from
-``signoff sim signoff/ldo.toml headroom`` on commit 3e263b0. The circuit is still changing, so the run is to be
-repeated on the final layout, and legrid:crossings:ldo stays in the pending list until then.
+on the working tree that followed commit 77601b7, whose layout, with the lockout, is that of commit 6e2c61d, and the
+specification's corners from ``signoff sim signoff/ldo.toml headroom`` on commit 3e263b0. The first run, on commit
+a96e6f9 before the lockout, gave the same figures within 1 mV.
 
 .. list-table:: Headroom rows at the crossings, least over the three loads (greatest for headroom_vout_high)
    :header-rows: 1
@@ -430,19 +430,19 @@ repeated on the final layout, and legrid:crossings:ldo stays in the pending list
    * - sf, -40 C
      - 0.564 V, missed
      - 0.461 V
-     - 0.772 V
+     - 0.771 V
      - 1.1999 V
      - 1.2002 V
    * - sf, 125 C
      - 0.345 V, missed
-     - 0.442 V
-     - 0.790 V
+     - 0.441 V
+     - 0.791 V
      - 1.1998 V
      - 1.2025 V
    * - fs, -40 C
      - 0.627 V
-     - 0.439 V
-     - 0.674 V
+     - 0.438 V
+     - 0.673 V
      - 1.1999 V
      - 1.2002 V
    * - fs, 125 C
@@ -453,24 +453,25 @@ repeated on the final layout, and legrid:crossings:ldo stays in the pending list
      - 1.2016 V
    * - ss, bcs, -40 C
      - 0.668 V
-     - 0.256 V, missed
+     - 0.255 V, missed
      - 0.902 V
      - 1.1998 V
      - 1.2003 V
    * - ff, wcs, 125 C
      - 0.302 V, missed
-     - 0.632 V
+     - 0.631 V
      - 0.553 V
      - 1.1998 V
      - 1.2029 V
 
-Two rows are missed. headroom_bottom falls to 0.256 V at ss with bcs passives, -40 C and 2 mA, against 0.357 V at
+Two rows are missed. headroom_bottom falls to 0.255 V at ss with bcs passives, -40 C and 2 mA, against 0.357 V at
 the same point with the specification's wcs passives. The schematic gives 0.261 V at the crossing (``signoff sim
 studies/crossings/ldo.toml headroom --corner ss_cold --at temp=-40 --schematic`` on commit a96e6f9), so the loss
 lies in the circuit and not in the wiring. headroom_top, missed at the specification's corners and pending, is
 missed at four of the six crossings, and ff with wcs passives at 125 C and zero load gives 0.302 V, 29 mV below its
 least value at the specification's corners. VOUT stays within 1.1997 to 1.2029 V over the sweep at every crossing.
-Both misses are listed under legrid:crossings:ldo.
+The study exits 1 on these misses, and both are listed under legrid:miss:ldo_crossings. No mend of headroom_bottom
+at the cold ss crossing, 15 mV short, has been tried yet.
 
 Faults
 ------

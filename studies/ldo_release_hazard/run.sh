@@ -34,7 +34,8 @@ case_() {
         python3 "$here/deck.py" "$kind" "$k" "$options" < "$([ "$kind" = settle ] && echo "$settle" || echo "$threshold")run.sp" \
             > "$out/$name/run$k.sp"
     done
-    (cd "$out/$name" && ls run*.sp | xargs -P "$jobs" -I{} sh -c 'ngspice -b {} > {}.log 2>&1')
+    # ngspice exits non-zero on a stopped run, which is what is counted here
+    (cd "$out/$name" && ls run*.sp | xargs -P "$jobs" -I{} sh -c 'ngspice -b {} > {}.log 2>&1') || true
     local stopped
     stopped=$(cd "$out/$name" && grep -l "Timestep too small" run*.log | sed 's/\.sp\.log//' | tr '\n' ' ' || true)
     echo "$name: $(echo $stopped | wc -w) of 24 stopped ${stopped:+($stopped)}"
