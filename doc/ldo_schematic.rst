@@ -599,6 +599,14 @@ carries 0.18 to 0.47 uA at 3.6 V (studies/ldo_lockout_sizing) and nothing while 
 The thresholds come from ``studies/ldo_lockout/run.sh`` on commit a29a659 (the corners' passives, each corner at its
 own supply for the sweep's top). The rising threshold lies 0.46 V below the lowest supply at ss, -40 C.
 
+A brown-out, VIN dipping from the corner's supply to 1.5 or 1.9 V for 20 us with 1 us edges and EN tied to VIN, trips
+the lockout wherever the dip goes below the falling threshold, and VOUT returns without overshoot: after the dip it
+peaks at 1.1624 to 1.1998 V, within 0.2 mV of where it ends 178 us later, at every corner, -40 and 125 C and both
+depths (``studies/ldo_brownout/run.sh`` on the working tree that followed commit c370f06). With FAST_SET low VF is
+still charging at ss, so VOUT reads 1.147 V before the dip there. At 1.9 V, ss, 125 C, just above that corner's
+falling threshold, UG falls only to 0.30 V and VOUT to 1.10 V; at the other points that trip, VOUT falls to 0.34 V
+or less.
+
 While ENI is low every node that has no other DC path is parked at VIN: BTE (so BT follows through R_BT), NB1, VC,
 VCP, O1 and D2, and TAIL follows D2 through the pair. XMv3 opens VC's diode stack, so VC sits at VIN without current,
 and the cascodes start at full drive when ENI rises. With these parks the operating point with EN low converges at

@@ -225,6 +225,7 @@ unpacks that commit with `git archive` into a folder of its own, so its patches 
 | studies/ldo_klu | `CORES=0,1 studies/ldo_klu/run.sh` | every bench of the regulator at ss, 125 C, 2.7 V and the settle bench at ss, -40 C, 2.7 V on the extracted netlist, with the configuration's solvers and with the default solver alone: figures compared by studies/ldo_klu/compare.py and CPU time of each run by scripts/ci_time.py |
 | studies/crossings | `studies/crossings/run.sh primitives` or `studies/crossings/run.sh ldo` | the pair, mirror, caps and string benches, or the regulator's headroom bench, on the extracted layouts at the crossings that the specification's corners leave out: sf and fs at -40 and 125 C, ss with bcs passives at -40 C and ff with wcs passives at 125 C, each at 2.7 V. The script exits 1 when a row is missed at a crossing |
 | studies/ldo_lockout | `studies/ldo_lockout/run.sh` | the VIN-good lockout's rising and falling thresholds on the schematic, VIN swept up and down in 4 ms with EN tied to VIN, at every corner and at -40, 27 and 125 C |
+| studies/ldo_brownout | `studies/ldo_brownout/run.sh` | a brown-out on the schematic: VIN dips from the corner's supply to 1.5 or 1.9 V for 20 us with EN tied to VIN, at every corner, -40 and 125 C; VOUT before, during and after the dip |
 | studies/ldo_lockout_sizing | `studies/ldo_lockout_sizing/run.sh` | the hand figures of the lockout in scripts/sizing.py against simulations of the schematic at tt |
 | studies/ldo_release_hazard | `studies/ldo_release_hazard/run.sh` | how often ngspice stops with a timestep too small where the regulator starts, 24 runs a case: the lockout's threshold sweep on the schematic and the settle bench's cold start on the extracted netlist under KLU and the default solver |
 | studies/ldo_headroom_top | `studies/ldo_headroom_top/run.sh` | the attempts on headroom_top (minimum load, pass size, level shift), each patch on its own copy |
