@@ -603,7 +603,7 @@ A brown-out, VIN dipping from the corner's supply to 1.5 or 1.9 V for 20 us with
 the lockout wherever the dip goes below the falling threshold, and VOUT returns without overshoot: after the dip it
 peaks at 1.1624 to 1.1998 V, within 0.2 mV of where it ends 178 us later, at every corner, -40 and 125 C and both
 depths (``studies/ldo_brownout/run.sh`` on the working tree that followed commit c370f06). With FAST_SET low VF is
-still charging at ss, so VOUT reads 1.147 V before the dip there. At 1.9 V, ss, 125 C, just above that corner's
+still charging at ss, so VOUT reads 1.147 V (-40 C) and 1.177 V (125 C) before the dip there. At 1.9 V, ss, 125 C, just above that corner's
 falling threshold, UG falls only to 0.30 V and VOUT to 1.10 V; at the other points that trip, VOUT falls to 0.34 V
 or less.
 
