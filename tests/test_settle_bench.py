@@ -68,11 +68,11 @@ def test_peak_is_the_greater_of_both_runs(tmp_path, standin, peak_v):
     assert settle(tmp_path, standin)["vout_peak_v"] == pytest.approx(peak_v, abs=0.5e-3)
 
 
-def time_constant(settling_us):
+def time_constant(settling_us, band_v=0.012):
     low, high = 1e-9, 1e-3
     for _ in range(200):
         middle = math.sqrt(low * high)
-        low, high = (middle, high) if ramp_settling_us(middle) < settling_us else (low, middle)
+        low, high = (middle, high) if ramp_settling_us(middle, band_v=band_v) < settling_us else (low, middle)
     return math.sqrt(low * high)
 
 
@@ -145,11 +145,7 @@ def test_output_that_never_reaches_ninety_percent_prints_the_run_length(tmp_path
 @pytest.mark.parametrize("t90_us", [19.9, 20.1])
 def test_margin_changes_sign_where_ninety_percent_passes_the_fall_of_fast_set(tmp_path, t90_us):
     # the switch is held closed by VIN, so VOUT follows one time constant chosen to reach 90 percent at t90_us
-    low, high = 1e-9, 1e-3
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if ramp_settling_us(middle, band_v=0.12) < t90_us else (low, middle)
-    fast = beside(math.sqrt(low * high) / 1e-9, 200e3) - 1e-3
+    fast = beside(time_constant(t90_us, band_v=0.12) / 1e-9, 200e3) - 1e-3
     edits = [("Sfast S N FAST_SET VSS", "Sfast S N VIN VSS"), ("Rfast VREF S 2.020202k", f"Rfast VREF S {fast:.9g}")]
     figures = settle(tmp_path, "rc", edits=edits, names=("t90_us", "fast_margin_us"))
     assert figures["t90_us"] == pytest.approx(t90_us, rel=0.002)

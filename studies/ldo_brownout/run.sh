@@ -8,7 +8,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$(mkdir -p "${1:-$root/build/studies/ldo_brownout}" && cd "${1:-$root/build/studies/ldo_brownout}" && pwd)
 mkdir -p "$out/tmp"
 
-(cd "$root" && TMPDIR=$out/tmp signoff sim studies/ldo_brownout/brownout.toml brownout --schematic \
+(cd "$root" && TMPDIR=$out/tmp signoff sim studies/ldo_lockout/lockout.toml brownout --schematic \
     --at temp=-40,125 --at low=1.5,1.9 --out "$out/brownout") > "$out/sim.txt" 2>&1 \
     || { echo "study: signoff sim brownout failed, see $out/sim.txt" >&2; exit 1; }
 grep "^brownout " "$out/sim.txt" || { echo "study: no run in $out/sim.txt" >&2; exit 1; }

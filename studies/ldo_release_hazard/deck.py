@@ -29,10 +29,9 @@ if kind in ("threshold", "en_step"):
         swap("tran 1u 4m 0 500n", "tran 1u 2.5m 0 500n")
 elif kind == "settle":
     swap(".param iload=10u t0=5u", f".param iload=10u t0={5e-6 + k * 37e-9:.6e}")
+    # the bench's transients run under KLU; the default solver replaces it where the options name it
     if "sparse" in options:
-        swap("\noption reltol=1e-4\n", "\noption sparse\noption reltol=1e-4\n")
-    else:
-        swap("\noption reltol=1e-4\n", "\noption klu\noption reltol=1e-4\n")
+        swap("\noption klu\n", "\noption sparse\n")
     # the pulsed run only
     start, end = text.index("alterparam fast_on=0"), text.index(".endc")
     text = text[:start] + "print t_settle_us\n" + text[end:]
