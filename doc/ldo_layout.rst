@@ -96,6 +96,9 @@ pin shapes in the top cell.
    * - FB, VREF, EN, FAST_SET
      - at the left end of their buses
 
+EN and FAST_SET are driven between VSS and VIN, and an EN high taken from a lower logic rail, such as 1.8 V,
+leaves the regulator off (LDO schematic document, Circuit).
+
 FB must be joined to VOUT at the VOUT label, as the benches do. With 2 mA shared equally by the fifteen pass
 fingers, the extracted wiring of VOUT puts the pass drains 8.69 mV above the label on average (4.35 Ohm) and
 8.90 mV at most, which is also the largest drop at any point of VOUT. A connection elsewhere on VOUT would therefore

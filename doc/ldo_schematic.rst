@@ -25,9 +25,11 @@ loop of C_C, D2 and the pass device at high load. C_V (3.98 pF) holds VC to VSS.
 cascode, and C_R (5.05 pF) runs from VOUT to P2, the source of the output-side load cascode, which is the load-step
 boost described below.
 
-The circuit runs from an internal enable ENI, which is EN held low until a VIN-good lockout releases it. While ENI
-is low the pass gate, PB, BTE, NB1, VC, VCP, O1 and D2 are pulled to VIN, and NB and VOUT to VSS (Lockout and the
-disabled state, below). The bias loop takes the filtered reference VF, not VREF.
+The circuit runs from an internal enable ENI, which is EN held low until a VIN-good lockout releases it. EN and
+FAST_SET are driven between VSS and VIN. EN is not a low-voltage logic input. An EN high taken from a lower logic
+rail, such as 1.8 V, leaves the regulator off, because XMup (a PMOS from VIN with its gate at EN) then holds the
+lockout node N1 high. While ENI is low the pass gate, PB, BTE, NB1, VC, VCP, O1 and D2 are pulled to VIN, and NB
+and VOUT to VSS (Lockout and the disabled state, below). The bias loop takes the filtered reference VF, not VREF.
 
 The schematic lists the devices that the layout draws, so that LVS compares two independent descriptions. Every
 resistor is a string of equal rhigh segments (w=0.5u) in series, as res_string draws it, with the internal nodes
